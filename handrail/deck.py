@@ -1,0 +1,97 @@
+import os
+import subprocess
+from pathlib import Path
+
+from handrail import netlist, spiceio
+
+UI = 62.5e-12
+QUARTER = 4 * UI
+WORD = 16 * UI
+EDGE = 10e-12
+
+
+class Corner:
+    """Corner settings as the sign-off tool gives them to a command bench."""
+
+    def __init__(self, environ=os.environ):
+        try:
+            self.name = environ["SIGNOFF_CORNER"]
+            self.vdd = float(environ["SIGNOFF_VDD"])
+            self.vddq = float(environ["SIGNOFF_VDDQ"])
+            self.res_scale = float(environ["SIGNOFF_RES_SCALE"])
+            self.cap_scale = float(environ["SIGNOFF_CAP_SCALE"])
+            self.header = Path(environ["SIGNOFF_HEADER"]).read_text()
+            self.cells = Path(environ["SIGNOFF_NETLIST"]).read_text()
+            self.folder = Path(environ["SIGNOFF_DIR"])
+        except KeyError as missing:
+            raise SystemExit(f"lane: {missing} is not set; run it through the sign-off tool") from None
+        self.seed = environ.get("SIGNOFF_SEED") or "1"
+
+
+class Deck:
+    """A flat ngspice deck assembled from sources and instances."""
+
+    def __init__(self, title):
+        self.title = title
+        self.lines = []
+
+    def add(self, *lines):
+        self.lines.extend(lines)
+
+    def supply(self, name, node, volts):
+        self.add(f"v{name} {node} 0 {volts:.6g}")
+
+    def code(self, name, node, high, level):
+        volts = high if level else 0.0
+        self.add(f"vc{name} {name}_src 0 {volts:.6g}", f"rc{name} {name}_src {node} 1k")
+
+    def clock(self, name, node, high, period, first_rise, resistance=40):
+        delay = first_rise - EDGE / 2
+        while delay < 0:
+            delay += period
+        width = period / 2 - EDGE
+        self.add(f"v{name} {name}_src 0 pulse(0 {high:.6g} {delay:.6g} {EDGE:.3g} {EDGE:.3g} {width:.6g} {period:.6g})",
+                 f"r{name} {name}_src {node} {resistance}")
+
+    def bits(self, name, node, high, bits, first_change, period, resistance=40):
+        """Bit stream whose bit n is settled from first_change + n*period + EDGE/2 on."""
+        points = [(0.0, high * bits[0])]
+        for n in range(1, len(bits)):
+            if bits[n] != bits[n - 1]:
+                start = first_change + n * period - EDGE / 2
+                points += [(start, high * bits[n - 1]), (start + EDGE, high * bits[n])]
+        text = " ".join(f"{t:.6g} {v:.6g}" for t, v in points)
+        self.add(f"v{name} {name}_src 0 pwl({text})", f"r{name} {name}_src {node} {resistance}")
+
+
+def library():
+    """Upper levels and environment, included after the tool's cells."""
+    root = Path(__file__).resolve().parent.parent
+    files = ["circuits/dq_tx.sp", "circuits/dq_rx.sp", "channel/trace.sp", "channel/package.sp"]
+    return "\n".join((root / name).read_text() for name in files)
+
+
+def simulate(corner, deck, folder, stop, step=1e-12, save=(), seed_name="lane"):
+    """Flatten, add the seeded mismatch, run ngspice and return the saved vectors."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+
+    text = "\n".join([deck.title, corner.header, corner.cells, library(), *deck.lines])
+    flat = netlist.flatten(text.splitlines())
+    flat, draws = netlist.add_mismatch(flat, seed=f"{seed_name}-{corner.seed}", sigma=0.015)
+
+    body = [line for line in flat if line.strip().lower() != ".end"]
+    if save:
+        body.append(".save " + " ".join(save))
+    body += [f".tran {step:.3g} {stop:.6g} 0 {step:.3g}", ".end"]
+    deck_path = folder / "deck.sp"
+    deck_path.write_text("\n".join(body) + "\n")
+
+    log_path = folder / "deck.log"
+    with open(log_path, "w") as log:
+        result = subprocess.run(["ngspice", "-b", "-r", "deck.raw", "deck.sp"], cwd=folder,
+                                stdout=log, stderr=subprocess.STDOUT)
+    if result.returncode != 0:
+        raise RuntimeError(f"ngspice exited {result.returncode}; see {log_path}")
+    spiceio.check_log(log_path)
+    return spiceio.read_raw(folder / "deck.raw"), draws
