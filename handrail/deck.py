@@ -71,8 +71,11 @@ def library():
     return "\n".join((root / name).read_text() for name in files)
 
 
-def simulate(corner, deck, folder, stop, step=1e-12, save=(), seed_name="lane"):
-    """Flatten, add the seeded mismatch, run ngspice and return the saved vectors."""
+def simulate(corner, deck, folder, stop, step=3e-12, save=(), seed_name="lane", initial=None):
+    """Flatten, add the seeded mismatch, run ngspice and return the saved vectors.
+
+    With stop None the run is an operating point, and every node voltage comes back.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
 
@@ -81,9 +84,16 @@ def simulate(corner, deck, folder, stop, step=1e-12, save=(), seed_name="lane"):
     flat, draws = netlist.add_mismatch(flat, seed=f"{seed_name}-{corner.seed}", sigma=0.015)
 
     body = [line for line in flat if line.strip().lower() != ".end"]
-    if save:
+    if save and stop is not None:
         body.append(".save " + " ".join(save))
-    body += [f".tran {step:.3g} {stop:.6g} 0 {step:.3g}", ".end"]
+    if stop is None:
+        body += [".op", ".end"]
+    elif initial:
+        # start from the given node voltages and zero elsewhere, which is far cheaper than gmin stepping
+        body.append(".ic " + " ".join(f"v({node})={volts:.6g}" for node, volts in initial.items()))
+        body += [f".tran {step:.3g} {stop:.6g} 0 {step:.3g} uic", ".end"]
+    else:
+        body += [f".tran {step:.3g} {stop:.6g} 0 {step:.3g}", ".end"]
     deck_path = folder / "deck.sp"
     deck_path.write_text("\n".join(body) + "\n")
 
@@ -95,3 +105,9 @@ def simulate(corner, deck, folder, stop, step=1e-12, save=(), seed_name="lane"):
         raise RuntimeError(f"ngspice exited {result.returncode}; see {log_path}")
     spiceio.check_log(log_path)
     return spiceio.read_raw(folder / "deck.raw"), draws
+
+
+def node_voltages(vectors):
+    """Node voltages of an operating point, for use as initial conditions."""
+    return {name[2:-1]: float(value[0]) for name, value in vectors.items()
+            if name.startswith("v(") and "#" not in name}

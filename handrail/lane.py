@@ -1,13 +1,16 @@
+import argparse
 import sys
+from collections import Counter
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
 from handrail import align, energy, eye, prbs, waves
-from handrail.deck import QUARTER, UI, WORD, Corner, Deck, simulate
+from handrail.deck import QUARTER, UI, WORD, Corner, Deck, node_voltages, simulate
 
 T0 = 200e-12
-LANE_WORDS = 30
+LANE_WORDS = 26
+MAX_LATENCY_BITS = 96
 SLICERS = [(k, side) for k in range(4) for side in "pn"]
 PHASES = ["ck0", "ck90", "ck180", "ck270"]
 TRIM_RANGE = 31
@@ -68,15 +71,15 @@ def add_channel(deck, corner, neighbour_bits=None, launch=None):
              f"cpadrx dq_far 0 {pad}")
 
     names = ["a", "b", "n3", "n4", "n5", "n6", "n7"]
+    deck.supply("nbcore", "vdd_nb", vdd)
     for j, name in enumerate(names):
         near = f"{name}_near" if j < 2 else f"{name}_pad"
         if neighbour_bits is None:
-            deck.add(f"vq{name}u {name}_pu 0 {vdd:.6g}", f"vq{name}d {name}_pd 0 0")
+            deck.add(f"vq{name} {name}_in 0 0")
         else:
-            inverted = 1 - np.asarray(neighbour_bits[j])
-            deck.bits(f"{name}pu", f"{name}_pu", vdd, inverted, launch, UI)
-            deck.bits(f"{name}pd", f"{name}_pd", vdd, inverted, launch, UI)
-        deck.add(f"xnb{name} {name}_pu {name}_pd {near} vddq_die vss_die pod_driver",
+            deck.bits(f"{name}in", f"{name}_in", vdd, neighbour_bits[j], launch, UI)
+        deck.add(f"xnbpre{name} {name}_in {name}_pun {name}_pd vdd_nb 0 tx_predriver",
+                 f"xnb{name} {name}_pun {name}_pd {near} vddq_die vss_die pod_driver",
                  f"cpad{name} {near} 0 {pad}")
         if j < 2:
             deck.add(f"rfar{name} {name}_far vddq_mem 40", f"cpadfar{name} {name}_far 0 {pad}")
@@ -133,18 +136,28 @@ def add_rx(deck, corner, settings, wck_rise):
         deck.add(f"cload{b} rw{b} 0 {2e-15 * corner.cap_scale:.6g}")
 
 
+def rx_initial(corner, settings):
+    """Start values of the reference lines, whose 1 pF would take tens of ns to charge."""
+    return {"xrx.vrefp": ladder_volts(settings["code_p"], corner.vddq),
+            "xrx.vrefn": ladder_volts(settings["code_n"], corner.vddq)}
+
+
+def tx_initial(corner):
+    return {"vddq_die": corner.vddq, "xpkg.vddq_via": corner.vddq, "xpkg.decap": 0.0}
+
+
 # block runs
 
 def run_launch(corner, folder):
     """TX launch: levels and eye crossings at the far pad, neighbours quiet."""
-    words = tx_words(10)
+    words = tx_words(12)
     deck = Deck("* launch")
     add_tx(deck, corner, words)
     add_channel(deck, corner)
     deck.supply("termq", "vddq_t", corner.vddq)
     deck.add("xterm dq_far odt vddq_t 0 rx_term", f"vodt odt 0 {corner.vdd:.6g}")
-    stop = T0 + 10 * WORD
-    data, _ = simulate(corner, deck, folder, stop, save=["v(dq_far)", "v(dq_near)"])
+    stop = T0 + 12 * WORD
+    data, _ = simulate(corner, deck, folder, stop, save=["v(dq_far)", "v(dq_near)"], initial=tx_initial(corner))
 
     t, far, near = data["time"], data["v(dq_far)"], data["v(dq_near)"]
     settled = t > T0 + 3 * WORD
@@ -158,19 +171,18 @@ def run_launch(corner, folder):
 
     # bits at the far pad against the sent stream
     sent = prbs.unpack_words(words, 16)
-    first = T0 + 3 * WORD + centre - ((T0 + 3 * WORD) % UI)
-    instants = first + UI * np.arange(int((stop - first) / UI) - 1)
+    first = T0 + ((centre - T0) % UI)
+    instants = first + UI * np.arange(int((stop - first) / UI))
     values = eye.sample(t, far, instants)
     received = (values > middle).astype(np.uint8)
-    lag = align.find_lag(received, sent, max_lag=126, skip_bits=0)
-    index = np.arange(len(instants)) + lag
-    known = (index >= 1) & (index < len(sent))
-    bit, previous = sent[index[known]], sent[index[known] - 1]
-    level = {(p, b): values[known][(previous == p) & (bit == b)].mean() for p in (0, 1) for b in (0, 1)}
+    lag = align.find_lag(sent, received, max_lag=60, skip_bits=0)
+    index = np.arange(lag + 1, len(instants))
+    bit, previous = sent[index - lag], sent[index - lag - 1]
+    level = {(p, b): values[index][(previous == p) & (bit == b)].mean() for p in (0, 1) for b in (0, 1)}
     vref = 0.5 * (level[(1, 0)] + level[(0, 1)])
     h1 = 0.5 * (level[(1, 1)] - level[(0, 1)])
     return {"centre": centre, "launch_phase": launch_phase, "levels": level, "vref": vref, "h1": h1,
-            "first_bit_time": instants[0] - lag * UI}
+            "first_bit_time": instants[lag], "launch_errors": align.compare(sent, received, lag, lag)["errors"]}
 
 
 def run_clock(corner, folder, settings):
@@ -181,7 +193,7 @@ def run_clock(corner, folder, settings):
     add_rx(deck, corner, settings, wck_rise=T0)
     stop = T0 + 3e-9
     save = [f"v(xrx.{name})" for name in PHASES] + ["v(xrx.vrefp)", "v(xrx.vrefn)"]
-    data, _ = simulate(corner, deck, folder, stop, save=save)
+    data, _ = simulate(corner, deck, folder, stop, save=save, initial=rx_initial(corner, settings))
 
     t = data["time"]
     late = t > stop - 1e-9
@@ -230,10 +242,17 @@ SAMPLE_EDGE = 100e-12
 READ_AT = SAMPLE_EDGE + 150e-12
 
 
-def decisions(corner, folder, refs, offsets, trims, cal):
+def decisions(corner, folder, refs, offsets, trims, cal, settled):
+    """One evaluation of each slicer, started from its settled precharge state."""
     deck = slicer_deck(corner, refs, offsets, trims, cal)
+    initial = dict(settled)
+    for (k, side), ref, offset in zip(SLICERS, refs, offsets):
+        name = f"{k}{side}"
+        level = ref if cal else ref + offset
+        initial.update({f"ref{name}": ref, f"dq{name}": ref + offset, f"dqs{name}": ref + offset,
+                        f"xrx.xsl{name}.inn": ref, f"xrx.xsl{name}.inp": level})
     save = [f"v({node}{k}{side})" for k, side in SLICERS for node in ("q", "qb")]
-    data, draws = simulate(corner, deck, folder, READ_AT + 10e-12, save=save)
+    data, draws = simulate(corner, deck, folder, READ_AT + 10e-12, step=1e-12, save=save, initial=initial)
     t = data["time"]
     out = []
     for k, side in SLICERS:
@@ -245,13 +264,17 @@ def decisions(corner, folder, refs, offsets, trims, cal):
     return np.array(out)
 
 
-def bisect_offsets(corner, folder, refs, trims, span=0.1, steps=8):
+def bisect_offsets(corner, folder, refs, trims, span, steps):
     """Input-referred offset of each slicer in data mode: dq - ref where its decision flips."""
+    zero = np.zeros(len(SLICERS))
+    settled, _ = simulate(corner, slicer_deck(corner, refs, zero, trims, 0), f"{folder}/op", None)
+    settled = node_voltages(settled)
+
     low = np.full(len(SLICERS), -span)
     high = np.full(len(SLICERS), span)
     for step in range(steps):
         middle = 0.5 * (low + high)
-        decided = decisions(corner, f"{folder}/step{step}", refs, middle, trims, cal=0)
+        decided = decisions(corner, f"{folder}/step{step}", refs, middle, trims, 0, settled)
         high = np.where(decided == 1, middle, high)
         low = np.where(decided == 1, low, middle)
     if np.any(high >= span) or np.any(low <= -span):
@@ -276,7 +299,7 @@ def calibrate(corner, folder, refs, pool):
     zero = [0] * 8
     plus = [16] * 8
     minus = [-16] * 8
-    jobs = [pool.submit(bisect_offsets, corner, f"{folder}/{name}", refs, trims)
+    jobs = [pool.submit(bisect_offsets, corner, f"{folder}/{name}", refs, trims, 0.16, 8)
             for name, trims in (("code0", zero), ("plus16", plus), ("minus16", minus))]
     raw, at_plus, at_minus = (job.result() for job in jobs)
     gain_plus = (at_plus - raw) / 16
@@ -289,26 +312,27 @@ def calibrate(corner, folder, refs, pool):
             return raw[i] + gain * code
         codes.append(offset_cal(lambda code, f=model_offset: 1 if f(code) < 0 else 0))
 
-    residual = bisect_offsets(corner, f"{folder}/residual", refs, codes)
+    residual = bisect_offsets(corner, f"{folder}/residual", refs, codes, 0.04, 7)
     return {"raw": raw, "gain_plus": gain_plus, "gain_minus": gain_minus, "codes": codes, "residual": residual}
 
 
 # the lane
 
-def run_lane(corner, folder, settings, launch):
-    words = tx_words(LANE_WORDS)
+def run_lane(corner, folder, settings, launch, count):
+    words = tx_words(count)
     deck = Deck("* lane")
     add_tx(deck, corner, words)
-    neighbours = [prbs.prbs7(16 * LANE_WORDS + 64, state) for state in NEIGHBOUR_STATES]
-    add_channel(deck, corner, neighbours, launch["launch_phase"] + T0 - UI)
+    neighbours = [prbs.prbs7(16 * count + 64, state) for state in NEIGHBOUR_STATES]
+    add_channel(deck, corner, neighbours, (launch["launch_phase"] - 40e-12) % UI)
     add_rx(deck, corner, settings, settings["wck_rise"])
 
-    stop = T0 + (LANE_WORDS + 2) * WORD
+    stop = T0 + (count + 2) * WORD
     supplies = ["txcore", "sense_drv", "term", "rxcore", "rxclk", "ladder", "wckpre", "wckdrv", "wckterm"]
     save = ([f"v(rw{b})" for b in range(16)] + ["v(rx_word_clk)", "v(dq_far)", "v(xrx.vrefp)", "v(xrx.vrefn)"] +
             [f"v(xrx.{name})" for name in PHASES] + [f"i(v{name})" for name in supplies] +
             ["v(vddq_die)", "v(vddq_drv)", "v(vss_die)"])
-    data, draws = simulate(corner, deck, folder, stop, save=save)
+    initial = {**tx_initial(corner), **rx_initial(corner, settings)}
+    data, draws = simulate(corner, deck, folder, stop, save=save, initial=initial)
     return words, data, draws
 
 
@@ -319,17 +343,16 @@ def measure_lane(corner, words, data, launch, settings):
 
     # words at the falling edges of the word clock
     falls = waves.crossings(t, data["v(rx_word_clk)"], vdd / 2, "fall")
-    falls = falls[falls > T0 + 2 * WORD]
     received = []
     for instant in falls:
         received += [int(eye.sample(t, data[f"v(rw{b})"], [instant])[0] > vdd / 2) for b in range(16)]
     received = np.array(received, dtype=np.uint8)
     sent = prbs.unpack_words(words, 16)
-    lag = align.find_lag(received, sent, max_lag=126, skip_bits=0)
-    compared = align.compare(received, sent, lag, skip_bits=0, width=16)
-    result.update(prbs_errors=compared["errors"], prbs_bits=compared["bits"])
-    first_word_time = falls[0]
-    result["latency_ps"] = (first_word_time - (launch["first_bit_time"] + lag * UI)) * 1e12
+    lag = align.find_lag(sent, received, max_lag=MAX_LATENCY_BITS, skip_bits=0)
+    compared = align.compare(sent, received, lag, skip_bits=lag + 16, width=16)
+    result.update(prbs_errors=compared["errors"], prbs_bits=compared["bits"], rotation=compared["rotation"])
+    result["latency_bits"] = lag
+    result["latency_ps"] = (falls[lag // 16] - T0) * 1e12
 
     # inner eye at each slicer's sampling instant, against the selected threshold
     instants, slicer = [], []
@@ -340,7 +363,7 @@ def measure_lane(corner, words, data, launch, settings):
         slicer += [k] * len(rises)
     order = np.argsort(instants)
     instants = np.array(instants)[order]
-    index = np.rint((instants - launch["first_bit_time"] - launch["centre_offset"]) / UI).astype(int)
+    index = np.rint((instants - launch["first_bit_time"]) / UI).astype(int)
     inside = (index >= 1) & (index < len(sent))
     instants, index = instants[inside], index[inside]
     values = eye.sample(t, data["v(dq_far)"], instants)
@@ -382,6 +405,9 @@ SUPPLY_VOLTS = {}
 
 
 def main():
+    parser = argparse.ArgumentParser(description="lane bench: PRBS7 word to word on transistors")
+    parser.add_argument("--words", type=int, default=LANE_WORDS, help="16-bit words sent in the lane run")
+    options = parser.parse_args()
     corner = Corner()
     folder = corner.folder
     for name in ["txcore", "rxcore", "rxclk", "wckpre"]:
@@ -389,7 +415,7 @@ def main():
     for name in ["term", "ladder", "wckdrv", "wckterm"]:
         SUPPLY_VOLTS[name] = corner.vddq
 
-    with ThreadPoolExecutor(max_workers=3) as pool:
+    with ThreadPoolExecutor(max_workers=4) as pool:
         launch = run_launch(corner, folder / "launch")
         code_p = ladder_code(launch["vref"] + launch["h1"], corner.vddq)
         code_n = ladder_code(launch["vref"] - launch["h1"], corner.vddq)
@@ -403,17 +429,19 @@ def main():
     # wck delay that puts the mean slicer edge on the eye centre
     edge = waves.circular_mean(list(clock["phases"].values()), UI)
     settings["trim"] = cal["codes"]
-    settings["wck_rise"] = T0 + ((launch["centre"] - edge) % UI)
-    launch["centre_offset"] = launch["centre"] - (launch["first_bit_time"] % UI)
+    settings["wck_rise"] = T0 + ((launch["centre"] - T0 - edge) % UI)
 
-    words, data, draws = run_lane(corner, folder / "lane", settings, launch)
+    words, data, draws = run_lane(corner, folder / "lane", settings, launch, options.words)
     result = measure_lane(corner, words, data, launch, settings)
 
-    report(corner, launch, clock, cal, settings, result, len(draws))
+    report(corner, launch, clock, cal, settings, result, draws)
 
 
-def report(corner, launch, clock, cal, settings, result, devices):
-    print(f"lane at {corner.name}: {devices} transistors with mismatch, seed lane-{corner.seed}")
+def report(corner, launch, clock, cal, settings, result, draws):
+    print(f"lane at {corner.name}: {len(draws)} transistors, each with its own threshold draw (seed lane-{corner.seed})")
+    blocks = Counter(".".join(name.split(".")[1:3]) for name in draws)
+    for block, count in sorted(blocks.items()):
+        print(f"  {block:16s} {count:5d} transistors")
     for (p, b), volts in sorted(launch["levels"].items()):
         print(f"level L{b}{p} (bit {b} after {p}) {volts * 1e3:.1f} mV")
     print(f"vref_mv = {launch['vref'] * 1e3:.2f}")
@@ -431,6 +459,8 @@ def report(corner, launch, clock, cal, settings, result, devices):
               f"{cal['gain_minus'][i] * 1e3:.2f} mV a step, code {cal['codes'][i]:+d}, residual {residual:+.2f} mV")
     print(f"worst_residual_mv = {worst:.2f}")
     print(f"latency_ps = {result['latency_ps']:.1f}")
+    print(f"latency_bits = {result['latency_bits']}")
+    print(f"rotation = {result['rotation']}")
     print(f"inner_eye_mv = {result['inner_eye_mv']:.1f}")
     for branch, joules in result["energy_table"].items():
         print(f"power {branch} {joules / (254 * UI) * 1e3:.3f} mW")

@@ -1,0 +1,89 @@
+vref ladder settling after a 30-code step
+
+vsupply vdd 0 {vdd}
+vsupplyq vddq 0 {vddq}
+
+* code_p 33 -> 63 at 20 ns and back at 120 ns, code_n held at 33
+vcp0 cps0 0 {vdd}
+vcp1 cps1 0 pulse(0 {vdd} 20n 10p 10p 100n)
+vcp2 cps2 0 pulse(0 {vdd} 20n 10p 10p 100n)
+vcp3 cps3 0 pulse(0 {vdd} 20n 10p 10p 100n)
+vcp4 cps4 0 pulse(0 {vdd} 20n 10p 10p 100n)
+vcp5 cps5 0 {vdd}
+vcp6 cp6s 0 0
+vcn0 cns0 0 {vdd}
+vcn1 cns1 0 0
+vcn2 cns2 0 0
+vcn3 cns3 0 0
+vcn4 cns4 0 0
+vcn5 cns5 0 {vdd}
+vcn6 cns6 0 0
+
+* codes through 1 kohm
+rcp0 cps0 cp0 1k
+rcp1 cps1 cp1 1k
+rcp2 cps2 cp2 1k
+rcp3 cps3 cp3 1k
+rcp4 cps4 cp4 1k
+rcp5 cps5 cp5 1k
+rcp6 cp6s cp6 1k
+rcn0 cns0 cn0 1k
+rcn1 cns1 cn1 1k
+rcn2 cns2 cn2 1k
+rcn3 cns3 cn3 1k
+rcn4 cns4 cn4 1k
+rcn5 cns5 cn5 1k
+rcn6 cns6 cn6 1k
+
+* code wiring from the logic
+cwp0 cp0 0 {2f*cap_scale}
+cwp1 cp1 0 {2f*cap_scale}
+cwp2 cp2 0 {2f*cap_scale}
+cwp3 cp3 0 {2f*cap_scale}
+cwp4 cp4 0 {2f*cap_scale}
+cwp5 cp5 0 {2f*cap_scale}
+cwp6 cp6 0 {2f*cap_scale}
+cwn0 cn0 0 {2f*cap_scale}
+cwn1 cn1 0 {2f*cap_scale}
+cwn2 cn2 0 {2f*cap_scale}
+cwn3 cn3 0 {2f*cap_scale}
+cwn4 cn4 0 {2f*cap_scale}
+cwn5 cn5 0 {2f*cap_scale}
+cwn6 cn6 0 {2f*cap_scale}
+
+xladder cp0 cp1 cp2 cp3 cp4 cp5 cp6 cn0 cn1 cn2 cn3 cn4 cn5 cn6 vrefp vrefn vdd vddq 0 vref_ladder
+
+* four slicer reference inputs on each line
+cslicersp vrefp 0 {12f*cap_scale}
+cslicersn vrefn 0 {12f*cap_scale}
+
+.control
+tran 10p 220n
+
+meas tran low find v(vrefp) at=19n
+meas tran high find v(vrefp) at=119n
+meas tran back find v(vrefp) at=219n
+let swing = high - low
+let step_size = swing/30
+let rise63 = low + 0.632*swing
+let fall63 = high - 0.632*(high - back)
+let rise_band_low = high - step_size/2
+let fall_band_high = back + step_size/2
+meas tran t_rise63 when v(vrefp)=rise63 rise=1 from=20n
+meas tran t_fall63 when v(vrefp)=fall63 fall=1 from=120n
+meas tran t_rise_in when v(vrefp)=rise_band_low rise=last from=20n to=119n
+meas tran t_fall_in when v(vrefp)=fall_band_high fall=last from=120n to=219n
+
+let tau_rise = t_rise63 - 20n
+let tau_fall = t_fall63 - 120n
+let settle_rise = t_rise_in - 20n
+let settle_fall = t_fall_in - 120n
+let settle_tau_ns = 1e9*max(tau_rise, tau_fall)
+let settle_30_codes_ns = 1e9*max(settle_rise, settle_fall)
+let step_mv = 1000*step_size
+echo "settle_tau_ns = $&settle_tau_ns"
+echo "settle_30_codes_ns = $&settle_30_codes_ns"
+echo "step_mv = $&step_mv"
+.endc
+
+.end

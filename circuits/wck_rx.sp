@@ -1,0 +1,86 @@
+.subckt wck_rx wck wckb duty0 duty1 duty2 duty3 duty4 ck8 ck8b vdd vss
+
+* input coupling and gate bias
+* each gate is biased by its own divider, so the wck common mode drops out and the duty
+* trim works as an offset between the two gates, which the wck slope turns into time
+Ccouplep wck gatep {30f*cap_scale}
+Ccouplen wckb gaten {30f*cap_scale}
+Rtopp vdd gatep {15k*res_scale}
+Rbottomp gatep vss {28k*res_scale}
+Rtopn vdd gaten {15k*res_scale}
+Rbottomn gaten vss {28k*res_scale}
+Cgatep gatep vss {cwire}
+Cgaten gaten vss {cwire}
+
+* input pair
+* resistor loads add no offset of their own, and their spread with the process keeps the
+* output common mode within 50 mV of the inverter threshold at every corner
+Ninp ampn gatep tail vss nmos_lvt l=21n nfin=8 $ small-signal gain near 3 at 8 ghz into 5k
+Ninn ampp gaten tail vss nmos_lvt l=21n nfin=8 $ matches ninp
+Ntail tail vdd vss vss nmos_lvt l=21n nfin=12 $ triode tail, about 130 ua at tt
+Rloadn vdd ampn {5k*res_scale}
+Rloadp vdd ampp {5k*res_scale}
+Campn ampn vss {cwire}
+Campp ampp vss {cwire}
+Ctail tail vss {cwire}
+
+* full swing with keepers
+Nlevnn levn ampp vss vss nmos_lvt l=21n nfin=2 $ drives a keeper and the output inverter
+Nlevnp levn ampp vdd vdd pmos_lvt l=21n nfin=2 $ drives a keeper and the output inverter
+Nlevpn levp ampn vss vss nmos_lvt l=21n nfin=2 $ matches nlevnn
+Nlevpp levp ampn vdd vdd pmos_lvt l=21n nfin=2 $ matches nlevnp
+Nkeepnn levn levp vss vss nmos_lvt l=21n nfin=1 $ weak, only holds the two sides complementary
+Nkeepnp levn levp vdd vdd pmos_lvt l=21n nfin=1 $ weak, only holds the two sides complementary
+Nkeeppn levp levn vss vss nmos_lvt l=21n nfin=1 $ matches nkeepnn
+Nkeeppp levp levn vdd vdd pmos_lvt l=21n nfin=1 $ matches nkeepnp
+Clevn levn vss {cwire}
+Clevp levp vss {cwire}
+
+* outputs
+Nck8n ck8 levn vss vss nmos_lvt l=21n nfin=3 $ about 2 ff of divider clock gates
+Nck8p ck8 levn vdd vdd pmos_lvt l=21n nfin=3 $ about 2 ff of divider clock gates
+Nck8bn ck8b levp vss vss nmos_lvt l=21n nfin=3 $ matches nck8n
+Nck8bp ck8b levp vdd vdd pmos_lvt l=21n nfin=3 $ matches nck8p
+Cck8 ck8 vss {cwire}
+Cck8b ck8b vss {cwire}
+
+* duty trim
+* a positive code pulls gaten below its bias and stretches the high time of ck8, and a negative
+* code pulls gatep. one unit, 820k against the 9.8k divider, is about 5 mV or 1 ps of ck8 high time.
+* single resistors serve as binary weights because the offset is static, so the wire load
+* of a switched net, behind at least 100k, cannot change it
+Nsignn signb duty4 vss vss nmos_lvt l=21n nfin=1 $ static code, minimum
+Nsignp signb duty4 vdd vdd pmos_lvt l=21n nfin=1 $ static code, minimum
+Csignb signb vss {cwire}
+
+Rtrimn0 gaten trimn0 {820k*res_scale}
+Rtrimn1 gaten trimn1 {410k*res_scale}
+Rtrimn2 gaten trimn2 {205k*res_scale}
+Rtrimn3 gaten trimn3 {102.5k*res_scale}
+Nbitn0 trimn0 duty0 sinkn vss nmos_lvt l=21n nfin=1 $ on resistance under 1 percent of its branch
+Nbitn1 trimn1 duty1 sinkn vss nmos_lvt l=21n nfin=2 $ fins scale with the weight so the ratios stay binary
+Nbitn2 trimn2 duty2 sinkn vss nmos_lvt l=21n nfin=4 $ fins scale with the weight so the ratios stay binary
+Nbitn3 trimn3 duty3 sinkn vss nmos_lvt l=21n nfin=8 $ fins scale with the weight so the ratios stay binary
+Nsinkn sinkn signb vss vss nmos_lvt l=21n nfin=4 $ shared by all weights, small drop at full code
+Ctrimn0 trimn0 vss {cwire}
+Ctrimn1 trimn1 vss {cwire}
+Ctrimn2 trimn2 vss {cwire}
+Ctrimn3 trimn3 vss {cwire}
+Csinkn sinkn vss {cwire}
+
+Rtrimp0 gatep trimp0 {820k*res_scale}
+Rtrimp1 gatep trimp1 {410k*res_scale}
+Rtrimp2 gatep trimp2 {205k*res_scale}
+Rtrimp3 gatep trimp3 {102.5k*res_scale}
+Nbitp0 trimp0 duty0 sinkp vss nmos_lvt l=21n nfin=1 $ matches nbitn0
+Nbitp1 trimp1 duty1 sinkp vss nmos_lvt l=21n nfin=2 $ matches nbitn1
+Nbitp2 trimp2 duty2 sinkp vss nmos_lvt l=21n nfin=4 $ matches nbitn2
+Nbitp3 trimp3 duty3 sinkp vss nmos_lvt l=21n nfin=8 $ matches nbitn3
+Nsinkp sinkp duty4 vss vss nmos_lvt l=21n nfin=4 $ matches nsinkn
+Ctrimp0 trimp0 vss {cwire}
+Ctrimp1 trimp1 vss {cwire}
+Ctrimp2 trimp2 vss {cwire}
+Ctrimp3 trimp3 vss {cwire}
+Csinkp sinkp vss {cwire}
+
+.ends wck_rx

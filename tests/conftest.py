@@ -1,0 +1,29 @@
+import os
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from handrail.spiceio import check_log, read_raw
+
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+MODELS = PDK_ROOT / "asap7/models/ngspice/7nm_TT.pm"
+OSDI = PDK_ROOT / "asap7/models/osdi/bsimcmg.osdi"
+
+
+@pytest.fixture
+def spice(tmp_path):
+    """Run a deck body through ngspice -b, check its log and return its vectors."""
+    (tmp_path / ".spiceinit").write_text(f"osdi {OSDI}\nset num_threads=1\n")
+
+    def run(name, body_lines, models=True):
+        deck = [f"{name} deck"] + ([f".include {MODELS}"] if models else []) + list(body_lines) + [".end"]
+        (tmp_path / f"{name}.sp").write_text("\n".join(deck) + "\n")
+        with open(tmp_path / f"{name}.log", "w") as log:
+            subprocess.run(["ngspice", "-b", "-r", f"{name}.raw", f"{name}.sp"], cwd=tmp_path,
+                           stdout=log, stderr=subprocess.STDOUT, timeout=60, check=False)
+        check_log(tmp_path / f"{name}.log")
+        return read_raw(tmp_path / f"{name}.raw")
+
+    run.folder = tmp_path
+    return run

@@ -1,0 +1,111 @@
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from handrail.spiceio import check_log, read_raw
+
+CASES = Path(__file__).parent / "cases"
+
+DIVIDER = [
+    "vin in 0 1",
+    "vsense in mid 0",
+    "r1 mid out 1k",
+    "r2 out 0 3k",
+]
+
+
+@pytest.fixture(params=["binary", "ascii"])
+def divider_raw(request, spice):
+    options = [".options filetype=ascii"] if request.param == "ascii" else []
+    spice("divider", DIVIDER + options + [".tran 10p 100p"], models=False)
+    return spice.folder / "divider.raw"
+
+
+def test_read_transient(divider_raw):
+    vectors = read_raw(divider_raw)
+    assert set(vectors) == {"time", "v(in)", "v(mid)", "v(out)", "i(vsense)", "i(vin)"}
+    assert vectors["time"][-1] == pytest.approx(100e-12)
+    assert np.allclose(vectors["v(out)"], 0.75, atol=1e-12)
+    assert np.allclose(vectors["i(vsense)"], 0.25e-3, rtol=1e-9)
+    assert np.allclose(vectors["i(vin)"], -0.25e-3, rtol=1e-9)
+
+
+def test_read_dc(spice):
+    vectors = spice("sweep", DIVIDER + [".dc vin 0 1 0.25"], models=False)
+    assert np.allclose(vectors["v(v-sweep)"], [0, 0.25, 0.5, 0.75, 1])
+    assert np.allclose(vectors["v(out)"], [0, 0.1875, 0.375, 0.5625, 0.75])
+
+
+def test_truncated_raw_raises(divider_raw, tmp_path):
+    content = divider_raw.read_bytes()
+    last_line = content.rindex(b"\n", 0, len(content) - 1) + 1
+    for size in (len(content) - 12, last_line):
+        cut = tmp_path / "cut.raw"
+        cut.write_bytes(content[:size])
+        with pytest.raises(ValueError, match="truncated"):
+            read_raw(cut)
+
+
+def test_second_plot_raises(divider_raw, tmp_path):
+    twice = tmp_path / "twice.raw"
+    twice.write_bytes(divider_raw.read_bytes() * 2)
+    with pytest.raises(ValueError, match="second plot"):
+        read_raw(twice)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    (b"No. Points: 59", b"No. Points: 0 ", "no points"),
+    (b"Flags: real", b"Flags: cplx", "not a real plot"),
+    (b"Variables:\n", b"Vars:\n", "variable"),
+])
+def test_garbled_header_raises(divider_raw, tmp_path, old, new, message):
+    content = divider_raw.read_bytes()
+    assert old in content
+    garbled = tmp_path / "garbled.raw"
+    garbled.write_bytes(content.replace(old, new, 1))
+    with pytest.raises(ValueError, match=message):
+        read_raw(garbled)
+
+
+def test_nan_raises(tmp_path, spice):
+    spice("divider", DIVIDER + [".options filetype=ascii", ".tran 10p 100p"], models=False)
+    content = (spice.folder / "divider.raw").read_text()
+    garbled = tmp_path / "nan.raw"
+    garbled.write_text(content.replace("7.500000000000000e-01", "nan", 1))
+    with pytest.raises(ValueError, match="NaN"):
+        read_raw(garbled)
+
+
+def test_missing_or_empty_raw_raises(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        read_raw(tmp_path / "none.raw")
+    (tmp_path / "empty.raw").write_text("")
+    with pytest.raises(ValueError, match="empty"):
+        read_raw(tmp_path / "empty.raw")
+
+
+def test_logs():
+    check_log(CASES / "ngspice_tran_ok.log")
+    with pytest.raises(RuntimeError, match="not a valid resistor"):
+        check_log(CASES / "ngspice_invalid_line.log")
+    with pytest.raises(RuntimeError, match="Timestep too small"):
+        check_log(CASES / "ngspice_timestep_too_small.log")
+    with pytest.raises(FileNotFoundError):
+        check_log(CASES / "no_such.log")
+
+
+def test_live_failures(spice):
+    with pytest.raises(RuntimeError, match="nmos_lvt"):
+        spice("nomodel", ["vd d 0 0.7", "Nn d d 0 0 nmos_lvt l=21n nfin=1", ".op"], models=False)
+    with pytest.raises(RuntimeError, match="unknown subckt"):
+        spice("nosubckt", ["vd d 0 0.7", "x1 d nosuch", ".op"], models=False)
+    with pytest.raises(RuntimeError, match="measure"):
+        spice("badmeas", DIVIDER + [".control", "tran 10p 100p", "meas tran vo find v(out) at=500p",
+                                    'echo "vo = $&vo"', ".endc"], models=False)
+
+
+def test_empty_log_raises(tmp_path):
+    (tmp_path / "empty.log").write_text("")
+    with pytest.raises(RuntimeError, match="no analysis"):
+        check_log(tmp_path / "empty.log")
