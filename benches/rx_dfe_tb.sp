@@ -405,16 +405,20 @@ while n < nbits
   let n = n + 1
 end
 
-* word samples at the falling edges of rx_word_clk
+* word samples at the falling edges of rx_word_clk, once the counter runs
 let nwords = 0
 let got = vector(16*40)*0
 let falls = vector(40)*0
 let edge = 1
-while edge <= 40
+while edge <= 44
   let tf = -1
   meas tran tf when v(rx_word_clk)=half fall=$&edge
   if tf < 0
     break
+  end
+  let edge = edge + 1
+  if tf < t0 + 1n
+    continue
   end
   let falls[nwords] = tf
   let i = 0
@@ -424,7 +428,6 @@ while edge <= 40
     let i = i + 1
   end
   let nwords = nwords + 1
-  let edge = edge + 1
 end
 
 * latency search, w15 of word 0 is bit base, 250 ps to 3 ns old
@@ -464,6 +467,7 @@ end
 * word by word at the best latency
 let word_errors = 0
 let words_checked = 0
+let forced_words_checked = 0
 let m = 0
 while m < nwords
   let whole = 1
@@ -490,6 +494,9 @@ while m < nwords
   if whole > 0.5
     let words_checked = words_checked + 1
     let word_errors = word_errors + wrong
+    if mode[best_base + 16*m] > 0.5
+      let forced_words_checked = forced_words_checked + 1
+    end
   end
   let m = m + 1
 end
@@ -570,19 +577,28 @@ end
 let lane_out_min_ps = lane_min*1e12
 let lane_out_max_ps = lane_max*1e12
 
-* word settling after rx_word_clk rises
+* word changes around each rx_word_clk rising edge
 let settle = 0
+let earliest = 1
 let m = 1
 while m < nwords
   let tr = falls[m] - 500p
+  let tfrom = tr - 200p
+  let tto = tr + 900p
   let i = 0
   while i < 16
-    let tto = tr + 900p
     let tc = -1
-    meas tran tc when v(w$&i)=half cross=last from=$&tr to=$&tto
+    meas tran tc when v(w$&i)=half cross=last from=$&tfrom to=$&tto
     if tc > 0
       if tc - tr > settle
         let settle = tc - tr
+      end
+    end
+    let tc = -1
+    meas tran tc when v(w$&i)=half cross=1 from=$&tfrom to=$&tto
+    if tc > 0
+      if tc - tr < earliest
+        let earliest = tc - tr
       end
     end
     let i = i + 1
@@ -590,6 +606,7 @@ while m < nwords
   let m = m + 1
 end
 let word_settle_ps = settle*1e12
+let word_hold_ps = earliest*1e12
 
 * deserializer windows, closing after ck0 rises
 let close_min = 1
@@ -627,6 +644,7 @@ let des_power_mw = -ides*v(level)[0]*1e3
 
 echo "word_errors = $&word_errors"
 echo "words_checked = $&words_checked"
+echo "forced_words_checked = $&forced_words_checked"
 echo "latency_ps = $&latency_ps"
 echo "decision_ready_ps = $&decision_ready_ps"
 echo "selector_ps = $&selector_ps"
@@ -637,6 +655,7 @@ echo "lane_out_max_ps = $&lane_out_max_ps"
 echo "capture_setup_ps = $&capture_setup_ps"
 echo "capture_hold_ps = $&capture_hold_ps"
 echo "word_settle_ps = $&word_settle_ps"
+echo "word_hold_ps = $&word_hold_ps"
 echo "word_clock_delay_ps = $&word_clock_delay_ps"
 echo "dfe_power_mw = $&dfe_power_mw"
 echo "des_power_mw = $&des_power_mw"

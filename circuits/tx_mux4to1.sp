@@ -18,7 +18,7 @@ Xhold2 q2 q2b ck0 ck180 held2 held2b vdd vss pn_latch
 Xhold3 q3 q3b ck90 ck270 held3 held3b vdd vss pn_latch
 
 * output loads
-Nload_y y vss vdd vdd pmos_lvt l=21n nfin=2 $ settles y within a bit at ss and keeps the low level near 0.13 v
+Nload_y y vss vdd vdd pmos_lvt l=21n nfin=2 $ settles y within a bit at ss, low level 0.12 to 0.16 v over the corners
 Nload_yb yb vss vdd vdd pmos_lvt l=21n nfin=2 $ matches the y load
 
 * branches

@@ -60,6 +60,41 @@ PMOS loads doubled the receiver's duty error
    *Cause:* mismatch of the PMOS loads added to that of the input pair.
    *Fix:* resistor loads, leaving 5.0 ps per sigma, of which 4.6 ps is the input pair.
 
+Slicer
+------
+
+State-dependent offset from the SR latch
+   *Symptom:* a symmetric comparator showed -45 mV of offset at a common mode of VDDQ and code 0.
+   *Cause:* the first NAND SR latch had its input devices at the top of its stacks, so the load it put on the
+   StrongARM outputs followed the stored state.
+   *Fix:* the latch sits behind inverters, so the StrongARM sees gates whose load does not depend on the state.
+
+Trim too strong and too slow
+   *Symptom:* shunt trim units on a small comparator gave 5 to 10 mV a step, and resolving took 73 to 100 ps at code
+   +-31 (tt, 0.55 x VDDQ). Series units gave about 3 mV a step but added 2.8 fF to each node, so resolving took
+   104 ps at ss even at code 0.
+   *Cause:* each unit's 0.15 fF of wire is about a tenth of a 1.5 fF integration node.
+   *Fix:* shunt units on a wide 64-fin input pair over a 28-fin clock device, which runs at low overdrive on a large
+   node. Steps are now at most 4.4 mV and resolving takes at most 33 ps at ss.
+
+Oversized trim steps at the major carries with doubled wire
+   *Symptom:* at 0.30 fF of wire the steps from code 7 to 8 and 15 to 16 were 6.1 and 6.9 mV, against about 3.5 mV
+   for their neighbours.
+   *Cause:* the upper bits' enable lines, driven by minimum NAND gates, followed the integration node through the
+   switches' gate capacitance.
+   *Fix:* 1 fF of decoupling a unit on each enable line, which brings the carry steps to 3.6 to 3.9 mV.
+
+No operating point cold
+   *Symptom:* gmin and source stepping failed at ff (-40 C) with a singular matrix at the trim unit nodes.
+   *Cause:* switched-off trim units float on subthreshold leakage, which is too small when cold.
+   *Fix:* every slicer bench and lane deck sets ``rshunt`` to 1 Gohm.
+
+Slow SR latch
+   *Symptom:* the NAND latch crossed 29 ps after its input at ss, 40.5 ps after the clock edge.
+   *Cause:* ``qb`` could fall only after ``q`` had risen through its weak triode load.
+   *Fix:* a pseudo-NMOS NOR latch behind skewed inverters, so a set or reset pulls one output down directly. The
+   clock edge to the output crossing takes 35 to 43 ps at ss.
+
 Lane bench
 ----------
 

@@ -83,7 +83,8 @@ def simulate(corner, deck, folder, stop, step=3e-12, save=(), seed_name="lane", 
     flat = netlist.flatten(text.splitlines())
     flat, draws = netlist.add_mismatch(flat, seed=f"{seed_name}-{corner.seed}", sigma=0.015)
 
-    body = [line for line in flat if line.strip().lower() != ".end"]
+    # switched-off trim units float on subthreshold leakage, which is too small for an operating point when cold
+    body = [line for line in flat if line.strip().lower() != ".end"] + [".option rshunt=1e9"]
     if save and stop is not None:
         body.append(".save " + " ".join(save))
     if stop is None:
