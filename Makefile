@@ -1,10 +1,15 @@
 CORNER ?= tt
 CONFIG := signoff/dq_slice.toml
 
-.PHONY: lane test signoff wireload eye logic datasheet
+.PHONY: lane blocks test signoff wireload eye logic datasheet
 
 lane:
 	signoff sim $(CONFIG) lane --corner $(CORNER)
+
+BLOCK_BENCHES := strongarm ladder term_zeros driver tx_mux4to1 clock_path trim_sweep slicer_cal rx_dfe ladder_settle device_sweep
+
+blocks:
+	for bench in $(BLOCK_BENCHES); do signoff sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; done
 
 test:
 	python3 -m pytest -q tests

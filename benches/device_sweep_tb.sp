@@ -1,6 +1,6 @@
 lvt drain current, cold against hot at the slow corner
 
-* meant for the ss corner only; the temperature is switched in the control block
+* runs at the ss corner only, with the temperature set in the control block
 
 vdrainn drainn 0 0.665
 vgaten gaten 0 0.33
@@ -12,6 +12,7 @@ Nsweepp 0 gatep sourcep sourcep pmos_lvt l=21n nfin=1
 
 .control
 * nmos cold, nmos hot, pmos cold, pmos hot, four gate drives each
+* the sources read the drain current as negative, hence the minus
 let drain_ua = vector(16)
 
 option temp=-40
@@ -54,7 +55,7 @@ let drain_ua[14] = -1e6*p_hot_500
 meas dc p_hot_665 find i(vsourcep) at=0.665
 let drain_ua[15] = -1e6*p_hot_665
 
-* source currents flow out of the + node, hence the sign
+* figures
 let cold = drain_ua[0]
 let hot = drain_ua[4]
 let ratio = hot/cold

@@ -3,14 +3,24 @@ vref ladder settling after a 30-code step
 vsupply vdd 0 {vdd}
 vsupplyq vddq 0 {vddq}
 
-* code_p 33 -> 63 at 20 ns and back at 120 ns, code_n held at 33
+* code_p 17 -> 47 at 20 ns and back at 120 ns, code_n held at 33
+* the first changing bit also carries time points 20 ps apart for 0.3 ns after
+* each edge, because longer steps across a decoder edge stall the solver
 vcp0 cps0 0 {vdd}
-vcp1 cps1 0 pulse(0 {vdd} 20n 10p 10p 100n)
-vcp2 cps2 0 pulse(0 {vdd} 20n 10p 10p 100n)
-vcp3 cps3 0 pulse(0 {vdd} 20n 10p 10p 100n)
-vcp4 cps4 0 pulse(0 {vdd} 20n 10p 10p 100n)
-vcp5 cps5 0 {vdd}
-vcp6 cp6s 0 0
+vcp1 cps1 0 pwl(
++ 0 0 20n 0 20.010n {vdd} 20.020n {vdd} 20.040n {vdd} 20.060n {vdd} 20.080n {vdd} 20.100n {vdd} 20.120n {vdd}
++ 20.140n {vdd} 20.160n {vdd} 20.180n {vdd} 20.200n {vdd} 20.220n {vdd} 20.240n {vdd} 20.260n {vdd}
++ 20.280n {vdd} 20.300n {vdd} 120n {vdd} 120.010n 0 120.020n 0 120.040n 0 120.060n 0 120.080n 0 120.100n 0
++ 120.120n 0 120.140n 0 120.160n 0 120.180n 0 120.200n 0 120.220n 0 120.240n 0 120.260n 0 120.280n 0 120.300n 0)
+vcp2 cps2 0 pwl(
++ 0 0 20n 0 20.010n {vdd} 120n {vdd} 120.010n 0)
+vcp3 cps3 0 pwl(
++ 0 0 20n 0 20.010n {vdd} 120n {vdd} 120.010n 0)
+vcp4 cps4 0 pwl(
++ 0 {vdd} 20n {vdd} 20.010n 0 120n 0 120.010n {vdd})
+vcp5 cps5 0 pwl(
++ 0 0 20n 0 20.010n {vdd} 120n {vdd} 120.010n 0)
+vcp6 cps6 0 0
 vcn0 cns0 0 {vdd}
 vcn1 cns1 0 0
 vcn2 cns2 0 0
@@ -26,7 +36,7 @@ rcp2 cps2 cp2 1k
 rcp3 cps3 cp3 1k
 rcp4 cps4 cp4 1k
 rcp5 cps5 cp5 1k
-rcp6 cp6s cp6 1k
+rcp6 cps6 cp6 1k
 rcn0 cns0 cn0 1k
 rcn1 cns1 cn1 1k
 rcn2 cns2 cn2 1k
@@ -35,22 +45,6 @@ rcn4 cns4 cn4 1k
 rcn5 cns5 cn5 1k
 rcn6 cns6 cn6 1k
 
-* code wiring from the logic
-cwp0 cp0 0 {2f*cap_scale}
-cwp1 cp1 0 {2f*cap_scale}
-cwp2 cp2 0 {2f*cap_scale}
-cwp3 cp3 0 {2f*cap_scale}
-cwp4 cp4 0 {2f*cap_scale}
-cwp5 cp5 0 {2f*cap_scale}
-cwp6 cp6 0 {2f*cap_scale}
-cwn0 cn0 0 {2f*cap_scale}
-cwn1 cn1 0 {2f*cap_scale}
-cwn2 cn2 0 {2f*cap_scale}
-cwn3 cn3 0 {2f*cap_scale}
-cwn4 cn4 0 {2f*cap_scale}
-cwn5 cn5 0 {2f*cap_scale}
-cwn6 cn6 0 {2f*cap_scale}
-
 xladder cp0 cp1 cp2 cp3 cp4 cp5 cp6 cn0 cn1 cn2 cn3 cn4 cn5 cn6 vrefp vrefn vdd vddq 0 vref_ladder
 
 * four slicer reference inputs on each line
@@ -58,7 +52,7 @@ cslicersp vrefp 0 {12f*cap_scale}
 cslicersn vrefn 0 {12f*cap_scale}
 
 .control
-tran 10p 220n
+tran 0.5n 220n
 
 meas tran low find v(vrefp) at=19n
 meas tran high find v(vrefp) at=119n
@@ -67,13 +61,14 @@ let swing = high - low
 let step_size = swing/30
 let rise63 = low + 0.632*swing
 let fall63 = high - 0.632*(high - back)
-let rise_band_low = high - step_size/2
-let fall_band_high = back + step_size/2
+let rise_band = high - step_size/2
+let fall_band = back + step_size/2
 meas tran t_rise63 when v(vrefp)=rise63 rise=1 from=20n
 meas tran t_fall63 when v(vrefp)=fall63 fall=1 from=120n
-meas tran t_rise_in when v(vrefp)=rise_band_low rise=last from=20n to=119n
-meas tran t_fall_in when v(vrefp)=fall_band_high fall=last from=120n to=219n
+meas tran t_rise_in when v(vrefp)=rise_band rise=last from=20n to=119n
+meas tran t_fall_in when v(vrefp)=fall_band fall=last from=120n to=219n
 
+* time constant from the 63 % point, settling to half a step, worse edge of the two
 let tau_rise = t_rise63 - 20n
 let tau_fall = t_fall63 - 120n
 let settle_rise = t_rise_in - 20n

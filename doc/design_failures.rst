@@ -60,6 +60,31 @@ PMOS loads doubled the receiver's duty error
    *Cause:* mismatch of the PMOS loads added to that of the input pair.
    *Fix:* resistor loads, leaving 5.0 ps per sigma, of which 4.6 ps is the input pair.
 
+Transmitter
+-----------
+
+Data devices on top of the mux branches
+   *Symptom:* at ss, 5.3 ps of pattern jitter at the mux output, and lanes 0 and 2 were 0.9 ps slower than lanes 1
+   and 3.
+   *Cause:* a shut branch's inner node stayed tied to ``y`` or ``yb`` through its data pair, so each retime latch
+   flip dumped charge onto the output.
+   *Fix:* the opening clock switches sit on top, one on each side. Jitter at ss fell to 1.03 ps and the lane spread
+   to 0.09 ps.
+
+Word clock sampled by a latch closing on its own edge
+   *Symptom:* with ``word_clk`` 15 ps early, 40 of 80 bits were wrong at tt.
+   *Cause:* the frame latch on ``ck180`` closed at the ``ck0`` rise, exactly when ``word_clk`` rises.
+   *Fix:* ``word_clk`` is taken on ``ck90`` first. A skew of +-40 ps now passes at every corner.
+
+Weak mux load
+   *Symptom:* ``y`` reached only 596 mV in mid-bit at tt, with 4.6 ps of jitter.
+   *Fix:* the PMOS load has two fins.
+
+Lane spread that followed the pattern
+   *Symptom:* the same circuit gave a lane spread of 1.98 ps over 8 words and 1.15 ps over 16 words at ss.
+   *Cause:* each lane carried a different part of the PRBS7 sequence.
+   *Fix:* the mux bench compares a 508-bit window, so every lane carries each PRBS7 position once.
+
 Slicer
 ------
 
@@ -94,6 +119,26 @@ Slow SR latch
    *Cause:* ``qb`` could fall only after ``q`` had risen through its weak triode load.
    *Fix:* a pseudo-NMOS NOR latch behind skewed inverters, so a set or reset pulls one output down directly. The
    clock edge to the output crossing takes 35 to 43 ps at ss.
+
+References
+----------
+
+One operating point per ladder code failed
+   *Symptom:* each operating point of the code sweep needed gmin stepping, and at ff some codes failed every
+   fallback, code 33 even from a fresh parse.
+   *Cause:* the BSIM-CMG cards here carry junction diodes with no step limiting, so Newton iterations wander.
+   *Fix:* the sweep is one transient started from a single operating point.
+
+Transient stopped at code edges
+   *Symptom:* "timestep too small" 10 to 200 ps after a code edge, once steps of about 13 ps straddled a decoder
+   switching. Gear integration, shunts and slower ramps did not cure it.
+   *Fix:* the code sources carry extra time points 20 ps apart for 0.3 ns after each edge, which keeps the steps at
+   8 ps or less through the switching.
+
+Leakage of the off switches at ss
+   *Symptom:* at ss and 125 C the step from code 63 to 64 is only 2.37 mV, and the top codes read up to 0.89 mV low.
+   *Cause:* wide PMOS switches with no gate drive leak through the selected path.
+   *Fix:* none. The ladder stays monotonic with margin, and the error is 1 mV or less.
 
 Lane bench
 ----------

@@ -21,8 +21,8 @@ plan added the cases S1 to S4. The last column names the test or run that covers
      - high
      - The lane bench extracts each of its own slicers (raw offset and trim gain, same instance paths and seed as the
        lane), runs the calibration loop on that model and applies the codes it finds.
-     - Lane bench at every corner prints each slicer's residual at its applied code. The pytest of the model's
-       per-slicer offset against extraction waits for the model (``model``).
+     - Lane bench at every corner prints each slicer's residual at its applied code (worst 6.56 mV at tt). The
+       pytest of the model's per-slicer offset against extraction waits for the model (``model``).
    * - R2
      - A PRBS checker locks on an all-zero stream, and PRBS locks at any rotation, so a closed eye stuck at 0 reads
        as trained.
@@ -56,12 +56,12 @@ plan added the cases S1 to S4. The last column names the test or run that covers
      - Combinational selectors form a ring of four, so an in-band sample ripples through stale decisions.
      - medium
      - A pn latch after each selector, SR latches that hold through precharge, and two-stage retiming.
-     - ``rx_dfe_tb.sp`` with runs of in-band samples, checking every word.
+     - ``rx_dfe_tb.sp`` with 32 runs of 3 to 10 in-band samples: 0 word errors at tt, ss and ff.
    * - R8
      - A 340 UI lane left fewer than 254 compared bits after latency and partial words.
      - high
      - At least 400 UI, latency and rotation found against the sent words, only aligned bits counted.
-     - Lane bench (480 UI), which logs its latency and ``prbs_bits``.
+     - Lane bench (416 UI of data), which logs its latency and ``prbs_bits`` (384 bits at tt).
    * - R9
      - The model's 1e-12 eye was compared with a noiseless transistor eye.
      - high
@@ -76,27 +76,32 @@ plan added the cases S1 to S4. The last column names the test or run that covers
      - At 0.665 V an LVT FinFET may be slower cold, which no locked corner covers.
      - medium
      - A drain-current sweep at ss settles it.
-     - ``device_sweep_tb.sp``, result in the datasheet.
+     - ``device_sweep_tb.sp``. At ss, -40 C gives less drain current than 125 C below about 0.46 V of gate drive
+       (NMOS 2.78 against 4.55 uA at 0.33 V), so the slow corner needs a cold member. That corner is a change of the
+       locked corners and waits (``cold_slow_corner``).
    * - R12
      - Each switched trim net's wire load outweighs several units, so binary weights are not monotonic.
      - high
      - Each weight is built from unit branches with their own wire.
-     - Trim sweep of one slicer over 63 codes at 0.15 fF and 0.30 fF of wire.
+     - ``trim_sweep_tb.sp``: one slicer over 63 codes. At 0.15 fF of wire it is monotonic with steps of at most
+       4.38 mV (tt), 4.63 mV (ss) and 4.63 mV (ff); at 0.30 fF, at most 4.63 mV (tt) and 4.88 mV (ss). The 0.30 fF
+       run at ff was not made.
    * - R13
      - A cal switch unlike the data path turns kickback into offset that returns in mission mode.
      - high
      - Data and cal paths use the same switch, and the reference input sees an identical one.
-     - ``slicer_cal_tb.sp``: trimmed in cal mode, measured in data mode from a 20 ohm, 180 fF source.
+     - ``slicer_cal_tb.sp``: a 30 mV offset trimmed in cal mode and measured in data mode from a 20 ohm, 180 fF
+       source leaves 4.10 mV (tt), 2.93 mV (ss) and 1.37 mV (ff).
    * - R14
      - A deep switch tree settles in about 100 ns into 1 pF, so LMS overshoots.
      - medium
      - Tree sized for a time constant under 20 ns.
-     - ``ladder_settle_tb.sp`` at ss.
+     - ``ladder_settle_tb.sp`` at ss: the worst 30-code step settles with a time constant of 8.0 ns.
    * - R15
      - A two-level 4:1 tree gives unequal paths and deterministic jitter.
      - low
      - One level of four branches.
-     - ``tx_mux4to1_tb.sp``: four edge delays at ss.
+     - ``tx_mux4to1_tb.sp``: the four lanes' edge delays lie within 0.10 ps at ss.
    * - S1
      - Sign-sign LMS settles on the medians of the levels, so bring-up reports a trained lane on an eye closed by
        rare residual ISI and crosstalk.
@@ -110,7 +115,8 @@ plan added the cases S1 to S4. The last column names the test or run that covers
      - high
      - The lane bench runs the in-band DFE pattern on its own ``rx_dfe`` and adds those word errors to
        ``prbs_errors``.
-     - Lane bench at every corner.
+     - ``rx_dfe_tb.sp`` shows the case: with one lane's selector inputs swapped it reads 2 errors in 2 words. Its
+       run inside the lane bench waits (``dfe_in_band``).
    * - S3
      - With only 0x00FF known, LMS measures h1 + h2 + h3 + h4 and one slicer pair sets two levels.
      - high

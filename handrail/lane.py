@@ -439,7 +439,7 @@ def main():
 
 def report(corner, launch, clock, cal, settings, result, draws):
     print(f"lane at {corner.name}: {len(draws)} transistors, each with its own threshold draw (seed lane-{corner.seed})")
-    blocks = Counter(".".join(name.split(".")[1:3]) for name in draws)
+    blocks = Counter(".".join(name.split(".")[1:-1][:2]) for name in draws)
     for block, count in sorted(blocks.items()):
         print(f"  {block:16s} {count:5d} transistors")
     for (p, b), volts in sorted(launch["levels"].items()):

@@ -25,14 +25,52 @@ divider and selector on the fast path is differential pseudo-NMOS with PMOS trio
 
 ## Results
 
+Figures from transistors come from ngspice on the schematic netlists (nothing analog is drawn on ASAP7), with 0.15 fF
+of wire on each local net and a fixed-seed 15 mV threshold mismatch on every transistor of the lane. ngspice
+transient is noiseless, so a lane run shows the deterministic eye over the bits it simulated and proves no error
+rate. The lane figures below come from `make lane CORNER=tt` (`signoff sim signoff/dq_slice.toml lane --corner tt`)
+on the commit of 2026-12-20 that added the first-cut blocks; the block figures from each bench named, at the corner
+given, on the same commit.
+
 | Figure | Value | Source | Run |
 |---|---|---|---|
-| PRBS7 errors, typical corner | see below | transistors | `make lane CORNER=tt` |
+| PRBS7 errors, 16 Gb/s, through pads and channel, 8 DQ switching | 0 of 384 bits compared | transistors | lane, tt |
+| Latency, word in to word out | 1825 ps (34 bits, rotation 2) | transistors | lane, tt |
+| Inner eye at the sampling instants, against the DFE-selected threshold | 176.7 mV | transistors | lane, tt |
+| Worst slicer residual offset at its applied trim code | 6.56 mV | transistors | lane, tt |
+| Energy, victim branches and one eighth of WCK | 0.333 pJ/bit (5.35 mW) | transistors | lane, tt |
+| StrongARM resolve, +-10 mV to full swing | 33.3 ps | transistors | `strongarm_tb.sp`, ss |
+| Ladder step (largest), monotonic, h1 range | 3.23 to 3.47 mV, 0 falling steps, 165 to 184 mV | transistors | `ladder_tb.sp`, tt ss ff |
+| Termination power, TX held at zeros | 6.10 mW | transistors | `term_zeros_tb.sp`, tt |
+| TX mux edge spread over the four lanes | 0.10 ps | transistors | `tx_mux4to1_tb.sp`, ss |
+| Channel loss at 8 GHz, Z0, delay | 6.00 dB, 40.2 ohm, 99.9 ps | SPICE channel | `tests/test_channel.py` |
 
-Every figure names the run that made it. Figures marked "transistors" come from ngspice on the schematic netlists
-(no layout is drawn on ASAP7), with 0.15 fF of wire on each local net and a fixed-seed 15 mV threshold mismatch on
-every transistor. ngspice transient is noiseless, so a lane run shows the deterministic eye over the bits it
-simulated and proves no error rate.
+The lane at ss and ff, the eye model, the slicer mismatch bench, the divider bench and the logic are not built or
+not closed yet. Each such row is listed with its reason in `signoff/pending`.
+
+The lane's power by branch at tt, over two whole PRBS7 periods:
+
+| Branch | mW |
+|---|---|
+| TX core (16:4 stage, 4:1 mux, predriver) | 0.273 |
+| TX driver, through its own sense source | -0.020 |
+| Termination | 3.104 |
+| RX core (slicers, DFE, deserializer) | 0.699 |
+| RX clock path (WCK receiver, divider, buffers) | 0.386 |
+| VREF ladder | 0.097 |
+| One eighth of the WCK drivers and terminations | 0.795 |
+
+The TX phases come from the controller's clock generator outside the slice and are not counted. The driver branch
+reads slightly negative because the pad overshoots VDDQ on long runs of ones and returns current through the
+pull-up.
+
+### Simulation cost
+
+The lane deck holds 2,500 transistors and simulated 451 UI in 3,402 CPU s, about 7.5 CPU s a bit, with a peak
+ngspice size of 51 MB as ngspice itself reports it (the run was not wrapped in `/usr/bin/time -v`). The whole lane
+bench at tt, with its launch, clock and slicer-extraction runs, took 67 CPU minutes. Static devices dominate the
+count: the eight slicers hold 1,064 transistors, of which 832 are trim switches and their enable gates, and the
+VREF ladder's switch trees hold 506. The deserializer holds 304 and the 16:4 stage 236.
 
 ## Set-up
 
