@@ -158,3 +158,12 @@ Positive trim codes did nothing in the extraction decks
    *Cause:* the extraction decks started from zero volts, and the minimum-size NAND that disables the unused side's
    trim switches had not charged their gates by the first clock edge, so both sides were loaded.
    *Fix:* each extraction starts from the operating point of its own slicer bank at its own codes.
+
+Fast corner stops in the clock-path deck
+   *Symptom:* at ff (-40 C) the lane bench's clock-path deck stops 0.5 to 0.7 ns into the run with "timestep too
+   small" on ``dq_far``, at the 3 ps maximum step that the lane decks use. A 180 fF pad on ``dq_far`` did not help,
+   nor did Gear integration or a larger gmin. With a 1 ps maximum step the same deck runs through.
+   *Cause:* not isolated yet. The node carries the termination switch and the eight slicers' input switches, and
+   the run starts from zero volts.
+   *Fix:* open. A 1 ps step at ff would double the lane's CPU time, so the lane at ff waits under the PRBS7 row of
+   ``signoff/pending``.

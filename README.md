@@ -70,7 +70,23 @@ The lane deck holds 2,500 transistors and simulated 451 UI in 3,402 CPU s, about
 ngspice size of 51 MB as ngspice itself reports it (the run was not wrapped in `/usr/bin/time -v`). The whole lane
 bench at tt, with its launch, clock and slicer-extraction runs, took 67 CPU minutes. Static devices dominate the
 count: the eight slicers hold 1,064 transistors, of which 832 are trim switches and their enable gates, and the
-VREF ladder's switch trees hold 506. The deserializer holds 304 and the 16:4 stage 236.
+VREF ladder's switch trees hold 506. The deserializer holds 304 and the 16:4 stage 236. The lane decks use a 3 ps
+maximum time step. Against a 1 ps step this moved the slicer clock edges by 0.5 ps in the clock-path deck at tt and
+halved its run time; a 5 ps step stopped the run.
+
+## Codes
+
+Codes are static CMOS levels during a lane run. Both signed codes are sign-magnitude, so the logic drives the pins
+with exactly these bits.
+
+| Code | Pins | Encoding | Polarity |
+|---|---|---|---|
+| Slicer offset trim | `trim[5:0]` (`t5` to `t0` on `rx_slicer`) | `t5` sign (1 negative), `t4..t0` magnitude 0 to 31 | a positive code raises the slicer's threshold, about 3.3 mV a step at tt |
+| WCK duty trim | `duty[4:0]` | `duty4` sign (1 negative), `duty3..duty0` magnitude 0 to 15 | a positive code lengthens the high time of `ck8`, about 1 ps a step |
+| VREF taps | `code_p[6:0]`, `code_n[6:0]` | binary tap index | tap voltage 0.40 x VDDQ + code x 0.6 x VDDQ / 127 |
+| DFE force | `force[1:0]` | `0x` normal, `10` every lane takes VREF-h1, `11` every lane takes VREF+h1 | |
+| Calibration | `cal` | 1 ties each slicer's input to its own reference line | |
+| Termination | `odt_en` | 1 switches on 40 ohm to VDDQ | |
 
 ## Set-up
 
