@@ -355,14 +355,11 @@ def measure_lane(corner, words, data, launch, settings):
     result["latency_ps"] = (falls[lag // 16] - T0) * 1e12
 
     # inner eye at each slicer's sampling instant, against the selected threshold
-    instants, slicer = [], []
-    for k, name in enumerate(PHASES):
+    instants = []
+    for name in PHASES:
         rises = waves.crossings(t, data[f"v(xrx.{name})"], vdd / 2, "rise")
-        rises = rises[(rises > T0 + 4 * WORD) & (rises < t[-1] - WORD)]
-        instants += list(rises)
-        slicer += [k] * len(rises)
-    order = np.argsort(instants)
-    instants = np.array(instants)[order]
+        instants += list(rises[(rises > T0 + 4 * WORD) & (rises < t[-1] - WORD)])
+    instants = np.sort(instants)
     index = np.rint((instants - launch["first_bit_time"]) / UI).astype(int)
     inside = (index >= 1) & (index < len(sent))
     instants, index = instants[inside], index[inside]
