@@ -31,6 +31,6 @@ Cslavehold slavehold vss {cwire}
 * start-up
 * without mismatch the divider can power up with i equal to ib and leave that state only on
 * rounding error. a weak pull on ib breaks the tie and moves the ib edges by under 0.1 ps
-Rstart ib vss {2meg*res_scale}
+Rstart ib vss {2meg*res_scale} $ weak enough to move the ib edges by under 0.1 ps
 
 .ends clk_div2

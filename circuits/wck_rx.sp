@@ -3,12 +3,12 @@
 * input coupling and gate bias
 * each gate is biased by its own divider, so the wck common mode drops out and the duty
 * trim works as an offset between the two gates, which the wck slope turns into time
-Ccouplep wck gatep {30f*cap_scale}
-Ccouplen wckb gaten {30f*cap_scale}
-Rtopp vdd gatep {15k*res_scale}
-Rbottomp gatep vss {28k*res_scale}
-Rtopn vdd gaten {15k*res_scale}
-Rbottomn gaten vss {28k*res_scale}
+Ccouplep wck gatep {30f*cap_scale} $ passes 8 ghz to the gate with little loss against the bias divider
+Ccouplen wckb gaten {30f*cap_scale} $ matches ccouplep
+Rtopp vdd gatep {15k*res_scale} $ with rbottomp sets 0.65 x vdd, 9.8k so the bias settles within a ns
+Rbottomp gatep vss {28k*res_scale} $ with rtopp sets 0.65 x vdd
+Rtopn vdd gaten {15k*res_scale} $ matches rtopp
+Rbottomn gaten vss {28k*res_scale} $ matches rbottomp
 Cgatep gatep vss {cwire}
 Cgaten gaten vss {cwire}
 
@@ -18,8 +18,8 @@ Cgaten gaten vss {cwire}
 Ninp ampn gatep tail vss nmos_lvt l=21n nfin=8 $ small-signal gain near 3 at 8 ghz into 5k
 Ninn ampp gaten tail vss nmos_lvt l=21n nfin=8 $ matches ninp
 Ntail tail vdd vss vss nmos_lvt l=21n nfin=12 $ triode tail, about 130 ua at tt
-Rloadn vdd ampn {5k*res_scale}
-Rloadp vdd ampp {5k*res_scale}
+Rloadn vdd ampn {5k*res_scale} $ gain of the pair at 8 ghz without a pmos load's offset
+Rloadp vdd ampp {5k*res_scale} $ matches rloadn
 Campn ampn vss {cwire}
 Campp ampp vss {cwire}
 Ctail tail vss {cwire}
@@ -53,10 +53,10 @@ Nsignn signb duty4 vss vss nmos_lvt l=21n nfin=1 $ static code, minimum
 Nsignp signb duty4 vdd vdd pmos_lvt l=21n nfin=1 $ static code, minimum
 Csignb signb vss {cwire}
 
-Rtrimn0 gaten trimn0 {820k*res_scale}
-Rtrimn1 gaten trimn1 {410k*res_scale}
-Rtrimn2 gaten trimn2 {205k*res_scale}
-Rtrimn3 gaten trimn3 {102.5k*res_scale}
+Rtrimn0 gaten trimn0 {820k*res_scale} $ duty lsb, about 5 mv of gate offset, 1 ps
+Rtrimn1 gaten trimn1 {410k*res_scale} $ twice the lsb weight
+Rtrimn2 gaten trimn2 {205k*res_scale} $ four times the lsb weight
+Rtrimn3 gaten trimn3 {102.5k*res_scale} $ eight times the lsb weight
 Nbitn0 trimn0 duty0 sinkn vss nmos_lvt l=21n nfin=1 $ on resistance under 1 percent of its branch
 Nbitn1 trimn1 duty1 sinkn vss nmos_lvt l=21n nfin=2 $ fins scale with the weight so the ratios stay binary
 Nbitn2 trimn2 duty2 sinkn vss nmos_lvt l=21n nfin=4 $ fins scale with the weight so the ratios stay binary
@@ -68,10 +68,10 @@ Ctrimn2 trimn2 vss {cwire}
 Ctrimn3 trimn3 vss {cwire}
 Csinkn sinkn vss {cwire}
 
-Rtrimp0 gatep trimp0 {820k*res_scale}
-Rtrimp1 gatep trimp1 {410k*res_scale}
-Rtrimp2 gatep trimp2 {205k*res_scale}
-Rtrimp3 gatep trimp3 {102.5k*res_scale}
+Rtrimp0 gatep trimp0 {820k*res_scale} $ duty lsb, about 5 mv of gate offset, 1 ps
+Rtrimp1 gatep trimp1 {410k*res_scale} $ twice the lsb weight
+Rtrimp2 gatep trimp2 {205k*res_scale} $ four times the lsb weight
+Rtrimp3 gatep trimp3 {102.5k*res_scale} $ eight times the lsb weight
 Nbitp0 trimp0 duty0 sinkp vss nmos_lvt l=21n nfin=1 $ matches nbitn0
 Nbitp1 trimp1 duty1 sinkp vss nmos_lvt l=21n nfin=2 $ matches nbitn1
 Nbitp2 trimp2 duty2 sinkp vss nmos_lvt l=21n nfin=4 $ matches nbitn2

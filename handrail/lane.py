@@ -336,7 +336,7 @@ def run_lane(corner, folder, settings, launch, count):
     return words, data, draws
 
 
-def measure_lane(corner, words, data, launch, settings):
+def measure_lane(corner, words, data, launch):
     t = data["time"]
     vdd = corner.vdd
     result = {}
@@ -429,7 +429,7 @@ def main():
     settings["wck_rise"] = T0 + ((launch["centre"] - T0 - edge) % UI)
 
     words, data, draws = run_lane(corner, folder / "lane", settings, launch, options.words)
-    result = measure_lane(corner, words, data, launch, settings)
+    result = measure_lane(corner, words, data, launch)
 
     report(corner, launch, clock, cal, settings, result, draws)
 
@@ -441,6 +441,7 @@ def report(corner, launch, clock, cal, settings, result, draws):
         print(f"  {block:16s} {count:5d} transistors")
     for (p, b), volts in sorted(launch["levels"].items()):
         print(f"level L{b}{p} (bit {b} after {p}) {volts * 1e3:.1f} mV")
+    print(f"far-pad bits of the launch run against the sent stream: {launch['launch_errors']} errors")
     print(f"vref_mv = {launch['vref'] * 1e3:.2f}")
     print(f"h1_mv = {launch['h1'] * 1e3:.2f}")
     print(f"code_p = {settings['code_p']}")

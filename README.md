@@ -45,8 +45,10 @@ given, on the same commit.
 | TX mux edge spread over the four lanes | 0.10 ps | transistors | `tx_mux4to1_tb.sp`, ss |
 | Channel loss at 8 GHz, Z0, delay | 6.00 dB, 40.2 ohm, 99.9 ps | SPICE channel | `tests/test_channel.py` |
 
-The lane at ss and ff, the eye model, the slicer mismatch bench, the divider bench and the logic are not built or
-not closed yet. Each such row is listed with its reason in `signoff/pending`.
+In the whole sign-off run (`signoff run signoff/dq_slice.toml`, same date) the lane at ss also compared 384 bits
+with 0 errors, with a 126.1 mV inner eye and a worst slicer residual of 7.19 mV. At ff the lane stops in its
+clock-path deck before any bit is compared. That, the eye model, the slicer mismatch bench, the divider bench and
+the logic are not closed or not built yet, and each such row is listed with its reason in `signoff/pending`.
 
 The lane's power by branch at tt, over two whole PRBS7 periods:
 
