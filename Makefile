@@ -1,7 +1,7 @@
 CORNER ?= tt
 CONFIG := signoff/dq_slice.toml
 
-.PHONY: lane blocks test signoff wireload eye logic datasheet
+.PHONY: lane blocks test signoff wireload eye logic rtl datasheet
 
 lane:
 	signoff sim $(CONFIG) lane --corner $(CORNER)
@@ -23,8 +23,20 @@ wireload:
 eye:
 	@echo "make eye: the statistical eye model is not built yet (signoff/pending: dq_slice:spec:eye_height, model)" >&2; exit 1
 
+RTL := $(sort $(wildcard logic/rtl/*.sv))
+LOGIC_OUT := build/logic
+
+rtl:
+	verilator --lint-only -Wall --top-module dq_logic -GWIDTH=16 $(RTL)
+	verilator --lint-only -Wall --top-module dq_logic -GWIDTH=8 $(RTL)
+	mkdir -p build
+	TMPDIR=/tmp yosys -q -l build/synth.log -s logic/synth.ys
+	grep -A40 "=== dq_logic ===" build/synth.log | grep -i -E "cells|dff|latch" | head -5
+
 logic:
-	@echo "make logic: the logic and its cocotb bench are not built yet (signoff/pending: dq_slice:spec:logic_bench, logic)" >&2; exit 1
+	python3 logic/tb/run.py
+	python3 logic/tb/reset_test.py
+	python3 logic/tb/plot_training.py $(LOGIC_OUT)/width16/training_trace.csv doc/training_trace.png
 
 datasheet:
 	@echo "make datasheet: the datasheet generator is not built yet (signoff/pending: datasheet)" >&2; exit 1

@@ -3,8 +3,9 @@ Design review
 
 The plan was reviewed before design by readers who had only the specification, the plan and the locked limits. Each
 finding below was worked as a concrete failing case, and the plan was changed where it held. A second reading of the
-plan added the cases S1 to S4. The last column names the test or run that covers each finding, or the row of
-``signoff/pending`` under which it waits while its part is not built.
+plan added the cases S1 to S4, and a reading of the plan as revised after the first lane added R16 to R20. The last
+column names the test or run that covers each finding, or the row of ``signoff/pending`` under which it waits while
+its part is not built.
 
 .. list-table::
    :header-rows: 1
@@ -28,7 +29,8 @@ plan added the cases S1 to S4. The last column names the test or run that covers
        as trained.
      - high
      - Lock needs a nonzero state and the expected density of ones. Alignment uses a word of unique rotation.
-     - Waits for the logic (``prbs_chk``, ``word_align``).
+     - Logic bench cases ``stuck_patterns`` (all zeros, all ones and inverted data end failed) and ``rotations``
+       (every rotation, 0 to 15 and 0 to 7, delivers the sent words), at WIDTH 16 and 8.
    * - R3
      - Capacitive trim gain follows the input pair's overdrive, so a trim set at VREF is wrong at VREF +- h1.
      - high
@@ -39,7 +41,8 @@ plan added the cases S1 to S4. The last column names the test or run that covers
      - One logic clock for two word clocks crosses an untimed boundary, and a stopped WCK freezes every time-out.
      - high
      - Sequencer and time-outs on the reference clock, checker and alignment on the RX word clock, handshake crossing.
-     - Waits for the logic (``bringup_seq``).
+     - Logic bench cases ``stopped_word_clock`` (the offset step fails on its time-out at the expected ``clk``
+       count) and ``word_clock_phases`` (six start phases of ``rx_word_clk`` against ``clk``), at WIDTH 16 and 8.
    * - R5
      - Shared supplies put other slices' current into the energy figure, and WCK's share was missing.
      - high
@@ -108,7 +111,8 @@ plan added the cases S1 to S4. The last column names the test or run that covers
      - high
      - Any PRBS error after lock, over a stated bit count, fails bring-up. A logic case with well separated medians
        and a closed inner eye.
-     - Waits for the logic (``bringup_seq``).
+     - Logic bench case ``rare_isi``: main cursor 60 mV with 30 codes between the medians, residual ISI and
+       crosstalk closing the inner eye on rare patterns; bring-up must end failed.
    * - S2
      - With the selector inputs swapped, the open 6 dB eye still gives zero lane errors, and no row reads the DFE
        bench.
@@ -121,10 +125,48 @@ plan added the cases S1 to S4. The last column names the test or run that covers
      - With only 0x00FF known, LMS measures h1 + h2 + h3 + h4 and one slicer pair sets two levels.
      - high
      - The PRBS7 checker locks with normal decisions before LMS and then runs free as the bit reference.
-     - Waits for the logic (``vref_lms``).
+     - Logic bench case ``post_cursors``: h1 30 mV with h2 to h4 of 12, 6 and 4 mV; the trained h1 must lie within
+       one ladder code of 30 mV.
    * - S4
      - A "6-bit signed" code read as two's complement by the logic and as sign-magnitude by the circuit.
      - high
      - Sign-magnitude is the defined encoding of ``trim`` and ``duty`` (datasheet port table). The lane will drive the
        code pins with the raw RTL output bits.
-     - Encoding in the circuits and the lane bench now. The raw-bit connection waits for the logic (``offset_cal``).
+     - The logic bench reads ``trim`` and ``duty`` from the RTL's pins on every ``clk`` cycle of every case and
+       fails a case on a negative zero or on a calibration step of more than one code (a two's complement -1 reads
+       as -31). The lane model decodes the pins as sign-magnitude (``tests/test_lanemodel.py``). The lane's own use
+       of the raw bits waits (``logic_trim_bits``).
+   * - R16
+     - The model held one raw offset and trim gain per slicer, taken at the reset lines, so the calibration at the
+       trained thresholds would return the first codes while h1 moved the lines by about 40 mV, leaving 9 to 15 mV.
+     - high
+     - Each slicer's raw offset and trim gain are tables in line voltage (about five points from 0.55 x VDDQ to
+       VDDQ), interpolated by the model.
+     - ``tests/test_lanemodel.py`` (interpolation between table points) and logic bench case
+       ``line_dependent_offsets`` (the second calibration moves the codes and leaves every residual within one
+       step). The extraction at five line voltages on the transistors waits (``model``).
+   * - R17
+     - A fault in a block the model reads, run alone in a copy, leaves the eye unchanged when the model bench reads
+       block results made elsewhere.
+     - medium
+     - The ``model`` bench runs each block deck it reads inside its own command at the corner and keeps nothing.
+     - Waits for the model bench and the faults (``model``, ``fault_circuit_model``).
+   * - R18
+     - Paced LMS updates at 20 ns with the two lines moving in turn need 27,700 UI of training, over the stretch
+       limit of 20,000 UI.
+     - medium
+     - Updates paced by the measured 8 ns ladder time constant, the two lines interleaved, coarse then fine steps,
+       LMS starting from h1 = 30 mV.
+     - Logic bench case ``normal`` prints the training time in UI against the budget, and ``doc/training_trace.png``
+       shows the paced updates. The ``model`` bench's ``training_ui`` waits (``model``).
+   * - R19
+     - Lane segments each lose about 100 UI to settling, so five segments a corner cost twice an unsplit run.
+     - low
+     - Two segments a corner, budgeted as (254 + 100 N) UI at the measured rate.
+     - Waits for the segmented lane (``lane_segments``).
+   * - R20
+     - Running the duty loop on transistors for each of 16 seeds makes the divider row the longest run of CI.
+     - medium
+     - Per seed, two extraction runs and one check run of the code the duty-calibration algorithm finds, seeds side
+       by side.
+     - Waits for the divider bench (``dq_slice:spec:divider_quadrature``).
