@@ -1,6 +1,7 @@
 import argparse
 import json
 import os
+import re
 import shutil
 import sys
 import xml.etree.ElementTree as ElementTree
@@ -37,8 +38,12 @@ def read_results(width, folder):
     xml = folder / "results.xml"
     if not xml.exists():
         fail(f"no results at WIDTH {width}; the simulation did not finish (see {folder / 'sim.log'})")
+    try:
+        tree = ElementTree.parse(xml)
+    except ElementTree.ParseError as garbled:
+        fail(f"results at WIDTH {width} can't be read: {garbled}")
     outcomes = {}
-    for case in ElementTree.parse(xml).iter("testcase"):
+    for case in tree.iter("testcase"):
         failed = case.find("failure") is not None or case.find("error") is not None
         outcomes[case.get("name")] = not failed
     details = {}
@@ -79,10 +84,13 @@ def main():
         jobs = {width: pool.submit(run_width, width, top / f"width{width}", options.cases) for width in options.widths}
         results = {width: job.result() for width, job in jobs.items()}
 
+    defined = re.findall(r"@cocotb\.test\(\)\nasync def (\w+)\(", (BENCH / "test_dq_logic.py").read_text())
+    expected = options.cases or defined
     cases = failures = 0
     for width, (outcomes, details) in results.items():
-        if not outcomes:
-            fail(f"no case ran at WIDTH {width}")
+        missing = sorted(set(expected) - set(outcomes))
+        if missing:
+            fail(f"cases {', '.join(missing)} did not run at WIDTH {width}")
         for case, passed in outcomes.items():
             cases += 1
             failures += not passed
@@ -92,10 +100,12 @@ def main():
         for width, (outcomes, details) in results.items():
             normal = details.get("normal")
             if normal is None:
-                fail(f"the normal bring-up at WIDTH {width} left no record")
+                print(f"training from reset at WIDTH {width}: not recorded, the normal case stopped before it reported")
+                continue
             print(f"training from reset at WIDTH {width}: {normal['training_ui']} UI, budget {normal['budget_ui']} "
                   f"UI, stretch limit {normal['limit_ui']} UI")
-        print(f"training_ui = {results[16][1]['normal']['training_ui']}" if 16 in results else "")
+            if width == 16:
+                print(f"training_ui = {normal['training_ui']}")
     print(f"cases = {cases}")
     print(f"failures = {failures}")
 
