@@ -230,10 +230,11 @@ module bringup_seq #(
                                     phase       <= SETTLE;
                                     settle_left <= {settle, 2'b00};
                                 end else if (lms_finished) begin
+                                    // the check needs the lines well inside the eye, not within a fraction of a code
                                     step        <= STEP_CHECK;
                                     timer       <= '0;
                                     phase       <= SETTLE;
-                                    settle_left <= {settle, 2'b00};
+                                    settle_left <= 18'({settle, 1'b0});
                                 end
 
                             STEP_CHECK:

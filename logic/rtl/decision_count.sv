@@ -7,7 +7,7 @@ module decision_count #(
     input  logic                  strobe,
     input  logic [1:0]            mode,
     input  logic [1:0]            pattern,
-    input  logic [3:0]            skip,
+    input  logic                  whole,
     input  logic [15:0]           words,
     input  logic [WIDTH-1:0]      raw_word,
     input  logic [WIDTH-1:0]      aligned_word,
@@ -17,7 +17,7 @@ module decision_count #(
     output logic                  acknowledge,
     output logic                  check_word,
     output logic [19:0]           lane_ones,
-    output logic [4:0]            level_ones,
+    output logic [5:0]            level_ones,
     output logic [15:0]           check_errors
 );
 
@@ -25,6 +25,7 @@ module decision_count #(
     localparam logic [1:0] MODE_LEVEL  = 2'd1;
     localparam logic [1:0] MODE_CHECK  = 2'd2;
 
+    // a level takes 16 samples, or with whole 32, every one of its pattern in a PRBS7 period
     localparam int SAMPLES      = 16;
     localparam int OFFSET_WORDS = 4 * SAMPLES / WIDTH;
 
@@ -34,13 +35,14 @@ module decision_count #(
     logic [1:0]         active_mode;
     logic [1:0]         active_pattern;
     logic [15:0]        words_left;
-    logic [3:0]         flush_left;
-    logic [SAMPLES-1:0] remaining;
-    logic [SAMPLES-1:0] remaining_after;
+    logic [5:0]         remaining;
+    logic [5:0]         remaining_after;
+    logic [WIDTH-1:0]   wanted;
     logic [WIDTH-1:0]   preceding;
     logic [WIDTH-1:0]   match;
     logic [WIDTH-1:0]   taken;
     logic [4:0]         taken_ones;
+    logic [4:0]         taken_count;
     logic [19:0]        lane_sum;
     logic [16:0]        error_sum;
     logic               last_word;
@@ -57,25 +59,30 @@ module decision_count #(
     // per level: the first wanted bits whose predicted previous bit and bit match the pattern
     assign preceding = {predicted[WIDTH-2:0], predicted_before};
 
-    // remaining is a thermometer code, so taking a sample is a shift and the chain stays shallow
-    function automatic logic [WIDTH+SAMPLES-1:0] take(input logic [WIDTH-1:0] candidates,
-                                                      input logic [SAMPLES-1:0] wanted);
-        logic [WIDTH-1:0]   chosen;
-        logic [SAMPLES-1:0] left;
+    // the samples still wanted in this word as a thermometer code, so taking one is a shift and the
+    // chain stays shallow
+    always_comb
+        for (int j = 0; j < WIDTH; j++)
+            wanted[j] = 6'(j) < remaining;
+
+    function automatic logic [WIDTH-1:0] take(input logic [WIDTH-1:0] candidates, input logic [WIDTH-1:0] left);
+        logic [WIDTH-1:0] chosen;
         chosen = '0;
-        left   = wanted;
         for (int j = 0; j < WIDTH; j++)
             if (candidates[j] && left[0]) begin
                 chosen[j] = 1'b1;
                 left      = left >> 1;
             end
-        return {left, chosen};
+        return chosen;
     endfunction
 
     assign match = ~((preceding ^ {WIDTH{active_pattern[1]}}) | (predicted ^ {WIDTH{active_pattern[0]}}));
-    assign {remaining_after, taken} = take(match, remaining);
+    assign taken = take(match, wanted);
 
     ones_count #(.WIDTH(WIDTH), .COUNT_BITS(5)) level_count (.bits(aligned_word & taken), .count(taken_ones));
+    ones_count #(.WIDTH(WIDTH), .COUNT_BITS(5)) sample_count (.bits(taken), .count(taken_count));
+
+    assign remaining_after = remaining - 6'(taken_count);
 
     // check
     assign error_sum = 17'(check_errors) + 17'(word_errors);
@@ -86,15 +93,13 @@ module decision_count #(
     assign check_word  = state == COUNT && active_mode == MODE_CHECK && words_left != '0;
 
     // the slice's pipeline from a code pin to rx_word is under three words and the request takes at
-    // least two to cross, so one word is dropped for raw bits and one more for the aligned window;
-    // a level measurement may skip more words to start at another phase of the pattern
+    // least two to cross, so one word is dropped for raw bits and one more for the aligned window
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
             state          <= IDLE;
             active_mode    <= MODE_OFFSET;
             active_pattern <= '0;
             words_left     <= '0;
-            flush_left     <= '0;
             remaining      <= '0;
             lane_ones      <= '0;
             level_ones     <= '0;
@@ -106,8 +111,7 @@ module decision_count #(
                         active_mode    <= mode;
                         active_pattern <= pattern;
                         words_left     <= mode == MODE_OFFSET ? 16'(OFFSET_WORDS) : words;
-                        flush_left     <= mode == MODE_LEVEL ? skip : '0;
-                        remaining      <= '1;
+                        remaining      <= whole ? 6'(2 * SAMPLES) : 6'(SAMPLES);
                         lane_ones      <= '0;
                         level_ones     <= '0;
                         check_errors   <= '0;
@@ -118,10 +122,7 @@ module decision_count #(
                     end
 
                 FLUSH:
-                    if (flush_left == '0)
-                        state <= COUNT;
-                    else
-                        flush_left <= flush_left - 4'd1;
+                    state <= COUNT;
 
                 COUNT: begin
                     if (words_left != '0)
@@ -131,7 +132,7 @@ module decision_count #(
                             lane_ones <= lane_sum;
                         MODE_LEVEL: begin
                             remaining  <= remaining_after;
-                            level_ones <= level_ones + taken_ones;
+                            level_ones <= level_ones + 6'(taken_ones);
                         end
                         default:
                             if (words_left != '0)

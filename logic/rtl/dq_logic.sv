@@ -169,7 +169,7 @@ module dq_logic #(
     offset_cal offset_loop (
         .clk(clk), .rst_n(clk_rst_n), .restart(loops_restart), .start(offset_start), .enable(offset_enable),
         .busy(measure_busy), .measured(measured), .lane_ones(lane_ones),
-        .trims(trim_codes), .force_code(offset_force), .request(offset_request),
+        .trims_next(trim_codes), .force_next(offset_force), .request(offset_request),
         .finished(offset_finished), .failed(offset_failed)
     );
 
@@ -180,19 +180,21 @@ module dq_logic #(
     // levels
     logic [1:0] lms_force;
     logic [1:0] lms_pattern;
-    logic [3:0] lms_skip;
+    logic       lms_whole;
     logic       lms_request;
-    logic [4:0] level_ones;
+    logic [5:0] level_ones;
 
-    vref_lms #(.WIDTH(WIDTH)) lms_loop (
+    vref_lms lms_loop (
         .clk(clk), .rst_n(clk_rst_n), .restart(loops_restart), .start(lms_start), .second(second),
         .enable(lms_enable), .start_p(start_p), .start_n(start_n), .settle(settle),
         .busy(measure_busy), .measured(measured), .level_ones(level_ones),
-        .code_p(lms_code_p), .code_n(lms_code_n), .force_code(lms_force), .pattern(lms_pattern), .skip(lms_skip),
+        .code_p(lms_code_p), .code_n(lms_code_n), .force_next(lms_force), .pattern(lms_pattern), .request_whole(lms_whole),
         .request(lms_request), .level11(level11), .level01(level01), .level10(level10), .level00(level00),
         .finished(lms_finished), .failed_clamp(lms_failed_clamp), .failed_opening(lms_failed_opening)
     );
 
+    // the trims and the force reach the pin registers on the edge that sends the request, so the
+    // slice sees them as early as the counting side expects
     assign trained_force = offset_enable ? offset_force : lms_enable ? lms_force : 2'b00;
     assign trained_cal   = offset_enable;
 
@@ -215,7 +217,7 @@ module dq_logic #(
     logic        measure_request;
     logic [1:0]  command_mode;
     logic [1:0]  command_pattern;
-    logic [3:0]  command_skip;
+    logic        command_whole;
     logic [15:0] command_words;
     logic [16:0] check_bits_up;
 
@@ -226,12 +228,12 @@ module dq_logic #(
         if (!clk_rst_n) begin
             command_mode    <= MODE_OFFSET;
             command_pattern <= '0;
-            command_skip    <= '0;
+            command_whole   <= 1'b0;
             command_words   <= '0;
         end else if (measure_request) begin
             command_mode    <= lms_request ? MODE_LEVEL : check_request ? MODE_CHECK : MODE_OFFSET;
             command_pattern <= lms_pattern;
-            command_skip    <= lms_skip;
+            command_whole   <= lms_whole;
             command_words   <= 16'(check_bits_up >> $clog2(WIDTH));
         end
 
@@ -294,7 +296,7 @@ module dq_logic #(
 
     decision_count #(.WIDTH(WIDTH)) counter (
         .clk(rx_word_clk), .rst_n(rx_rst_n), .strobe(measure_strobe),
-        .mode(command_mode), .pattern(command_pattern), .skip(command_skip), .words(command_words),
+        .mode(command_mode), .pattern(command_pattern), .whole(command_whole), .words(command_words),
         .raw_word(rx_word), .aligned_word(aligned_word), .predicted(predicted),
         .predicted_before(predicted_before), .word_errors(word_errors),
         .acknowledge(measure_acknowledge), .check_word(check_word),

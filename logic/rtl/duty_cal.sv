@@ -13,7 +13,7 @@ module duty_cal #(
     output logic              failed
 );
 
-    localparam int SAMPLES   = 8;
+    localparam int SAMPLES   = 4;
     localparam int REVERSALS = 2;
 
     // three time constants of the detector's 2 ns average after a code step, then the synchronizer
@@ -36,12 +36,12 @@ module duty_cal #(
     logic       reversal;
     logic [1:0] reversals;
 
-    // up ^ chop asks for a higher code in both chop states; an even split means the error is inside
-    // the detector's own offset, so the code is kept
+    // up ^ chop asks for a higher code in both chop states; a split within one decision of even
+    // means the error is inside the detector's own offset and noise, so the code is kept
     assign sample   = up ^ chop;
     assign total    = ones + 5'(sample);
-    assign raise    = total > 5'(SAMPLES);
-    assign balanced = total == 5'(SAMPLES);
+    assign raise    = total > 5'(SAMPLES + 1);
+    assign balanced = total >= 5'(SAMPLES - 1) && total <= 5'(SAMPLES + 1);
     assign reversal = have_direction && raise != direction;
 
     always_ff @(posedge clk or negedge rst_n)
