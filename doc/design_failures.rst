@@ -167,3 +167,38 @@ Fast corner stops in the clock-path deck
    the run starts from zero volts.
    *Fix:* open. A 1 ps step at ff would double the lane's CPU time, so the lane at ff waits under the PRBS7 row of
    ``signoff/pending``.
+
+Logic
+-----
+
+Offset calibration stopped a step past zero
+   *Symptom:* residual offsets of up to 1.8 trim steps in the bit-level lane model.
+   *Cause:* near zero net offset the majority of 16 decisions is a coin toss, so the first code whose decision
+   turned could lie a step beyond the best one.
+   *Fix:* the calibration keeps whichever of the last two codes had the more even split of its 16 decisions, and
+   the code before the turn when both split equally.
+
+LMS levels biased at 8 bits
+   *Symptom:* at WIDTH 8 trained levels lay up to 2 codes from the medians.
+   *Cause:* 16 samples of a pattern covered only half a PRBS7 period, and the loop's own timing could start every
+   update at the same place in the sequence.
+   *Fix:* near a level an update takes 32 samples, every occurrence of its pattern in a PRBS7 period.
+
+Training over the stretch limit
+   *Symptom:* 30,096 UI from reset at WIDTH 16 and 25,280 UI at WIDTH 8 on the typical model.
+   *Cause:* each measurement spent 11 to 12 cycles of which 4 counted decisions, and the first LMS pass walked to
+   each level in 4-code steps.
+   *Fix:* the code pins and the request leave on the same edge, each first level is searched from 32 codes out in
+   8-code steps that halve at each turn, and the duty loop takes 4 decisions per chop state. Training now takes
+   19,200 UI at WIDTH 16 and 15,808 UI at WIDTH 8 (logic bench, ``make logic``, 2026-12-20).
+
+Slicer offset at L11 puts VREFP above the ladder
+   *Symptom:* in the logic bench case ``line_dependent_offsets`` (h0 85 mV, h1 70 mV, raw offsets near 50 mV,
+   trim gain following the line by 5 % per 10 mV as the review's R3 gives for ss) VREFP runs 83, 115, 123, 127 in
+   the first LMS pass and bring-up fails with a ladder clamp, at WIDTH 16 and 8.
+   *Cause:* the p slicers are trimmed at the start line (0.555 V). At L11 (0.680 V) the trim gain is 1.6 times its
+   value there, so the net offset is -19 to -34 mV and the line would settle near 0.705 V, above VDDQ.
+   *Fix:* open. Measuring each line's two levels through its own slicers (L11 and L10 on VREFP, L01 and L00 on
+   VREFN), which cancels the offset to first order about the threshold, was tried and did not help, because L11 is
+   still the first level VREFP must reach. Two fixes not yet tried: a first trim at lines near the expected
+   thresholds before LMS, and taking a clamped first level as a bound. The case stays a listed miss.

@@ -143,8 +143,10 @@ its part is not built.
      - Each slicer's raw offset and trim gain are tables in line voltage (about five points from 0.55 x VDDQ to
        VDDQ), interpolated by the model.
      - ``tests/test_lanemodel.py`` (interpolation between table points) and logic bench case
-       ``line_dependent_offsets`` (the second calibration moves the codes and leaves every residual within one
-       step). The extraction at five line voltages on the transistors waits (``model``).
+       ``line_dependent_raw_offsets`` (the second calibration moves the codes and leaves every residual within one
+       step). The case ``line_dependent_offsets``, with R3's trim-gain slope, 50 mV offsets and h1 of 70 mV, misses
+       with a ladder clamp and is listed (``dq_slice:spec:logic_bench``). The extraction at five line voltages on the
+       transistors waits (``model``).
    * - R17
      - A fault in a block the model reads, run alone in a copy, leaves the eye unchanged when the model bench reads
        block results made elsewhere.

@@ -56,7 +56,7 @@ def read_results(width, folder):
 
 
 def describe(case, width, passed, detail):
-    text = f"case {case:24s} WIDTH {width:2d}  {'passed' if passed else 'FAILED'}"
+    text = f"case {case:28s} WIDTH {width:2d}  {'passed' if passed else 'FAILED'}"
     if detail is None:
         return text + "  (no record: the case stopped before it reported)"
     extra = {key: value for key, value in detail.items() if key not in ("case", "width", "passed")}

@@ -113,12 +113,12 @@ async def closed_eye(dut):
 async def rare_isi(dut):
     """S1: medians well apart, inner eye closed by residual ISI and crosstalk on rare patterns.
 
-    At full strength the closure hits about one bit in a hundred and lock never succeeds; at 0.85 of it the errors
-    are rare enough that lock passes on a clean stretch and only the PRBS check catches them.
+    At full strength the closure can hit often enough that lock never succeeds; at 0.9 of it the errors are rare
+    enough that lock passes on a clean stretch and only the PRBS check catches them.
     """
     outcomes = {}
     passed = True
-    for strength in (1.0, 0.85):
+    for strength in (1.0, 0.9):
         params = with_cursors(
             typical_parameters(),
             (0.060, 0.030) + tuple(strength * h for h in (0.014, -0.012, 0.010, -0.008, 0.006, 0.004)),
@@ -268,3 +268,31 @@ async def line_dependent_offsets(dut):
            first_pass_residual_steps=[round(s, 2) for s in after_first] if after_first else None,
            residual_steps=[round(s, 2) for s in after_second])
     assert passed, f"first {first}, second {final}, residual steps {after_second}"
+
+
+@cocotb.test()
+async def line_dependent_raw_offsets(dut):
+    """R16: raw offsets that follow the line by 0.2 mV a mV, at the typical channel and trim gains."""
+    params = typical_parameters()
+    slicers = []
+    for index, slicer in enumerate(params.slicers):
+        slope = 0.20 if index % 2 == 0 else -0.20
+        middle = sum(slicer.line_volts) / len(slicer.line_volts)
+        offsets = tuple(value + slope * (volts - middle) for value, volts in zip(slicer.offset, slicer.line_volts))
+        slicers.append(dataclasses.replace(slicer, offset=offsets))
+    params = dataclasses.replace(params, slicers=tuple(slicers))
+    lane, status = await normal_bring_up(dut, params, 6, 333)
+
+    first = next((row["trims"] for row in reversed(lane.trace) if row["step"] == 2), None)
+    codes = lane.codes()
+    final = [signed(value, 6) for value in codes.trim]
+    vrefp, vrefn = lane.model.line_volts()
+    lines = [vrefp if s % 2 == 0 else vrefn for s in range(8)]
+    steps = [abs(lane.model.residual_mv(s, code, line)) / step_mv(lane.model, s, code, line)
+             for s, (code, line) in enumerate(zip(final, lines))]
+    moved = first is not None and first != final
+    passed = status["trained"] == 1 and moved and max(steps) <= 1
+    record("line_dependent_raw_offsets", passed,
+           outcome="trained" if status["trained"] else lane.failure_text(status), first_pass=first,
+           second_pass=final, lines=[codes.code_p, codes.code_n], residual_steps=[round(s, 2) for s in steps])
+    assert passed, f"first {first}, second {final}, residual steps {steps}"

@@ -90,11 +90,149 @@ with exactly these bits.
 | Calibration | `cal` | 1 ties each slicer's input to its own reference line | |
 | Termination | `odt_en` | 1 switches on 40 ohm to VDDQ | |
 
+## Logic
+
+`dq_logic` (SystemVerilog, `logic/rtl/`, parameter `WIDTH` = 16 or 8) trains the slice and carries its words. It
+runs in two clock domains. The reference clock `clk` runs the registers, the sequencer with its time-outs, the
+transmit pattern and the decisions of the three loops. The receive word clock `rx_word_clk` runs word alignment,
+the PRBS checker and the decision counters. Each measurement is requested from `clk` and counted on
+`rx_word_clk`, and its command and result cross by a request and acknowledge handshake through two-flip-flop
+synchronizers, so a stopped `rx_word_clk` ends in a time-out. Reset is asserted asynchronously and released
+synchronously in each domain. Both clocks run at one word a cycle (1 GHz at 16 bits).
+
+### Ports
+
+| Port | Direction | Width | Clock | Function |
+|---|---|---|---|---|
+| `clk` | in | 1 | | reference clock, always running |
+| `rst_n` | in | 1 | | reset, active low |
+| `reg_write` | in | 1 | `clk` | register write strobe |
+| `reg_addr` | in | 5 | `clk` | register address |
+| `reg_wdata` | in | 16 | `clk` | register write data |
+| `reg_rdata` | out | 16 | `clk` | read data of `reg_addr` |
+| `tx_data` | in | WIDTH | `clk` | user word, sent after training when `CTRL.user` is set |
+| `tx_word` | out | WIDTH | `clk` | word to `tx_ser16to4`, bit 0 first on the wire |
+| `rx_word_clk` | in | 1 | | word clock from `rx_des4to16` |
+| `rx_word` | in | WIDTH | `rx_word_clk` | word from `rx_des4to16`; bit j from slicer pair j mod 4 |
+| `rx_data` | out | WIDTH | `rx_word_clk` | received word after alignment |
+| `rx_valid` | out | 1 | `rx_word_clk` | `rx_data` is aligned |
+| `up` | in | 1 | none | `duty_det` decision, synchronized inside |
+| `chop` | out | 1 | `clk` | `duty_det` chop |
+| `trim` | out | 48 | `clk` | slicer s at bits 6s+5 to 6s, order 0p 0n 1p 1n 2p 2n 3p 3n |
+| `duty` | out | 5 | `clk` | WCK duty trim |
+| `code_p`, `code_n` | out | 7 each | `clk` | VREFP and VREFN taps |
+| `dfe_force` | out | 2 | `clk` | pins `force1 force0` |
+| `cal` | out | 1 | `clk` | calibration mode |
+| `odt_en` | out | 1 | `clk` | termination on |
+| `trained`, `failed` | out | 1 each | `clk` | bring-up ended well or with a failure |
+
+The code outputs carry the pin encodings of the code table above, so the slice takes the raw output bits. Every
+output except `reg_rdata` comes from a flip-flop with a reset value.
+
+### Registers
+
+Registers are 16 bits wide, and unused bits read 0.
+
+| Address | Name | Access | Reset | Fields |
+|---|---|---|---|---|
+| 0x00 | CTRL | rw | 0x0000 | bit 0 start (writing 1 restarts bring-up, reads 0), bit 1 PRBS31 instead of PRBS7, bit 2 user data after training, bit 3 override (the code pins carry the override values) |
+| 0x01 | STATUS | ro | | bit 0 busy, 1 trained, 2 failed, 3 locked, 4 aligned, bits 11:8 step, bits 15:12 cause |
+| 0x02 | ERRORS | ro | 0 | PRBS errors in the check and after it, saturating |
+| 0x03 | BITS | ro | 0 | bits compared in the check and after it, saturating |
+| 0x04 | CHECK_BITS | rw | 4096 | bits in the final PRBS check |
+| 0x05 | SETTLE | rw | 128 / WIDTH | `clk` cycles a ladder line settles after its code changes |
+| 0x06 | TRAIN_CYCLES | ro | 0 | `clk` cycles from the start of bring-up to its end, saturating |
+| 0x07 | ROTATION | ro | 0 | bits 3:0 word rotation found |
+| 0x08 to 0x0F | TRIM0P to TRIM3N | rw | 0 | read: bits 5:0 the slicer's trim pins; write: override value |
+| 0x10 | DUTY | rw | 0 | read: bits 4:0 the duty pins; write: override value |
+| 0x11 | CODE_P | rw | 83 | read: bits 6:0 the pins; write: override value and the start of VREFP |
+| 0x12 | CODE_N | rw | 65 | read: bits 6:0 the pins; write: override value and the start of VREFN |
+| 0x13 | MODE | rw | 0 | read: bits 1:0 `dfe_force`, bit 2 `cal`, bit 3 `odt_en` pins; write: override values |
+| 0x14 to 0x17 | LEVEL11, LEVEL01, LEVEL10, LEVEL00 | ro | 0 | bits 6:0 ladder code of each level, named by the previous bit and the bit |
+
+The start codes 83 and 65 set VREF to code 74 (0.525 V, the middle of the 350 mV swing below VDDQ) and h1 to
+about 30 mV.
+
+### Bring-up
+
+Bring-up starts when reset is released, and again on `CTRL.start`. Each step has its own time-out, counted in
+`clk` cycles from the step's first cycle. `failed` rises exactly that many cycles after the step began, and STATUS
+keeps the step and the cause.
+
+| Step | Name | Action | Time-out, WIDTH 16 (cycles) | Time-out, WIDTH 8 (cycles) |
+|---|---|---|---|---|
+| 1 | duty | termination on; sign-sign loop on `duty` from `up ^ chop`, equal decisions in both chop states | 512 | 1024 |
+| 2 | offset | `cal` on, lines at their start codes; each slicer steps its trim one code per majority of 16 decisions until the decision turns and keeps the code of the two with the more even split, groups p (`dfe_force` 11) and n (10) interleaved | 1024 | 2048 |
+| 3 | align | TX sends 0x00FF (0x0F at 8 bits); RX accepts the rotation that matches on four words in a row | 256 | 512 |
+| 4 | lock | TX sends PRBS; the checker loads its state and must predict 254 bits without error, with a nonzero state and the expected density of ones | 256 | 512 |
+| 5 | lms | sign-sign LMS with `dfe_force` and the checker's free-running prediction as the bit reference: VREFP finds L11 then L01, VREFN finds L00 then L10, the two lines interleaved; each first level is searched from 32 codes outside the start in 8-code steps, halving the step at each turn; updates paced by SETTLE | 2048 | 4096 |
+| 6 | offset2 | offset calibration again at the trained lines, from the present codes | 1024 | 2048 |
+| 7 | lms2 | 1-code LMS from the first-pass levels, each level the mean of its last updates; then code_p = (L10 + L11) / 2 and code_n = (L10 + 2 L01 - L11) / 2 | 1024 | 2048 |
+| 8 | check | PRBS check over CHECK_BITS bits with normal DFE decisions; any error fails | 1024 | 2048 |
+| 9 | done | `trained`; TX sends PRBS or `tx_data`, errors keep counting | | |
+
+| Cause | Meaning |
+|---|---|
+| 1 | time-out of the step in STATUS (also alignment or lock that never succeeded) |
+| 2 | a trim code reached +-31 and its decision had not turned |
+| 3 | the duty code held at +-15 |
+| 4 | a ladder code held at 0 or 127 |
+| 5 | opening L11 - L10 under 8 codes |
+| 6 | PRBS errors in the check |
+
+Levels are kept to 1/32 of a code, and each update reads the fraction of decisions off even as a part of a code.
+Near a level an update takes 32 samples of its pattern, which is every occurrence of it in a PRBS7 period.
+
+### Verification
+
+`make logic` runs the cocotb bench (`logic/tb/`, Icarus 13, cocotb 2.1) at WIDTH 16 and 8 with the bit-level
+lane model (`handrail/lanemodel.py`) in its loops, then the reset test, and draws the training trace. The model
+runs on a typical parameter set typed in from the first lane at tt, `ladder_settle_tb.sp` at ss and the design
+review's figures, with 2 mV rms of noise at the slicer input. The bench reads the code pins on every `clk` cycle
+of every case and fails a case on a negative zero or on a calibration step of more than one code. The table gives
+the cases of the run of 2026-12-20 (`make logic`, no transistor corner).
+
+| Case | Checks | WIDTH 16 | WIDTH 8 |
+|---|---|---|---|
+| `normal` | trained, every code within one step of the model's optimum, 64 delivered words equal to sent words, 4096 checked bits error-free | pass | pass |
+| `closed_eye` | main cursor 4 mV in 30 mV of noise: failed, with its cause | pass (align time-out) | pass (align time-out) |
+| `rare_isi` | main cursor 60 mV, medians 30 codes apart, inner eye closed by residual ISI and crosstalk on rare patterns: failed; at 0.9 of that ISI, failed in the check with PRBS errors | pass | pass |
+| `post_cursors` | h1 30 mV with h2 to h4 of 12, 6 and 4 mV: trained h1 within one code of 30 mV | pass (9.0 against 9.07 codes) | pass (9.5) |
+| `stuck_patterns` | all zeros, all ones, inverted data: failed | pass | pass |
+| `rotations` | every rotation: trained, delivered words equal to sent words | pass (16) | pass (8) |
+| `stopped_word_clock` | `rx_word_clk` stopped in offset calibration: time-out at exactly 1024 (2048) cycles | pass | pass |
+| `word_clock_phases` | six start phases of `rx_word_clk` against `clk`: trained and delivered | pass | pass |
+| `trim_out_of_range` | one slicer 150 mV off: failed in offset calibration at the end of the range | pass | pass |
+| `line_dependent_raw_offsets` | raw offsets that follow the line by 0.2 mV a mV: the second calibration moves the codes, every residual within one step | pass | pass |
+| `line_dependent_offsets` | h1 70 mV, raw offsets near 50 mV, trim gain following the line by 5 % per 10 mV: as above | miss (ladder clamp in step lms) | miss |
+
+The miss is a limit of the design, listed in `signoff/pending` and described in `doc/design_failures.rst`: with
+first-pass trims, a p slicer's net offset at L11 (0.68 V) is -19 to -34 mV, so its line would settle above the
+top of the ladder. Training from reset takes 19,200 UI at WIDTH 16 and 15,808 UI at WIDTH 8 on the typical
+model, against the architecture's budget of 17,800 UI and the stretch limit of 20,000 UI. The check and the offset
+calibration take 8,700 UI of it at WIDTH 16. `doc/training_trace.png` shows the codes of the normal case at
+WIDTH 16.
+
+![training trace](doc/training_trace.png)
+
+The reset test (`logic/tb/reset_test.py`) releases reset with both clocks running at unequal phases and every
+input driven, and reads every output bit for 64 cycles in each domain: 230 bits over both widths, none unknown.
+Yosys (`logic/synth.ys`, `read_slang`, `synth -top dq_logic`, WIDTH 16) maps the logic to 6,996 cells, 934 of
+them flip-flops, and the script fails on any inferred latch; none is inferred. Verilator `--lint-only -Wall` passes
+at both widths, with one waiver beside its line (an unused acknowledge of the snapshot handshake). The word clock
+paths from `rx_word` through the barrel shift, checker and ones counts are not yet timed; the layout flow will time
+them.
+
 ## Set-up
 
 Run the lane at the typical corner on a fresh clone (it installs the Python packages it needs):
 
     python3 -m pip install -r requirements.txt && make lane CORNER=tt
+
+Run the logic's cocotb bench and reset test, and lint and synthesize the RTL:
+
+    make logic
+    make rtl
 
 Run the tests:
 
@@ -103,6 +241,7 @@ Run the tests:
 ## Tools
 
 The slice needs ngspice 45 with the BSIM-CMG OSDI model of the ASAP7 kit (`$PDK_ROOT/asap7`), Python 3.11 with
-numpy and pytest, GNU make, and the sign-off command `signoff`, which runs every bench at every corner and judges each
-figure against the specification. Only a final line of `SIGNOFF PASS` is signed off. Until then the run ends
-`SIGNOFF OPEN`, and the rows still open are listed, each with its reason, in `signoff/pending`.
+numpy, pytest, cocotb 2.1 and matplotlib, Icarus Verilog 13, Verilator, Yosys with `read_slang`, GNU make, and the
+sign-off command `signoff`, which runs every bench at every corner and judges each figure against the specification.
+Only a final line of `SIGNOFF PASS` is signed off. Until then the run ends `SIGNOFF OPEN`, and the rows still open
+are listed, each with its reason, in `signoff/pending`.
