@@ -112,7 +112,8 @@ its part is not built.
      - Any PRBS error after lock, over a stated bit count, fails bring-up. A logic case with well separated medians
        and a closed inner eye.
      - Logic bench case ``rare_isi``: main cursor 60 mV with 30 codes between the medians, residual ISI and
-       crosstalk closing the inner eye on rare patterns; bring-up must end failed.
+       crosstalk closing the inner eye on rare patterns; bring-up must end failed. At 0.9 of that ISI the errors are
+       rare enough that lock passes, and the PRBS check must fail bring-up with cause 6 (it does at WIDTH 16 and 8).
    * - S2
      - With the selector inputs swapped, the open 6 dB eye still gives zero lane errors, and no row reads the DFE
        bench.

@@ -30,7 +30,8 @@ of wire on each local net and a fixed-seed 15 mV threshold mismatch on every tra
 transient is noiseless, so a lane run shows the deterministic eye over the bits it simulated and proves no error
 rate. The lane figures below come from `make lane CORNER=tt` (`signoff sim signoff/dq_slice.toml lane --corner tt`)
 on the commit of 2026-12-20 that added the first-cut blocks; the block figures from each bench named, at the corner
-given, on the same commit.
+given, on the same commit. The logic figures come from `make logic` on the commit of 2026-12-20 that added the
+logic.
 
 | Figure | Value | Source | Run |
 |---|---|---|---|
@@ -44,6 +45,9 @@ given, on the same commit.
 | Termination power, TX held at zeros | 6.10 mW | transistors | `term_zeros_tb.sp`, tt |
 | TX mux edge spread over the four lanes | 0.10 ps | transistors | `tx_mux4to1_tb.sp`, ss |
 | Channel loss at 8 GHz, Z0, delay | 6.00 dB, 40.2 ohm, 99.9 ps | SPICE channel | `tests/test_channel.py` |
+| Logic bench cases at WIDTH 16 and 8 | 20 of 22 pass; `line_dependent_offsets` misses at both widths | RTL on the lane model | `make logic` |
+| Training from reset, typical lane model | 19,200 UI at 16 bits, 15,808 UI at 8 bits | RTL on the lane model | `make logic` |
+| Output bits unknown after reset, both widths | 0 of 230 | RTL in Icarus | `make logic` |
 
 In the whole sign-off run (`signoff run signoff/dq_slice.toml`, same date) the lane at ss also compared 384 bits
 with 0 errors, with a 126.1 mV inner eye and a worst slicer residual of 7.19 mV. At ff the lane stops in its
@@ -75,6 +79,10 @@ count: the eight slicers hold 1,064 transistors, of which 832 are trim switches 
 VREF ladder's switch trees hold 506. The deserializer holds 304 and the 16:4 stage 236. The lane decks use a 3 ps
 maximum time step. Against a 1 ps step this moved the slicer clock edges by 0.5 ps in the clock-path deck at tt and
 halved its run time; a 5 ps step stopped the run.
+
+The whole CI run (`.ci/run` on a clean clone with `CI=true`, 8 cores, on the commit of 2026-12-20 that added the
+logic) took 2,446 s of wall time, 41 minutes, and ended `SIGNOFF OPEN` with every failed row listed in
+`signoff/pending`. The logic bench ran its two widths side by side in about 50 s of it.
 
 ## Codes
 
