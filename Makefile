@@ -31,7 +31,6 @@ rtl:
 	verilator --lint-only -Wall --top-module dq_logic -GWIDTH=8 $(RTL)
 	mkdir -p build
 	TMPDIR=/tmp yosys -q -l build/synth.log -s logic/synth.ys
-	grep -A40 "=== dq_logic ===" build/synth.log | grep -i -E "cells|dff|latch" | head -5
 
 logic:
 	python3 logic/tb/run.py

@@ -36,7 +36,14 @@ module bringup_seq #(
     output logic        align_enable,
     output logic        lock_enable,
     output logic        count_enable,
-    output logic        odt_on
+    output logic        odt_on,
+
+    output logic        duty_enable,
+    output logic        offset_enable,
+    output logic        lms_enable,
+    output logic        send_training,
+    output logic        send_prbs,
+    output logic        counting
 );
 
     localparam logic [3:0] STEP_IDLE    = 4'd0;
@@ -56,6 +63,14 @@ module bringup_seq #(
     localparam logic [3:0] CAUSE_LADDER  = 4'd4;
     localparam logic [3:0] CAUSE_OPENING = 4'd5;
     localparam logic [3:0] CAUSE_ERRORS  = 4'd6;
+
+    // step decode for the loops and the transmit pattern
+    assign duty_enable   = busy && step == STEP_DUTY;
+    assign offset_enable = busy && (step == STEP_OFFSET || step == STEP_OFFSET2);
+    assign lms_enable    = busy && (step == STEP_LMS || step == STEP_LMS2);
+    assign send_training = busy && step == STEP_ALIGN;
+    assign send_prbs     = step >= STEP_LOCK;
+    assign counting      = step >= STEP_CHECK;
 
     // each time-out is the power of two at or above four times the step's training budget, in clk
     // cycles; align and lock each get their shared budget, as do offset2 and lms2, and offset

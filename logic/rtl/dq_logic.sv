@@ -32,15 +32,6 @@ module dq_logic #(
 
     localparam int COUNT_BITS = $clog2(WIDTH + 1);
 
-    localparam logic [3:0] STEP_DUTY    = 4'd1;
-    localparam logic [3:0] STEP_OFFSET  = 4'd2;
-    localparam logic [3:0] STEP_ALIGN   = 4'd3;
-    localparam logic [3:0] STEP_LOCK    = 4'd4;
-    localparam logic [3:0] STEP_LMS     = 4'd5;
-    localparam logic [3:0] STEP_OFFSET2 = 4'd6;
-    localparam logic [3:0] STEP_LMS2    = 4'd7;
-    localparam logic [3:0] STEP_CHECK   = 4'd8;
-
     localparam logic [1:0] MODE_OFFSET = 2'd0;
     localparam logic [1:0] MODE_LEVEL  = 2'd1;
     localparam logic [1:0] MODE_CHECK  = 2'd2;
@@ -87,6 +78,12 @@ module dq_logic #(
     logic        trained_cal;
     logic        odt_on;
     logic        loops_restart;
+    logic        duty_enable;
+    logic        offset_enable;
+    logic        lms_enable;
+    logic        send_training;
+    logic        send_prbs;
+    logic        counting;
 
     dq_regs #(.WIDTH(WIDTH)) regs (
         .clk(clk), .rst_n(clk_rst_n),
@@ -96,7 +93,7 @@ module dq_logic #(
         .busy(busy), .trained(trained), .failed(failed), .locked(locked), .aligned(aligned),
         .step(step), .cause(cause), .train_cycles(train_cycles),
         .levels({level00, level10, level01, level11}),
-        .counts_clear(loops_restart), .counts_update(snapshot_strobe && step >= STEP_CHECK),
+        .counts_clear(loops_restart), .counts_update(snapshot_strobe && counting),
         .rotation_update(snapshot_strobe),
         .errors(snapshot[35:20]), .bits(snapshot[19:4]), .rotation(snapshot[3:0]),
         .trained_trim(trained_trim), .trained_duty(trained_duty),
@@ -136,16 +133,10 @@ module dq_logic #(
         .step(step), .cause(cause), .busy(busy), .trained(trained), .failed(failed), .train_cycles(train_cycles),
         .loops_restart(loops_restart), .duty_start(duty_start), .offset_start(offset_start),
         .lms_start(lms_start), .second(second), .check_request(check_request),
-        .align_enable(align_enable), .lock_enable(lock_enable), .count_enable(count_enable), .odt_on(odt_on)
+        .align_enable(align_enable), .lock_enable(lock_enable), .count_enable(count_enable), .odt_on(odt_on),
+        .duty_enable(duty_enable), .offset_enable(offset_enable), .lms_enable(lms_enable),
+        .send_training(send_training), .send_prbs(send_prbs), .counting(counting)
     );
-
-    logic duty_enable;
-    logic offset_enable;
-    logic lms_enable;
-
-    assign duty_enable   = busy && step == STEP_DUTY;
-    assign offset_enable = busy && (step == STEP_OFFSET || step == STEP_OFFSET2);
-    assign lms_enable    = busy && (step == STEP_LMS || step == STEP_LMS2);
 
     // duty
     logic              up_synced;
@@ -206,9 +197,9 @@ module dq_logic #(
     always_ff @(posedge clk or negedge clk_rst_n)
         if (!clk_rst_n)
             tx_word <= '0;
-        else if (busy && step == STEP_ALIGN)
+        else if (send_training)
             tx_word <= TRAINING;
-        else if (step >= STEP_LOCK)
+        else if (send_prbs)
             tx_word <= trained && user ? tx_data : prbs_word;
         else
             tx_word <= '0;

@@ -225,7 +225,7 @@ WIDTH 16.
 
 The reset test (`logic/tb/reset_test.py`) releases reset with both clocks running at unequal phases and every
 input driven, and reads every output bit for 64 cycles in each domain: 230 bits over both widths, none unknown.
-Yosys (`logic/synth.ys`, `read_slang`, `synth -top dq_logic`, WIDTH 16) maps the logic to 6,996 cells, 934 of
+Yosys (`logic/synth.ys`, `read_slang`, `synth -top dq_logic`, WIDTH 16) maps the logic to 7,022 cells, 934 of
 them flip-flops, and the script fails on any inferred latch; none is inferred. Verilator `--lint-only -Wall` passes
 at both widths, with one waiver beside its line (an unused acknowledge of the snapshot handshake). The word clock
 paths from `rx_word` through the barrel shift, checker and ones counts are not yet timed; the layout flow will time
