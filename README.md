@@ -80,8 +80,8 @@ VREF ladder's switch trees hold 506. The deserializer holds 304 and the 16:4 sta
 maximum time step. Against a 1 ps step this moved the slicer clock edges by 0.5 ps in the clock-path deck at tt and
 halved its run time; a 5 ps step stopped the run.
 
-The whole CI run (`.ci/run` on a clean clone with `CI=true`, 8 cores, on the commit of 2026-12-20 that added the
-logic) took 2,446 s of wall time, 41 minutes, and ended `SIGNOFF OPEN` with every failed row listed in
+The whole CI run (`.ci/run` on a clean clone with `CI=true`, 8 cores, on the commit of 2026-12-20 that moved the
+step decode into `bringup_seq`) took 2,413 s of wall time, 40 minutes, and ended `SIGNOFF OPEN` with every failed row listed in
 `signoff/pending`. The logic bench ran its two widths side by side in about 50 s of it.
 
 ## Codes
