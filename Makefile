@@ -20,8 +20,12 @@ signoff:
 wireload:
 	signoff run $(CONFIG) -D wire=2x
 
+MODEL_RUN = build/signoff/dq_slice/spec/model/$(CORNER)
+
 eye:
-	@echo "make eye: the statistical eye model is not built yet (signoff/pending: dq_slice:spec:eye_height, model)" >&2; exit 1
+	signoff sim $(CONFIG) model --corner $(CORNER)
+	python3 -m handrail.plots $(MODEL_RUN) doc --corner $(CORNER) \
+		--label "make eye CORNER=$(CORNER), model bench, commit of $$(git log -1 --format=%cs)"
 
 RTL := $(sort $(wildcard logic/rtl/*.sv))
 LOGIC_OUT := build/logic

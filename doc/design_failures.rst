@@ -162,11 +162,34 @@ Positive trim codes did nothing in the extraction decks
 Fast corner stops in the clock-path deck
    *Symptom:* at ff (-40 C) the lane bench's clock-path deck stops 0.5 to 0.7 ns into the run with "timestep too
    small" on ``dq_far``, at the 3 ps maximum step that the lane decks use. A 180 fF pad on ``dq_far`` did not help,
-   nor did Gear integration or a larger gmin. With a 1 ps maximum step the same deck runs through.
-   *Cause:* not isolated yet. The node carries the termination switch and the eight slicers' input switches, and
-   the run starts from zero volts.
-   *Fix:* open. A 1 ps step at ff would double the lane's CPU time, so the lane at ff waits under the PRBS7 row of
-   ``signoff/pending``.
+   nor did Gear integration, a larger gmin or initial conditions on ``dq_far`` at its bias. With a 1 ps maximum
+   step the same deck runs through (200 s at ff).
+   *Cause:* not isolated. The node carries the termination switch and the eight slicers' input switches, and the
+   run starts from zero volts.
+   *Fix:* the clock-path deck, 3.2 ns long, runs at a 1 ps step at every corner, which also takes out the 0.5 ps
+   that a 3 ps step moved its edges by. The lane deck itself keeps 3 ps, because 1 ps would double its CPU time,
+   so the lane at ff waits under the PRBS7 row of ``signoff/pending``.
+
+Model
+-----
+
+Supply noise read twice its size
+   *Symptom:* in the known-answer test of the supply noise at the far pad, a 300 MHz die-ground movement came out
+   at 1.8 times the DC gain times its amplitude.
+   *Cause:* the channel's step response was built from the pulse response over its 24 UI span and fell to zero
+   after it, so the filter returned the ground's change over 24 UI, not the ground.
+   *Fix:* the step response holds its last value past the span.
+
+Die-ground movement taken whole
+   *Symptom:* the supply run of the eight drivers through the package moves the TX die's ground from -129 to
+   +90 mV against the board at tt, while VDDQ less VSS on the die stays within 694 to 703 mV. Through the channel's
+   DC divider that would put about +-55 mV on the victim, which the transistor lane's 177 mV inner eye at tt does
+   not show.
+   *Cause:* most of the movement is a spike at each edge of the eight drivers. Sampled at the middle of each bit
+   the die ground stays within -4 to +9 mV.
+   *Fix:* the model filters the die ground through the victim's step response and samples it at the far pad's
+   eye centre, one sample a bit: 1.9 mV rms, 5.5 mV peak at tt (model bench, ``signoff sim signoff/dq_slice.toml
+   model --corner tt``, 2026-12-20).
 
 Logic
 -----

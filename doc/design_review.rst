@@ -22,8 +22,10 @@ its part is not built.
      - high
      - The lane bench extracts each of its own slicers (raw offset and trim gain, same instance paths and seed as the
        lane), runs the calibration loop on that model and applies the codes it finds.
-     - Lane bench at every corner prints each slicer's residual at its applied code (worst 6.56 mV at tt). The
-       pytest of the model's per-slicer offset against extraction waits for the model (``model``).
+     - Lane bench at every corner prints each slicer's residual on transistors at the raw trim bits the logic found
+       on the model of that lane. ``tests/test_slicer_lines.py`` extracts the lane's own slicers (same seed and
+       instance paths) at tt and holds the model to the transistors within 1 mV at a line between two extraction
+       points.
    * - R2
      - A PRBS checker locks on an all-zero stream, and PRBS locks at any rotation, so a closed eye stuck at 0 reads
        as trained.
@@ -53,8 +55,9 @@ its part is not built.
      - The divider's I-to-Q spacing is the high time of ``ck8``, so the WCK receiver's offset is quadrature error.
      - high
      - ``wck_rx`` has a 5-bit duty trim, nulled through ``duty_det`` at bring-up.
-     - The duty trim is built. ``duty_det``, ``duty_cal`` and the 16-seed divider bench wait under
-       ``dq_slice:spec:divider_quadrature``.
+     - The duty trim and ``duty_cal`` are built. The model takes each phase's offset from two clock-path runs at
+       every corner, and ``tests/test_stateye.py`` shows an injected phase offset narrowing the width by exactly
+       that offset. ``duty_det`` and the 16-seed divider bench wait under ``dq_slice:spec:divider_quadrature``.
    * - R7
      - Combinational selectors form a ring of four, so an in-band sample ripples through stale decisions.
      - medium
@@ -69,7 +72,8 @@ its part is not built.
      - The model's 1e-12 eye was compared with a noiseless transistor eye.
      - high
      - Both sides measure the deterministic inner eye at the sampling instants against the selected threshold.
-     - ``handrail.eye`` and its pytest; the lane prints the transistor half. The model half waits (``model``).
+     - The lane bench prints both deterministic inner eyes and ``model_error_pct`` at each corner.
+       ``tests/test_bench_parts.py`` measures one synthetic waveform both ways and gets the same height.
    * - R10
      - Faults aimed at the lane rerun it at three corners and push CI past its time.
      - medium
@@ -99,7 +103,8 @@ its part is not built.
      - A deep switch tree settles in about 100 ns into 1 pF, so LMS overshoots.
      - medium
      - Tree sized for a time constant under 20 ns.
-     - ``ladder_settle_tb.sp`` at ss: the worst 30-code step settles with a time constant of 8.0 ns.
+     - ``ladder_settle_tb.sp`` at ss: the worst 30-code step settles with a time constant of 8.0 ns. The model
+       bench measures the settling of its own ladder at each corner and paces the model's lines by it.
    * - R15
      - A two-level 4:1 tree gives unequal paths and deterministic jitter.
      - low
@@ -135,8 +140,9 @@ its part is not built.
        code pins with the raw RTL output bits.
      - The logic bench reads ``trim`` and ``duty`` from the RTL's pins on every ``clk`` cycle of every case and
        fails a case on a negative zero or on a calibration step of more than one code (a two's complement -1 reads
-       as -31). The lane model decodes the pins as sign-magnitude (``tests/test_lanemodel.py``). The lane's own use
-       of the raw bits waits (``logic_trim_bits``).
+       as -31). The lane model decodes the pins as sign-magnitude (``tests/test_lanemodel.py``). The lane bench
+       drives every code pin with the bit of the RTL's output as it stands (``tests/test_bench_parts.py`` checks
+       that a negative zero reaches the pins as 100000) and prints the bits it applied.
    * - R16
      - The model held one raw offset and trim gain per slicer, taken at the reset lines, so the calibration at the
        trained thresholds would return the first codes while h1 moved the lines by about 40 mV, leaving 9 to 15 mV.
@@ -146,14 +152,16 @@ its part is not built.
      - ``tests/test_lanemodel.py`` (interpolation between table points) and logic bench case
        ``line_dependent_raw_offsets`` (the second calibration moves the codes and leaves every residual within one
        step). The case ``line_dependent_offsets``, with R3's trim-gain slope, 50 mV offsets and h1 of 70 mV, misses
-       with a ladder clamp and is listed (``dq_slice:spec:logic_bench``). The extraction at five line voltages on the
-       transistors waits (``model``).
+       with a ladder clamp and is listed (``dq_slice:spec:logic_bench``). The lane and model benches extract every
+       slicer at five line voltages on the transistors, by a search over trim codes in ``cal`` mode, and
+       ``tests/test_slicer_lines.py`` holds the model to the transistors within 1 mV between extraction points.
    * - R17
      - A fault in a block the model reads, run alone in a copy, leaves the eye unchanged when the model bench reads
        block results made elsewhere.
      - medium
      - The ``model`` bench runs each block deck it reads inside its own command at the corner and keeps nothing.
-     - Waits for the model bench and the faults (``model``, ``fault_circuit_model``).
+     - The ``model`` bench runs every block it reads (driver, termination, channel, supply, clock path, ladder and
+       slicers) inside its own command at each corner. The fault that proves it waits (``fault_circuit_model``).
    * - R18
      - Paced LMS updates at 20 ns with the two lines moving in turn need 27,700 UI of training, over the stretch
        limit of 20,000 UI.

@@ -1,12 +1,7 @@
-import argparse
-import sys
-from collections import Counter
-from concurrent.futures import ThreadPoolExecutor
-
 import numpy as np
 
 from handrail import align, energy, eye, prbs, waves
-from handrail.deck import QUARTER, UI, WORD, Corner, Deck, node_voltages, simulate
+from handrail.deck import QUARTER, UI, WORD, Deck, simulate
 
 T0 = 200e-12
 LANE_WORDS = 26
@@ -24,18 +19,6 @@ def ladder_code(volts, vddq):
 
 def ladder_volts(code, vddq):
     return 0.4 * vddq + code * 0.6 * vddq / 127
-
-
-def trim_bits(code):
-    magnitude = abs(int(code))
-    if magnitude > TRIM_RANGE:
-        raise ValueError(f"trim code {code} outside +-{TRIM_RANGE}")
-    return [(magnitude >> b) & 1 for b in range(5)] + [1 if code < 0 else 0]
-
-
-def duty_bits(code):
-    magnitude = abs(int(code))
-    return [(magnitude >> b) & 1 for b in range(4)] + [1 if code < 0 else 0]
 
 
 # tx half and channel
@@ -89,22 +72,35 @@ def add_channel(deck, corner, neighbour_bits=None, launch=None):
 
 # rx half
 
-def rx_codes(settings):
-    codes = {"odt_en": 1, "cal": settings.get("cal", 0)}
-    for b, level in enumerate(duty_bits(settings["duty"])):
-        codes[f"duty{b}"] = level
+def code_pins(code, bits):
+    """Sign-magnitude pin value of a signed code, as the bench's own searches drive it."""
+    magnitude = abs(int(code))
+    if magnitude >= 1 << (bits - 1):
+        raise ValueError(f"code {code} does not fit in {bits} sign-magnitude bits")
+    return magnitude | ((1 << (bits - 1)) if code < 0 else 0)
+
+
+def bench_pins(duty, code_p, code_n, trim, cal=0, force=0):
+    return {"trim": [code_pins(code, 6) for code in trim], "duty": code_pins(duty, 5), "code_p": code_p,
+            "code_n": code_n, "force": force, "cal": cal, "odt_en": 1}
+
+
+def rx_codes(pins):
+    """Level of every code pin of dq_rx, each bit taken as is from the pin values."""
+    codes = {"odt_en": pins["odt_en"] & 1, "cal": pins["cal"] & 1}
+    for b in range(5):
+        codes[f"duty{b}"] = (pins["duty"] >> b) & 1
     for b in range(7):
-        codes[f"code_p{b}"] = (settings["code_p"] >> b) & 1
-        codes[f"code_n{b}"] = (settings["code_n"] >> b) & 1
-    force = settings.get("force", 0)
-    codes["force0"], codes["force1"] = force & 1, force >> 1
-    for (k, side), code in zip(SLICERS, settings["trim"]):
-        for b, level in enumerate(trim_bits(code)):
-            codes[f"t{k}{side}{b}"] = level
+        codes[f"code_p{b}"] = (pins["code_p"] >> b) & 1
+        codes[f"code_n{b}"] = (pins["code_n"] >> b) & 1
+    codes["force0"], codes["force1"] = pins["force"] & 1, (pins["force"] >> 1) & 1
+    for s, (k, side) in enumerate(SLICERS):
+        for b in range(6):
+            codes[f"t{k}{side}{b}"] = (pins["trim"][s] >> b) & 1
     return codes
 
 
-def add_rx(deck, corner, settings, wck_rise):
+def add_rx(deck, corner, pins, wck_rise):
     vdd, vddq = corner.vdd, corner.vddq
     pad = f"{180e-15 * corner.cap_scale:.6g}"
     for name, node, volts in [("rxcore", "vdd_rx", vdd), ("rxclk", "vdd_clk", vdd), ("term", "vddq_term", vddq),
@@ -122,7 +118,7 @@ def add_rx(deck, corner, settings, wck_rise):
                  f"xtr{name} {name}_near {name}_far 0 wck_trace",
                  f"cpad{name}f {name}_far 0 {pad}")
 
-    codes = rx_codes(settings)
+    codes = rx_codes(pins)
     for name, level in codes.items():
         deck.code(name, name, vdd, level)
 
@@ -136,10 +132,10 @@ def add_rx(deck, corner, settings, wck_rise):
         deck.add(f"cload{b} rw{b} 0 {2e-15 * corner.cap_scale:.6g}")
 
 
-def rx_initial(corner, settings):
+def rx_initial(corner, pins):
     """Start values of the reference lines, whose 1 pF would take tens of ns to charge."""
-    return {"xrx.vrefp": ladder_volts(settings["code_p"], corner.vddq),
-            "xrx.vrefn": ladder_volts(settings["code_n"], corner.vddq)}
+    return {"xrx.vrefp": ladder_volts(pins["code_p"], corner.vddq),
+            "xrx.vrefn": ladder_volts(pins["code_n"], corner.vddq)}
 
 
 def tx_initial(corner):
@@ -179,21 +175,34 @@ def run_launch(corner, folder):
     index = np.arange(lag + 1, len(instants))
     bit, previous = sent[index - lag], sent[index - lag - 1]
     level = {(p, b): values[index][(previous == p) & (bit == b)].mean() for p in (0, 1) for b in (0, 1)}
+
+    # the same bits at the near pad, where the neighbours' edges are lined up with the victim's
+    near_first = T0 + ((launch_phase + UI / 2 - T0) % UI)
+    near_instants = near_first + UI * np.arange(int((stop - near_first) / UI))
+    near_bits = (eye.sample(t, near, near_instants) > near_middle).astype(np.uint8)
+    near_lag = align.find_lag(sent, near_bits, max_lag=60, skip_bits=0)
     vref = 0.5 * (level[(1, 0)] + level[(0, 1)])
     h1 = 0.5 * (level[(1, 1)] - level[(0, 1)])
     return {"centre": centre, "launch_phase": launch_phase, "levels": level, "vref": vref, "h1": h1,
-            "first_bit_time": instants[lag], "launch_errors": align.compare(sent, received, lag, lag)["errors"]}
+            "first_bit_time": instants[lag], "near_first_bit_time": near_instants[near_lag],
+            "launch_errors": align.compare(sent, received, lag, lag)["errors"]}
 
 
-def run_clock(corner, folder, settings):
-    """RX clock path: slicer clock edges against the wck source edges."""
+CLOCK_STEP = 1e-12
+
+
+def run_clock(corner, folder, pins, bias):
+    """RX clock path: slicer clock edges against the wck source edges.
+
+    The deck runs at a 1 ps step because at ff, -40 C, a 3 ps step stops on dq_far 0.56 ns in.
+    """
     deck = Deck("* clock")
-    deck.supply("dqbias", "dq_bias", settings["vref"])
-    deck.add("rdqbias dq_bias dq_far 40")
-    add_rx(deck, corner, settings, wck_rise=T0)
+    deck.supply("dqbias", "dq_bias", bias)
+    deck.add("rdqbias dq_bias dq_far 40", f"cpadrx dq_far 0 {180e-15 * corner.cap_scale:.6g}")
+    add_rx(deck, corner, pins, wck_rise=T0)
     stop = T0 + 3e-9
     save = [f"v(xrx.{name})" for name in PHASES] + ["v(xrx.vrefp)", "v(xrx.vrefn)"]
-    data, _ = simulate(corner, deck, folder, stop, save=save, initial=rx_initial(corner, settings))
+    data, _ = simulate(corner, deck, folder, stop, step=CLOCK_STEP, save=save, initial=rx_initial(corner, pins))
 
     t = data["time"]
     late = t > stop - 1e-9
@@ -202,136 +211,59 @@ def run_clock(corner, folder, settings):
         rises = waves.crossings(t[late], data[f"v(xrx.{name})"][late], corner.vdd / 2, "rise")
         if rises.size < 2:
             raise RuntimeError(f"slicer clock {name} does not toggle")
-        phases[name] = waves.circular_mean(rises - T0, UI)
-    return {"phases": phases, "vrefp": data["v(xrx.vrefp)"][-1], "vrefn": data["v(xrx.vrefn)"][-1]}
+        phases[name] = rises
+    return {"phases": phase_offsets(phases, T0), "spacing": phase_spacing(phases),
+            "vrefp": data["v(xrx.vrefp)"][-1], "vrefn": data["v(xrx.vrefn)"][-1]}
 
 
-# slicer extraction on the lane's own receiver instances
-
-def slicer_deck(corner, refs, offsets, trims, cal):
-    """Eight slicers at the lane's instance paths, each with its own input and reference."""
-    vdd = corner.vdd
-    ports = []
-    body = []
-    for (k, side), code in zip(SLICERS, trims):
-        name = f"{k}{side}"
-        ports += [f"dq{name}", f"ref{name}", f"ck{name}", f"q{name}", f"qb{name}"]
-        body.append(f"xsl{name} ck{name} dq{name} ref{name} cal " + " ".join(f"t{name}{b}" for b in range(6)) +
-                    f" q{name} qb{name} vdd vss rx_slicer")
-    trim_ports = [f"t{k}{side}{b}" for k, side in SLICERS for b in range(6)]
-    deck = Deck("* slicer extraction")
-    deck.add(f".subckt slicer_bank {' '.join(ports + trim_ports)} cal vdd vss", *body, ".ends slicer_bank")
-
-    deck.supply("rxcore", "vdd_rx", vdd)
-    deck.code("cal", "cal", vdd, cal)
-    for (k, side), ref, offset, code in zip(SLICERS, refs, offsets, trims):
-        name = f"{k}{side}"
-        deck.add(f"vref{name} refs{name} 0 {ref:.6g}", f"rref{name} refs{name} ref{name} 1k",
-                 f"cref{name} ref{name} 0 {1e-12 * corner.cap_scale:.6g}",
-                 f"vdq{name} dqs{name} 0 {ref + offset:.6g}", f"rdq{name} dqs{name} dq{name} 20",
-                 f"cdq{name} dq{name} 0 {180e-15 * corner.cap_scale:.6g}")
-        deck.clock(f"ck{name}", f"ck{name}", vdd, QUARTER, SAMPLE_EDGE)
-        for b, level in enumerate(trim_bits(code)):
-            deck.code(f"t{name}{b}", f"t{name}{b}", vdd, level)
-    ports_top = " ".join(ports + trim_ports)
-    deck.add(f"xrx {ports_top} cal vdd_rx 0 slicer_bank")
-    return deck
+def phase_spacing(rises):
+    """Spacing from each phase's rising edges to the next phase's, ck270 to ck0 last, in seconds."""
+    means = [waves.circular_mean(rises[name], QUARTER) for name in PHASES]
+    return [((means[(k + 1) % 4] - means[k]) % QUARTER) for k in range(4)]
 
 
-SAMPLE_EDGE = 100e-12
-READ_AT = SAMPLE_EDGE + 150e-12
+def phase_offsets(rises, origin):
+    """Edge of each phase mod UI after origin."""
+    return {name: waves.circular_mean(np.asarray(rises[name]) - origin, UI) for name in PHASES}
 
 
-def decisions(corner, folder, refs, offsets, trims, cal, settled):
-    """One evaluation of each slicer, started from its settled precharge state."""
-    deck = slicer_deck(corner, refs, offsets, trims, cal)
-    initial = dict(settled)
-    for (k, side), ref, offset in zip(SLICERS, refs, offsets):
-        name = f"{k}{side}"
-        level = ref if cal else ref + offset
-        initial.update({f"ref{name}": ref, f"dq{name}": ref + offset, f"dqs{name}": ref + offset,
-                        f"xrx.xsl{name}.inn": ref, f"xrx.xsl{name}.inp": level})
-    save = [f"v({node}{k}{side})" for k, side in SLICERS for node in ("q", "qb")]
-    data, draws = simulate(corner, deck, folder, READ_AT + 10e-12, step=1e-12, save=save, initial=initial)
-    t = data["time"]
-    out = []
-    for k, side in SLICERS:
-        q = eye.sample(t, data[f"v(q{k}{side})"], [READ_AT])[0]
-        qb = eye.sample(t, data[f"v(qb{k}{side})"], [READ_AT])[0]
-        if abs(q - qb) < 0.5 * corner.vdd:
-            raise RuntimeError(f"slicer {k}{side} undecided at the read instant ({q:.3f} V, {qb:.3f} V)")
-        out.append(1 if q > qb else 0)
-    return np.array(out)
-
-
-def bisect_offsets(corner, folder, refs, trims, span, steps):
-    """Input-referred offset of each slicer in data mode: dq - ref where its decision flips."""
-    zero = np.zeros(len(SLICERS))
-    settled, _ = simulate(corner, slicer_deck(corner, refs, zero, trims, 0), f"{folder}/op", None)
-    settled = node_voltages(settled)
-
-    low = np.full(len(SLICERS), -span)
-    high = np.full(len(SLICERS), span)
-    for step in range(steps):
-        middle = 0.5 * (low + high)
-        decided = decisions(corner, f"{folder}/step{step}", refs, middle, trims, 0, settled)
-        high = np.where(decided == 1, middle, high)
-        low = np.where(decided == 1, low, middle)
-    if np.any(high >= span) or np.any(low <= -span):
-        raise RuntimeError("a slicer offset lies outside the bisection span")
-    return 0.5 * (low + high)
-
-
-def offset_cal(decide, limit=TRIM_RANGE):
-    """Step the trim one code at a time from zero until the cal-mode decision toggles."""
-    code = 0
-    start = decide(code)
-    direction = 1 if start == 1 else -1
-    while abs(code) < limit:
-        code += direction
-        if decide(code) != start:
-            return code
-    raise RuntimeError("offset calibration reached the end of the trim range")
-
-
-def calibrate(corner, folder, refs, pool):
-    """Raw offsets and trim gains by extraction, codes by the calibration loop on that model."""
-    zero = [0] * 8
-    plus = [16] * 8
-    minus = [-16] * 8
-    jobs = [pool.submit(bisect_offsets, corner, f"{folder}/{name}", refs, trims, 0.16, 8)
-            for name, trims in (("code0", zero), ("plus16", plus), ("minus16", minus))]
-    raw, at_plus, at_minus = (job.result() for job in jobs)
-    gain_plus = (at_plus - raw) / 16
-    gain_minus = (raw - at_minus) / 16
-
-    codes = []
-    for i in range(len(SLICERS)):
-        def model_offset(code, i=i):
-            gain = gain_plus[i] if code >= 0 else gain_minus[i]
-            return raw[i] + gain * code
-        codes.append(offset_cal(lambda code, f=model_offset: 1 if f(code) < 0 else 0))
-
-    residual = bisect_offsets(corner, f"{folder}/residual", refs, codes, 0.04, 7)
-    return {"raw": raw, "gain_plus": gain_plus, "gain_minus": gain_minus, "codes": codes, "residual": residual}
+def duty_error(spacing):
+    """Lateness of phases 1 and 3 against 0 and 2: the high time of ck8 less its half period."""
+    return (spacing[0] - spacing[1] + spacing[2] - spacing[3]) / 4
 
 
 # the lane
 
-def run_lane(corner, folder, settings, launch, count):
+NEIGHBOUR_DELAY = 40e-12
+
+
+def neighbour_launch(launch):
+    """First change of the neighbours' bench sources, so their pad edges line up with the victim's."""
+    return (launch["launch_phase"] - NEIGHBOUR_DELAY) % UI
+
+
+def neighbour_lag(launch):
+    """Index of the neighbour bit that leaves its pad with victim bit 0."""
+    return int(round((launch["near_first_bit_time"] - neighbour_launch(launch) - NEIGHBOUR_DELAY - UI / 2) / UI))
+
+
+def neighbour_streams(count):
+    return [prbs.prbs7(16 * count + 64, state) for state in NEIGHBOUR_STATES]
+
+
+def run_lane(corner, folder, pins, wck_rise, launch, count):
     words = tx_words(count)
     deck = Deck("* lane")
     add_tx(deck, corner, words)
-    neighbours = [prbs.prbs7(16 * count + 64, state) for state in NEIGHBOUR_STATES]
-    add_channel(deck, corner, neighbours, (launch["launch_phase"] - 40e-12) % UI)
-    add_rx(deck, corner, settings, settings["wck_rise"])
+    add_channel(deck, corner, neighbour_streams(count), neighbour_launch(launch))
+    add_rx(deck, corner, pins, wck_rise)
 
     stop = T0 + (count + 2) * WORD
     supplies = ["txcore", "sense_drv", "term", "rxcore", "rxclk", "ladder", "wckpre", "wckdrv", "wckterm"]
     save = ([f"v(rw{b})" for b in range(16)] + ["v(rx_word_clk)", "v(dq_far)", "v(xrx.vrefp)", "v(xrx.vrefn)"] +
             [f"v(xrx.{name})" for name in PHASES] + [f"i(v{name})" for name in supplies] +
             ["v(vddq_die)", "v(vddq_drv)", "v(vss_die)"])
-    initial = {**tx_initial(corner), **rx_initial(corner, settings)}
+    initial = {**tx_initial(corner), **rx_initial(corner, pins)}
     data, draws = simulate(corner, deck, folder, stop, save=save, initial=initial)
     return words, data, draws
 
@@ -356,9 +288,12 @@ def measure_lane(corner, words, data, launch):
 
     # inner eye at each slicer's sampling instant, against the selected threshold
     instants = []
+    rises = {}
     for name in PHASES:
-        rises = waves.crossings(t, data[f"v(xrx.{name})"], vdd / 2, "rise")
-        instants += list(rises[(rises > T0 + 4 * WORD) & (rises < t[-1] - WORD)])
+        edges = waves.crossings(t, data[f"v(xrx.{name})"], vdd / 2, "rise")
+        rises[name] = edges[(edges > T0 + 4 * WORD) & (edges < t[-1] - WORD)]
+        instants += list(rises[name])
+    result["spacing"] = phase_spacing(rises)
     instants = np.sort(instants)
     index = np.rint((instants - launch["first_bit_time"]) / UI).astype(int)
     inside = (index >= 1) & (index < len(sent))
@@ -368,6 +303,9 @@ def measure_lane(corner, words, data, launch):
     vrefn = eye.sample(t, data["v(xrx.vrefn)"], instants)
     inner = eye.inner_eye(values, sent[index], sent[index - 1], vrefp, vrefn)
     result["inner_eye_mv"] = inner["height"] * 1e3
+    result["eye_samples"] = {"index": index, "offset": instants - launch["first_bit_time"] - index * UI,
+                             "vrefp": vrefp, "vrefn": vrefn, "bits": sent[index], "previous": sent[index - 1]}
+    result["lines"] = (float(np.mean(vrefp)), float(np.mean(vrefn)))
 
     # energy over two whole prbs7 periods
     start = T0 + 6 * WORD
@@ -380,96 +318,24 @@ def measure_lane(corner, words, data, launch):
     }
     table = {}
     for branch, sources in branches.items():
-        table[branch] = sum(source_energy(data, name, start, stop) for name in sources)
-    table["wck_share"] = sum(source_energy(data, name, start, stop) for name in ["wckpre", "wckdrv", "wckterm"]) / 8
+        table[branch] = sum(source_energy(corner, data, name, start, stop) for name in sources)
+    table["wck_share"] = sum(source_energy(corner, data, name, start, stop)
+                             for name in ["wckpre", "wckdrv", "wckterm"]) / 8
     result["energy_table"] = table
     result["energy_pj_bit"] = energy.energy_per_bit_pj(sum(table.values()), 254)
     return result
 
 
-def source_energy(data, name, start, stop):
+CORE_SUPPLIES = ("txcore", "rxcore", "rxclk", "wckpre")
+
+
+def source_energy(corner, data, name, start, stop):
     t = data["time"]
     if name == "sense_drv":
         volts = data["v(vddq_drv)"] - data["v(vss_die)"]
         power = energy.delivered_power(volts, -data["i(vsense_drv)"])
     else:
-        volts = SUPPLY_VOLTS[name]
+        volts = corner.vdd if name in CORE_SUPPLIES else corner.vddq
         power = energy.delivered_power(volts, data[f"i(v{name})"])
     return energy.energy(t, power, start, stop)
 
-
-SUPPLY_VOLTS = {}
-
-
-def main():
-    parser = argparse.ArgumentParser(description="lane bench: PRBS7 word to word on transistors")
-    parser.add_argument("--words", type=int, default=LANE_WORDS, help="16-bit words sent in the lane run")
-    options = parser.parse_args()
-    corner = Corner()
-    folder = corner.folder
-    for name in ["txcore", "rxcore", "rxclk", "wckpre"]:
-        SUPPLY_VOLTS[name] = corner.vdd
-    for name in ["term", "ladder", "wckdrv", "wckterm"]:
-        SUPPLY_VOLTS[name] = corner.vddq
-
-    with ThreadPoolExecutor(max_workers=4) as pool:
-        launch = run_launch(corner, folder / "launch")
-        code_p = ladder_code(launch["vref"] + launch["h1"], corner.vddq)
-        code_n = ladder_code(launch["vref"] - launch["h1"], corner.vddq)
-        settings = {"duty": 0, "code_p": code_p, "code_n": code_n, "trim": [0] * 8, "vref": launch["vref"]}
-        clock = pool.submit(run_clock, corner, folder / "clock", settings)
-
-        refs = [ladder_volts(code_p if side == "p" else code_n, corner.vddq) for _, side in SLICERS]
-        cal = calibrate(corner, folder / "slicers", refs, pool)
-        clock = clock.result()
-
-    # wck delay that puts the mean slicer edge on the eye centre
-    edge = waves.circular_mean(list(clock["phases"].values()), UI)
-    settings["trim"] = cal["codes"]
-    settings["wck_rise"] = T0 + ((launch["centre"] - T0 - edge) % UI)
-
-    words, data, draws = run_lane(corner, folder / "lane", settings, launch, options.words)
-    result = measure_lane(corner, words, data, launch)
-
-    report(corner, launch, clock, cal, settings, result, draws)
-
-
-def report(corner, launch, clock, cal, settings, result, draws):
-    print(f"lane at {corner.name}: {len(draws)} transistors, each with its own threshold draw (seed lane-{corner.seed})")
-    blocks = Counter(".".join(name.split(".")[1:-1][:2]) for name in draws)
-    for block, count in sorted(blocks.items()):
-        print(f"  {block:16s} {count:5d} transistors")
-    for (p, b), volts in sorted(launch["levels"].items()):
-        print(f"level L{b}{p} (bit {b} after {p}) {volts * 1e3:.1f} mV")
-    print(f"far-pad bits of the launch run against the sent stream: {launch['launch_errors']} errors")
-    print(f"vref_mv = {launch['vref'] * 1e3:.2f}")
-    print(f"h1_mv = {launch['h1'] * 1e3:.2f}")
-    print(f"code_p = {settings['code_p']}")
-    print(f"code_n = {settings['code_n']}")
-    print(f"wck_delay_ps = {(settings['wck_rise'] - T0) * 1e12:.2f}")
-    for name, phase in clock["phases"].items():
-        print(f"clock {name} edge at {phase * 1e12:.2f} ps mod UI after the wck source edge")
-    worst = 0.0
-    for i, (k, side) in enumerate(SLICERS):
-        residual = cal["residual"][i] * 1e3
-        worst = max(worst, abs(residual))
-        print(f"slicer {k}{side}: raw {cal['raw'][i] * 1e3:+.1f} mV, gain {cal['gain_plus'][i] * 1e3:.2f}/"
-              f"{cal['gain_minus'][i] * 1e3:.2f} mV a step, code {cal['codes'][i]:+d}, residual {residual:+.2f} mV")
-    print(f"worst_residual_mv = {worst:.2f}")
-    print(f"latency_ps = {result['latency_ps']:.1f}")
-    print(f"latency_bits = {result['latency_bits']}")
-    print(f"rotation = {result['rotation']}")
-    print(f"inner_eye_mv = {result['inner_eye_mv']:.1f}")
-    for branch, joules in result["energy_table"].items():
-        print(f"power {branch} {joules / (254 * UI) * 1e3:.3f} mW")
-    print(f"energy_pj_bit = {result['energy_pj_bit']:.4f}")
-    print(f"prbs_bits = {result['prbs_bits']}")
-    print(f"prbs_errors = {result['prbs_errors']}")
-
-
-if __name__ == "__main__":
-    try:
-        main()
-    except (RuntimeError, ValueError, OSError) as failure:
-        print(f"lane failed: {failure}", file=sys.stderr)
-        sys.exit(1)

@@ -31,15 +31,41 @@ def _numbers(owner, name, values, least=0):
     return tuple(_number(owner, f"{name}[{k}]", value) for k, value in enumerate(values))
 
 
-def _interpolate(points, values, x):
+def _moments(points, values):
+    """Second derivatives of the natural cubic spline through the points (zero at both ends)."""
+    count = len(points)
+    moments = [0.0] * count
+    if count < 3:
+        return moments
+    widths = [b - a for a, b in zip(points, points[1:])]
+    slopes = [(values[k + 1] - values[k]) / widths[k] for k in range(count - 1)]
+
+    # tridiagonal system for the inner moments, by elimination
+    diagonal = [2 * (widths[k - 1] + widths[k]) for k in range(1, count - 1)]
+    right = [6 * (slopes[k] - slopes[k - 1]) for k in range(1, count - 1)]
+    for row in range(1, count - 2):
+        factor = widths[row] / diagonal[row - 1]
+        diagonal[row] -= factor * widths[row]
+        right[row] -= factor * right[row - 1]
+    inner = [0.0] * (count - 2)
+    for row in range(count - 3, -1, -1):
+        above = widths[row + 1] * inner[row + 1] if row + 1 < count - 2 else 0.0
+        inner[row] = (right[row] - above) / diagonal[row]
+    moments[1:-1] = inner
+    return moments
+
+
+def _interpolate(points, values, moments, x):
     # the end values hold outside the table
     if x <= points[0]:
         return values[0]
     if x >= points[-1]:
         return values[-1]
     k = bisect.bisect_right(points, x)
-    fraction = (x - points[k - 1]) / (points[k] - points[k - 1])
-    return values[k - 1] + fraction * (values[k] - values[k - 1])
+    width = points[k] - points[k - 1]
+    before, after = (points[k] - x) / width, (x - points[k - 1]) / width
+    return (before * values[k - 1] + after * values[k]
+            + width ** 2 / 6 * ((before ** 3 - before) * moments[k - 1] + (after ** 3 - after) * moments[k]))
 
 
 def sign_magnitude(pins, bits):
@@ -53,7 +79,8 @@ class Slicer:
     """One slicer's raw offset and trim gains (volts, volts a step) at a few line voltages.
 
     net offset(code, V) = raw(V) + code x gain(V), gain_plus for positive codes and gain_minus for negative
-    ones, each linear in V between table points and held at the end values outside the table.
+    ones, each a natural cubic spline in V through the table points and held at the end values outside the table.
+    A slicer's offset bends between table points by about a millivolt, which a straight line between points misses.
     """
 
     line_volts: tuple
@@ -72,12 +99,17 @@ class Slicer:
         for name in ("gain_plus", "gain_minus"):
             if min(getattr(self, name)) <= 0:
                 raise ValueError(f"Slicer.{name} must be positive (a positive code raises the threshold)")
+        object.__setattr__(self, "_moments", {name: _moments(self.line_volts, getattr(self, name))
+                                              for name in ("offset", "gain_plus", "gain_minus")})
+
+    def _curve(self, name, line):
+        return _interpolate(self.line_volts, getattr(self, name), self._moments[name], line)
 
     def raw_offset(self, line):
-        return _interpolate(self.line_volts, self.offset, line)
+        return self._curve("offset", line)
 
     def gain(self, code, line):
-        return _interpolate(self.line_volts, self.gain_plus if code > 0 else self.gain_minus, line)
+        return self._curve("gain_plus" if code > 0 else "gain_minus", line)
 
     def net_offset(self, code, line):
         return self.raw_offset(line) + code * self.gain(code, line)
@@ -159,6 +191,80 @@ class Parameters:
                 or self.pipeline_words < 0:
             raise ValueError(f"Parameters.pipeline_words must be a whole number of words, got {self.pipeline_words!r}")
         put("pipeline_words", int(self.pipeline_words))
+
+
+SLICER_FIELDS = ("line_volts", "offset", "gain_plus", "gain_minus")
+
+
+def _mapping(owner, data, names):
+    if not isinstance(data, dict):
+        raise ValueError(f"{owner} must be a mapping, got {type(data).__name__}")
+    missing = [name for name in names if name not in data]
+    if missing:
+        raise ValueError(f"{owner} misses {', '.join(missing)}")
+    unknown = sorted(str(key) for key in data if key not in names)
+    if unknown:
+        raise ValueError(f"{owner} has unknown keys {', '.join(unknown)}")
+
+
+def _number_list(owner, name, value):
+    if not isinstance(value, (list, tuple)):
+        raise ValueError(f"{owner}.{name} must be a list, got {value!r}")
+    return _numbers(owner, name, value)
+
+
+def _slicer_from_dict(owner, data):
+    _mapping(owner, data, SLICER_FIELDS)
+    values = {name: _number_list(owner, name, data[name]) for name in SLICER_FIELDS}
+    try:
+        return Slicer(**values)
+    except ValueError as error:
+        raise ValueError(f"{owner}: {error}") from None
+
+
+def parameters_to_dict(params):
+    """Parameters as plain lists, floats and integers, ready for json.dumps(allow_nan=False)."""
+    if not isinstance(params, Parameters):
+        raise ValueError(f"params must be Parameters, got {type(params).__name__}")
+    data = {}
+    for field in dataclasses.fields(Parameters):
+        value = getattr(params, field.name)
+        if field.name == "slicers":
+            value = [{name: list(getattr(slicer, name)) for name in SLICER_FIELDS} for slicer in value]
+        elif field.name == "crosstalk":
+            value = [list(cursors) for cursors in value]
+        elif isinstance(value, tuple):
+            value = list(value)
+        data[field.name] = value
+    return data
+
+
+def parameters_from_dict(data):
+    """Parameters from parameters_to_dict's form; every key must be there and no other."""
+    names = [field.name for field in dataclasses.fields(Parameters)]
+    _mapping("Parameters", data, names)
+    values = {}
+    for name in names:
+        value = data[name]
+        if name == "slicers":
+            if not isinstance(value, (list, tuple)):
+                raise ValueError(f"Parameters.slicers must be a list, got {value!r}")
+            if len(value) != SLICER_COUNT:
+                raise ValueError(f"Parameters.slicers must hold {SLICER_COUNT} slicers, got {len(value)}")
+            value = tuple(_slicer_from_dict(f"Parameters.slicers[{k}]", entry) for k, entry in enumerate(value))
+        elif name == "crosstalk":
+            if not isinstance(value, (list, tuple)) or len(value) != 2:
+                raise ValueError(f"Parameters.crosstalk must hold two cursor lists, got {value!r}")
+            value = tuple(_number_list("Parameters", f"crosstalk[{k}]", cursors) for k, cursors in enumerate(value))
+        elif name in ("cursors", "cursor_slopes"):
+            value = _number_list("Parameters", name, value)
+        elif name == "pipeline_words":
+            if isinstance(value, bool) or not isinstance(value, int):
+                raise ValueError(f"Parameters.pipeline_words must be an integer, got {value!r}")
+        else:
+            value = _number("Parameters", name, value)
+        values[name] = value
+    return Parameters(**values)
 
 
 def _pin(name, value, bits):

@@ -1,31 +1,26 @@
 import pytest
 
-from handrail.lane import ladder_code, ladder_volts, offset_cal, trim_bits
+from handrail.lane import bench_pins, code_pins, ladder_code, ladder_volts
 
 
-def test_trim_bits_are_sign_magnitude():
-    assert trim_bits(5) == [1, 0, 1, 0, 0, 0]
-    assert trim_bits(-5) == [1, 0, 1, 0, 0, 1]
-    assert trim_bits(31) == [1, 1, 1, 1, 1, 0]
+def test_code_pins_are_sign_magnitude():
+    assert code_pins(5, 6) == 0b000101
+    assert code_pins(-5, 6) == 0b100101
+    assert code_pins(31, 6) == 0b011111
+    assert code_pins(-7, 5) == 0b10111
+    assert code_pins(0, 6) == 0
     with pytest.raises(ValueError):
-        trim_bits(32)
+        code_pins(32, 6)
+    with pytest.raises(ValueError):
+        code_pins(-16, 5)
 
 
-def calibration_model(offset_mv, gain_mv):
-    """Cal-mode decision of a slicer whose threshold sits at offset + gain x code."""
-    return lambda code: 1 if offset_mv + gain_mv * code < 0 else 0
-
-
-@pytest.mark.parametrize("offset_mv, code", [(10.0, -4), (-10.0, 4), (1.0, -1), (-1.0, 1)])
-def test_calibration_stops_at_the_first_toggled_code(offset_mv, code):
-    assert offset_cal(calibration_model(offset_mv, 3.0)) == code
-
-
-def test_calibration_fails_at_the_end_of_the_range():
-    with pytest.raises(RuntimeError):
-        offset_cal(calibration_model(200.0, 3.0))
-    with pytest.raises(RuntimeError):
-        offset_cal(calibration_model(-200.0, 3.0))
+def test_bench_pins_encode_every_signed_code():
+    pins = bench_pins(-3, 90, 60, [1, -1, 0, 0, 0, 0, 0, -31], cal=1)
+    assert pins["duty"] == 0b10011
+    assert pins["trim"][:2] == [0b000001, 0b100001]
+    assert pins["trim"][7] == 0b111111
+    assert (pins["code_p"], pins["code_n"], pins["cal"], pins["force"], pins["odt_en"]) == (90, 60, 1, 0, 1)
 
 
 def test_ladder_codes_round_trip_and_clamp():

@@ -4,7 +4,7 @@ import math
 import numpy as np
 import pytest
 
-from handrail.lane import ladder_code, ladder_volts, offset_cal, trim_bits
+from handrail.lane import code_pins, ladder_code, ladder_volts
 from handrail.lanemodel import Codes, LaneModel, Parameters, Slicer, sign_magnitude, typical_parameters
 from handrail.prbs import pack_words, prbs7, unpack_words
 
@@ -26,7 +26,19 @@ def pins(trim=(0,) * 8, duty=0, code_p=83, code_n=65, force=0, cal=0):
 
 
 def trim_pins(code):
-    return sum(bit << b for b, bit in enumerate(trim_bits(code)))
+    return code_pins(code, 6)
+
+
+def first_toggle(decide, limit=31):
+    """Step the trim from zero until the cal-mode decision toggles, as the logic's offset calibration does."""
+    code = 0
+    start = decide(code)
+    direction = 1 if start == 1 else -1
+    while abs(code) < limit:
+        code += direction
+        if decide(code) != start:
+            return code
+    raise AssertionError("no toggle within the trim range")
 
 
 def duty_pins(code):
@@ -60,7 +72,7 @@ def test_offset_calibration_finds_the_known_code(slicer, force, offset_mv, code)
             word = model.step(pins(trim=trim, force=force, cal=1))
         return int(sum((word >> j) & 1 for j in range(lane, 16, 4)) > 2)
 
-    assert offset_cal(decide) == code
+    assert first_toggle(decide) == code
 
 
 # vref and h1 by sign-sign lms
@@ -228,16 +240,28 @@ def test_ladder_reaches_63_percent_after_tau(width, steps):
 # line voltage interpolation
 
 def test_slicer_interpolates_in_line_voltage_and_holds_its_ends():
+    # natural spline through 10, 20, 0 mV at h = 0.1 V: (2h/3) M1 = (0 - 20 - 20 + 10) mV / h, so M1 = -4.5 V/V^2,
+    # and at each half interval S = mean - h^2 / 16 x M1 = mean + 2.8125 mV; the linear gains stay linear
     slicer = Slicer(line_volts=(0.4, 0.5, 0.6), offset=(10e-3, 20e-3, 0.0), gain_plus=(3e-3, 4e-3, 5e-3),
                     gain_minus=(2e-3, 2e-3, 2e-3))
-    assert slicer.net_offset(0, 0.45) == pytest.approx(15e-3)
-    assert slicer.net_offset(2, 0.55) == pytest.approx(10e-3 + 2 * 4.5e-3)
-    assert slicer.net_offset(-2, 0.45) == pytest.approx(15e-3 - 2 * 2e-3)
+    assert slicer.net_offset(0, 0.45) == pytest.approx(17.8125e-3)
+    assert slicer.net_offset(2, 0.55) == pytest.approx(12.8125e-3 + 2 * 4.5e-3)
+    assert slicer.net_offset(-2, 0.45) == pytest.approx(17.8125e-3 - 2 * 2e-3)
+    assert slicer.net_offset(0, 0.5) == pytest.approx(20e-3)
     assert slicer.net_offset(0, 0.3) == pytest.approx(10e-3)
     assert slicer.net_offset(1, 0.7) == pytest.approx(5e-3)
 
     model = LaneModel(clean(slicers=(slicer,) * 8), width=16, rotation=0, seed=1)
-    assert model.residual_mv(0, 2, 0.55) == pytest.approx(19.0)
+    assert model.residual_mv(0, 2, 0.55) == pytest.approx(21.8125)
+
+
+def test_slicer_spline_follows_a_bend_that_a_straight_line_misses():
+    lines = (0.40, 0.45, 0.50, 0.55, 0.60)
+    curve = [0.01 + 2.0 * (line - 0.5) ** 2 for line in lines]
+    slicer = Slicer(line_volts=lines, offset=curve, gain_plus=(3e-3,) * 5, gain_minus=(3e-3,) * 5)
+    # the parabola is 11.25 mV at 0.475 V, the chord from 0.45 to 0.5 V 12.5 mV
+    assert slicer.raw_offset(0.475) == pytest.approx(11.25e-3, abs=0.2e-3)
+    assert abs(slicer.raw_offset(0.475) - 12.5e-3) > 1e-3
 
 
 def test_cal_decision_follows_the_line_voltage():

@@ -5,14 +5,15 @@ import cocotb
 from cocotb.clock import Clock
 from cocotb.triggers import ClockCycles, FallingEdge, RisingEdge, Timer
 
+from handrail.bringup import CAUSE_NAMES, LEVEL_NAMES, STEP_NAMES, UI_PS
 from handrail.lanemodel import Codes, LaneModel
 
-UI_PS = 62.5
 STATUS = 0x01
+ERRORS = 0x02
+BITS = 0x03
 TRAIN_CYCLES = 0x06
-LEVELS = {"L11": 0x14, "L01": 0x15, "L10": 0x16, "L00": 0x17}
-STEP_NAMES = ["idle", "duty", "offset", "align", "lock", "lms", "offset2", "lms2", "check", "done"]
-CAUSE_NAMES = ["none", "time-out", "trim range", "duty clamp", "ladder clamp", "small opening", "prbs errors"]
+LEVELS = dict(zip(LEVEL_NAMES, (0x14, 0x15, 0x16, 0x17)))
+BRING_UP_LIMIT = 40000
 
 
 def signed(value, bits):

@@ -20,13 +20,11 @@ def fail(message):
 
 
 def run_width(width, folder, cases):
-    from cocotb_tools.runner import get_runner
+    from handrail.bringup import build
 
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "cases.jsonl").unlink(missing_ok=True)
-    runner = get_runner("icarus")
-    runner.build(sources=SOURCES, hdl_toplevel="dq_logic", parameters={"WIDTH": width}, build_dir=folder / "build",
-                 timescale=("1ps", "1ps"), always=True, log_file=folder / "build.log")
+    runner = build(folder / "build", width, folder / "build.log")
     environment = {"WIDTH": str(width), "LOGIC_OUT": str(folder)}
     runner.test(test_module="test_dq_logic", hdl_toplevel="dq_logic", build_dir=folder / "build", test_dir=folder,
                 extra_env=environment, results_xml=str(folder / "results.xml"), log_file=folder / "sim.log",

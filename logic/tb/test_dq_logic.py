@@ -7,10 +7,9 @@ import cocotb
 from cocotb.triggers import ClockCycles, FallingEdge
 
 from handrail.lanemodel import typical_parameters
-from harness import STEP_NAMES, Lane, out_folder, signed
+from harness import BRING_UP_LIMIT, Lane, out_folder, signed
 
 SEED = 7
-BRING_UP_LIMIT = 40000
 CHECK_BITS = 4096
 TRAINING_BUDGET_UI = 17800
 TRAINING_LIMIT_UI = 20000

@@ -1,0 +1,383 @@
+import operator
+from concurrent.futures import FIRST_COMPLETED, wait
+from pathlib import Path
+
+import numpy as np
+
+from handrail import eye
+from handrail.deck import QUARTER, Deck, node_voltages, simulate
+from handrail.lane import SLICERS, TRIM_RANGE, ladder_code, ladder_volts
+from handrail.lanemodel import Slicer, sign_magnitude
+
+LINE_FRACTIONS = (0.55, 0.6625, 0.775, 0.8875, 1.0)
+SAMPLE_EDGE = 100e-12
+READ_AT = SAMPLE_EDGE + 80e-12
+STEP = 1e-12
+
+GAIN_GUESS = 3.3e-3
+RAW_SPAN = 0.128
+RAW_STEPS = 10
+NEAR_SPAN = 0.016
+NEAR_STEPS = 7
+OTHER_SPAN = 0.032
+OTHER_STEPS = 8
+OTHER_LEAST = 4
+RESIDUAL_SPAN = 0.032
+RESIDUAL_STEPS = 8
+
+
+def extraction_lines(vddq):
+    """Ladder taps nearest 0.55, 0.6625, 0.775, 0.8875 and 1.0 x VDDQ."""
+    return [ladder_volts(ladder_code(fraction * vddq, vddq), vddq) for fraction in LINE_FRACTIONS]
+
+
+def slicer_name(index):
+    k, side = SLICERS[index]
+    return f"{k}{side}"
+
+
+# trim pins
+
+def trim_pins(code):
+    """Sign-magnitude pin value of a signed trim code: t5 the sign (1 negative), t4..t0 the magnitude."""
+    code = operator.index(code)
+    if abs(code) > TRIM_RANGE:
+        raise ValueError(f"trim code {code} outside +-{TRIM_RANGE}")
+    return abs(code) | (32 if code < 0 else 0)
+
+
+def pin_levels(pins):
+    """Levels of t0 to t5 for a raw 6-bit trim pin value, bit b on t{b}."""
+    try:
+        pins = operator.index(pins)
+    except TypeError:
+        raise ValueError(f"trim pins must be an integer, got {pins!r}") from None
+    if not 0 <= pins < 64:
+        raise ValueError(f"trim pins {pins} do not fit in 6 bits")
+    return [(pins >> b) & 1 for b in range(6)]
+
+
+# searches on any decision function
+
+def bisect(decide, low, high, steps):
+    """Threshold of each slicer by bisection within its span from low to high; the middle of the last interval.
+
+    decide(step, levels) gives one decision per slicer, 1 where its level lies above its threshold.
+    """
+    low = np.array(low, dtype=float)
+    high = np.array(high, dtype=float)
+    first_low, first_high = low.copy(), high.copy()
+    for step in range(steps):
+        middle = 0.5 * (low + high)
+        above = np.asarray(decide(step, middle)) == 1
+        high = np.where(above, middle, high)
+        low = np.where(above, low, middle)
+
+    # an interval still touching its span's end leaves the threshold possibly outside the span
+    outside = (high >= first_high) | (low <= first_low)
+    if outside.any():
+        names = ", ".join(f"{slicer_name(s)} ({first_low[s] * 1e3:+.1f} to {first_high[s] * 1e3:+.1f} mV)"
+                          for s in np.flatnonzero(outside))
+        raise RuntimeError(f"the offset of slicer {names} lies outside its bisection span")
+    return 0.5 * (low + high)
+
+
+def _toggle_search(start, limit):
+    """Generator of probe codes, sent each probe's decision; returns the first code that differs from start."""
+    direction = 1 if start == 1 else -1
+
+    # halve the span from the known code 0 to one past the end of the range, which stands for no change
+    near, far = 0, limit + 1
+    while far - near > 1:
+        probe = (near + far) // 2
+        if (yield direction * probe) != start:
+            far = probe
+        else:
+            near = probe
+    if far > limit:
+        raise RuntimeError(f"the decision does not change within the trim range (+-{limit})")
+    return direction * far
+
+
+def toggle_search(decide, count=len(SLICERS), limit=TRIM_RANGE):
+    """Toggle code of each slicer: the first code from zero at which its cal-mode decision differs from code 0.
+
+    decide(round, codes) gives one decision per slicer for a list of signed codes, 1 where the slicer's
+    threshold lies below its input, so a positive code, which raises the threshold, turns a 1 into a 0. The
+    trim is monotonic, so a binary search finds the code the logic's stepping stops at. Returns the toggle
+    codes and the code-0 decisions.
+    """
+    start = np.asarray(decide(0, [0] * count))
+    searches = [_toggle_search(int(decision), limit) for decision in start]
+    probes = [next(search) for search in searches]
+    found = [None] * count
+    round_number = 1
+    while any(code is None for code in found):
+        codes = [probe if code is None else code for probe, code in zip(probes, found)]
+        decided = np.asarray(decide(round_number, codes))
+        round_number += 1
+        for s, search in enumerate(searches):
+            if found[s] is not None:
+                continue
+            try:
+                probes[s] = search.send(int(decided[s]))
+            except StopIteration as done:
+                found[s] = done.value
+            except RuntimeError as failure:
+                raise RuntimeError(f"slicer {slicer_name(s)}: {failure}") from None
+    return found, start
+
+
+# the bank on transistors
+
+def slicer_deck(corner, refs, offsets, pins, cal):
+    """Eight slicers at the lane's instance paths, each with its own input and reference."""
+    vdd = corner.vdd
+    ports = []
+    body = []
+    for k, side in SLICERS:
+        name = f"{k}{side}"
+        ports += [f"dq{name}", f"ref{name}", f"ck{name}", f"q{name}", f"qb{name}"]
+        body.append(f"xsl{name} ck{name} dq{name} ref{name} cal " + " ".join(f"t{name}{b}" for b in range(6)) +
+                    f" q{name} qb{name} vdd vss rx_slicer")
+    trim_ports = [f"t{k}{side}{b}" for k, side in SLICERS for b in range(6)]
+    deck = Deck("* slicer extraction")
+    deck.add(f".subckt slicer_bank {' '.join(ports + trim_ports)} cal vdd vss", *body, ".ends slicer_bank")
+
+    deck.supply("rxcore", "vdd_rx", vdd)
+    deck.code("cal", "cal", vdd, cal)
+    for (k, side), ref, offset, value in zip(SLICERS, refs, offsets, pins):
+        name = f"{k}{side}"
+        deck.add(f"vref{name} refs{name} 0 {ref:.6g}", f"rref{name} refs{name} ref{name} 1k",
+                 f"cref{name} ref{name} 0 {1e-12 * corner.cap_scale:.6g}",
+                 f"vdq{name} dqs{name} 0 {ref + offset:.9g}", f"rdq{name} dqs{name} dq{name} 20",
+                 f"cdq{name} dq{name} 0 {180e-15 * corner.cap_scale:.6g}")
+        deck.clock(f"ck{name}", f"ck{name}", vdd, QUARTER, SAMPLE_EDGE)
+        for b, level in enumerate(pin_levels(value)):
+            deck.code(f"t{name}{b}", f"t{name}{b}", vdd, level)
+    ports_top = " ".join(ports + trim_ports)
+    deck.add(f"xrx {ports_top} cal vdd_rx 0 slicer_bank")
+    return deck
+
+
+def start_guess(base, corner, refs, pins, cal):
+    """Node voltages near the operating point of a trim and cal setting, from the operating point of another.
+
+    From this start the operating point converges at once; from a cold start it takes ten times as long.
+    """
+    vdd = corner.vdd
+    guess = dict(base)
+    guess["cal"] = guess["cal_src"] = vdd if cal else 0.0
+    for (k, side), ref, value in zip(SLICERS, refs, pins):
+        name = f"{k}{side}"
+        inside = f"xrx.xsl{name}"
+        sense = f"{inside}.xsense"
+        guess.update({f"{inside}.inp": ref, f"{inside}.calb": 0.0 if cal else vdd})
+
+        levels = pin_levels(value)
+        negative = levels[5]
+        guess[f"{sense}.t5b"] = 0.0 if negative else vdd
+        for b, level in enumerate(levels):
+            guess[f"t{name}{b}"] = guess[f"t{name}{b}_src"] = vdd * level
+        for b in range(5):
+            for side_name, on in (("p", levels[b] and not negative), ("n", levels[b] and negative)):
+                guess[f"{sense}.enable{side_name}{b}"] = 0.0 if on else vdd
+                if on:
+                    for unit in range(1 << b):
+                        guess[f"{sense}.unit{side_name}{b}_{unit}"] = vdd
+    return guess
+
+
+def operating_point(corner, folder, refs, pins, cal, guess=None):
+    """Node voltages of the bank at rest: clock low, every input at its line."""
+    deck = slicer_deck(corner, refs, np.zeros(len(SLICERS)), pins, cal)
+    if guess:
+        deck.add(".nodeset " + " ".join(f"v({node})={volts:.9g}" for node, volts in guess.items()))
+    vectors, _ = simulate(corner, deck, folder, None)
+    return node_voltages(vectors)
+
+
+def decisions(corner, folder, refs, offsets, pins, cal, rest):
+    """One decision of each slicer, from the operating point rest at these pins and cal with its input stepped.
+
+    ngspice takes no initial condition on the devices' internal nodes, so the drains and tails start near 0 V,
+    as after an evaluation, and recover during the precharge before the edge. The edge time is therefore part
+    of the measurement (an edge at 60 ps moves offsets by up to 1.4 mV); the read instant is not, once every
+    slicer has resolved.
+    """
+    state = dict(rest)
+    for (k, side), ref, offset in zip(SLICERS, refs, offsets):
+        name = f"{k}{side}"
+        state.update({f"ref{name}": ref, f"dq{name}": ref + offset, f"dqs{name}": ref + offset,
+                      f"xrx.xsl{name}.inn": ref, f"xrx.xsl{name}.inp": ref if cal else ref + offset})
+    deck = slicer_deck(corner, refs, offsets, pins, cal)
+    save = [f"v({node}{k}{side})" for k, side in SLICERS for node in ("q", "qb")]
+    save += [f"v(xrx.xsl{k}{side}.{node})" for k, side in SLICERS for node in ("outp", "outn")]
+    data, _ = simulate(corner, deck, folder, READ_AT + STEP, step=STEP, save=save, initial=state)
+
+    t = data["time"]
+    out = []
+    for k, side in SLICERS:
+        name = f"{k}{side}"
+        q, qb, outp, outn = (eye.sample(t, data[vector], [READ_AT])[0] for vector in
+                             (f"v(q{name})", f"v(qb{name})", f"v(xrx.xsl{name}.outp)", f"v(xrx.xsl{name}.outn)"))
+        if abs(q - qb) < 0.5 * corner.vdd or abs(outp - outn) < 0.5 * corner.vdd or (q > qb) != (outp > outn):
+            raise RuntimeError(f"slicer {name} undecided at the read instant in {folder} (q {q:.3f} V, qb "
+                               f"{qb:.3f} V, outp {outp:.3f} V, outn {outn:.3f} V)")
+        out.append(1 if q > qb else 0)
+    return np.array(out)
+
+
+class Bank:
+    """The eight slicers on transistors, each at its own line, one run folder for each decision."""
+
+    def __init__(self, corner, folder, refs):
+        if len(refs) != len(SLICERS):
+            raise ValueError(f"the bank needs {len(SLICERS)} reference lines, got {len(refs)}")
+        self.corner = corner
+        self.folder = Path(folder)
+        self.refs = [float(ref) for ref in refs]
+        self.first = None
+        self.rests = {}
+
+    def rest(self, pins, cal):
+        """Operating point at these pins and cal, the first from a cold start and the rest from near it."""
+        key = (tuple(int(value) for value in pins), int(cal))
+        if key not in self.rests:
+            folder = self.folder / "rest" / (("cal" if cal else "data") + "".join(f"{value:02x}" for value in key[0]))
+            guess = None if self.first is None else start_guess(self.first, self.corner, self.refs, key[0], cal)
+            self.rests[key] = operating_point(self.corner, folder, self.refs, key[0], cal, guess)
+            if self.first is None:
+                self.first = self.rests[key]
+        return self.rests[key]
+
+    def data(self, name, offsets, pins):
+        """Decisions with each input at its line plus its offset (1: input above the threshold)."""
+        return decisions(self.corner, self.folder / name, self.refs, offsets, pins, 0, self.rest(pins, 0))
+
+    def cal(self, name, pins):
+        """Decisions with each input tied to its line (1: threshold below the line)."""
+        return decisions(self.corner, self.folder / name, self.refs, np.zeros(len(SLICERS)), pins, 1,
+                         self.rest(pins, 1))
+
+
+def bisect_offsets(bank, name, pins, centres, span, steps):
+    """Data-mode offset of each slicer at the given trim pins, bisected within its centre +- span."""
+    centres = np.asarray(centres, dtype=float)
+    return bisect(lambda step, levels: bank.data(f"{name}/step{step}", levels, pins),
+                  centres - span, centres + span, steps)
+
+
+# extraction at one line
+
+def first_pass(bank):
+    """Raw offset at trim 0 in data mode, then the toggle codes in cal mode."""
+    zero = [0] * len(SLICERS)
+    bank.rest(zero, 0)
+    raw = bisect_offsets(bank, "raw", zero, np.zeros(len(SLICERS)), RAW_SPAN, RAW_STEPS)
+
+    toggles, start = toggle_search(lambda number, codes: bank.cal(f"toggle/round{number}",
+                                                                  [trim_pins(code) for code in codes]))
+    return {"raw": raw, "start": start, "toggle": toggles}
+
+
+def other_codes(toggles):
+    """Codes of the sign opposite to each toggle code, for the gain on that side."""
+    return [-int(np.sign(code)) * max(abs(code), OTHER_LEAST) for code in toggles]
+
+
+def offsets_at_toggle(bank, toggles):
+    return bisect_offsets(bank, "at_toggle", [trim_pins(code) for code in toggles], np.zeros(len(SLICERS)),
+                          NEAR_SPAN, NEAR_STEPS)
+
+
+def offsets_at_other(bank, raw, toggles):
+    # centred on the gain the raw offset and toggle code imply; the span allows the other side a gain a
+    # quarter off at the largest codes
+    codes = np.array(other_codes(toggles))
+    implied = [abs(offset) / (abs(code) - 0.5) if abs(code) >= 3 else GAIN_GUESS
+               for offset, code in zip(raw, toggles)]
+    return bisect_offsets(bank, "at_other", [trim_pins(code) for code in codes], raw + np.array(implied) * codes,
+                          OTHER_SPAN, OTHER_STEPS)
+
+
+def line_records(line, first, at_toggle, at_other):
+    """One record per slicer of a line's extraction, with the gains on both sides."""
+    records = []
+    for s, toggle in enumerate(first["toggle"]):
+        other = other_codes([toggle])[0]
+        toggle_gain = (at_toggle[s] - first["raw"][s]) / toggle
+        other_gain = (at_other[s] - first["raw"][s]) / other
+        records.append({
+            "slicer": s, "name": slicer_name(s), "line": float(line), "raw": float(first["raw"][s]),
+            "start": int(first["start"][s]), "toggle": int(toggle), "at_toggle": float(at_toggle[s]),
+            "other": other, "at_other": float(at_other[s]),
+            "gain_plus": float(toggle_gain if toggle > 0 else other_gain),
+            "gain_minus": float(toggle_gain if toggle < 0 else other_gain),
+        })
+    return records
+
+
+def build_slicers(records):
+    """The eight lanemodel.Slicer objects of a set of line records, in slicer order."""
+    model = []
+    for s in range(len(SLICERS)):
+        own = sorted((record for record in records if record["slicer"] == s), key=lambda record: record["line"])
+        if not own:
+            raise ValueError(f"no record of slicer {slicer_name(s)}")
+        model.append(Slicer(line_volts=[record["line"] for record in own],
+                              offset=[record["raw"] for record in own],
+                              gain_plus=[record["gain_plus"] for record in own],
+                              gain_minus=[record["gain_minus"] for record in own]))
+    return model
+
+
+def measure_lines(banks, pool):
+    """Records of every bank's line, each line's chain in the pool: first pass, then the two offset bisections."""
+    pending = {pool.submit(first_pass, bank): ("first", index) for index, bank in enumerate(banks)}
+    results = {}
+    try:
+        while pending:
+            done, _ = wait(pending, return_when=FIRST_COMPLETED)
+            for job in done:
+                kind, index = pending.pop(job)
+                results[kind, index] = job.result()
+                if kind == "first":
+                    bank, first = banks[index], results[kind, index]
+                    pending[pool.submit(offsets_at_toggle, bank, first["toggle"])] = ("toggle", index)
+                    pending[pool.submit(offsets_at_other, bank, first["raw"], first["toggle"])] = ("other", index)
+    except BaseException:
+        for job in pending:
+            job.cancel()
+        raise
+
+    records = []
+    for index, bank in enumerate(banks):
+        records += line_records(bank.refs[0], results["first", index], results["toggle", index],
+                                results["other", index])
+    return records
+
+
+def extract(corner, folder, lines, pool):
+    """Raw offset, toggle code and trim gains of the eight slicers at each line, and the model's slicers.
+
+    Returns (records, slicers): a record per line per slicer, and the eight lanemodel.Slicer objects.
+    """
+    lines = [float(line) for line in lines]
+    if len(lines) < 2 or len(set(lines)) != len(lines):
+        raise ValueError(f"extraction needs at least two distinct line voltages, got {lines}")
+    banks = [Bank(corner, Path(folder) / f"line{index}", [line] * len(SLICERS)) for index, line in enumerate(lines)]
+    records = measure_lines(banks, pool)
+    return records, build_slicers(records)
+
+
+def residuals(corner, folder, lines, trim_pins):
+    """Data-mode offset of each slicer at its own line and raw trim pins (bit b on t{b}), in volts."""
+    if len(lines) != len(SLICERS) or len(trim_pins) != len(SLICERS):
+        raise ValueError(f"residuals need {len(SLICERS)} lines and {len(SLICERS)} pin values, "
+                         f"got {len(lines)} and {len(trim_pins)}")
+    for value in trim_pins:
+        pin_levels(value)
+    pins = [int(value) for value in trim_pins]
+    bank = Bank(corner, folder, lines)
+    return bisect_offsets(bank, "residual", pins, np.zeros(len(SLICERS)), RESIDUAL_SPAN, RESIDUAL_STEPS)

@@ -1,0 +1,220 @@
+from concurrent.futures import ThreadPoolExecutor
+from types import SimpleNamespace
+
+import numpy as np
+import pytest
+
+from handrail import slicers
+from handrail.lanemodel import sign_magnitude
+
+MV = 1e-3
+TT = SimpleNamespace(name="tt", vdd=0.7, vddq=0.7, res_scale=1.0, cap_scale=1.0)
+
+
+class KnownSlicer:
+    """A slicer with a known offset and gains, and a cal path that shifts its threshold by cal_shift."""
+
+    def __init__(self, offset, gain_plus, gain_minus, cal_shift=0.0):
+        self.offset, self.gain_plus, self.gain_minus, self.cal_shift = offset, gain_plus, gain_minus, cal_shift
+
+    def threshold(self, code):
+        return self.offset + code * (self.gain_plus if code > 0 else self.gain_minus)
+
+    def cal_decision(self, code):
+        return 1 if self.threshold(code) + self.cal_shift < 0 else 0
+
+    def stepped_toggle(self):
+        """The code the logic's one-step-at-a-time calibration stops at."""
+        start = self.cal_decision(0)
+        direction = 1 if start == 1 else -1
+        for magnitude in range(1, slicers.TRIM_RANGE + 1):
+            if self.cal_decision(direction * magnitude) != start:
+                return direction * magnitude
+        return None
+
+
+def cal_decide(known, probes):
+    def decide(number, codes):
+        assert all(abs(code) <= slicers.TRIM_RANGE for code in codes)
+        probes.append(list(codes))
+        return [slicer.cal_decision(code) for slicer, code in zip(known, codes)]
+    return decide
+
+
+class KnownBank:
+    """Stands in for the transistor bank: each slicer's threshold is its line's known offset and gains."""
+
+    def __init__(self, line, known):
+        self.refs = [line] * len(known)
+        self.known = known
+        self.rested = False
+
+    def rest(self, pins, cal):
+        self.rested = True
+
+    def data(self, name, offsets, pins):
+        assert self.rested
+        return np.array([1 if level > slicer.threshold(sign_magnitude(value, 6)) else 0
+                         for slicer, level, value in zip(self.known, offsets, pins)])
+
+    def cal(self, name, pins):
+        return np.array([slicer.cal_decision(sign_magnitude(value, 6)) for slicer, value in zip(self.known, pins)])
+
+
+def known_set(line):
+    # offsets and gains drift with the line, as a capacitive trim's do with the pair's overdrive
+    drift = (line - 0.5) / 0.2
+    return [KnownSlicer(offset=(o + 2.0 * drift) * MV, gain_plus=(p + 0.3 * drift) * MV,
+                        gain_minus=(m + 0.2 * drift) * MV, cal_shift=0.7 * MV)
+            for o, p, m in [(31.3, 3.1, 3.6), (-45.2, 2.9, 3.4), (4.1, 3.3, 2.7), (-2.2, 3.0, 3.5),
+                            (88.7, 3.2, 3.3), (-61.9, 4.1, 3.0), (17.6, 3.5, 3.9), (-9.4, 2.6, 3.1)]]
+
+
+# pins
+
+def test_sign_magnitude_pins():
+    assert slicers.trim_pins(-1) == 0b100001
+    assert sign_magnitude(0b100001, 6) == -1
+    assert slicers.pin_levels(0b100001) == [1, 0, 0, 0, 0, 1]
+    assert slicers.trim_pins(5) == 0b000101 and slicers.trim_pins(-5) == 0b100101
+    assert slicers.trim_pins(31) == 31 and slicers.trim_pins(-31) == 63
+    assert all(sign_magnitude(slicers.trim_pins(code), 6) == code for code in range(-31, 32))
+    with pytest.raises(ValueError):
+        slicers.trim_pins(32)
+    with pytest.raises(ValueError):
+        slicers.pin_levels(64)
+    with pytest.raises(ValueError):
+        slicers.pin_levels(-1)
+    with pytest.raises(ValueError):
+        slicers.pin_levels("100001")
+
+
+def test_raw_pins_drive_their_own_bits():
+    pins = [0b100001, 0, 0b011110, 0, 0, 0, 0, 0b100000]
+    deck = slicers.slicer_deck(TT, [0.5] * 8, [0.0] * 8, pins, 0)
+    sources = {line.split()[0]: float(line.split()[3]) for line in deck.lines if line.startswith("vct")}
+    assert [sources[f"vct0p{b}"] for b in range(6)] == [0.7, 0, 0, 0, 0, 0.7]
+    assert [sources[f"vct1p{b}"] for b in range(6)] == [0, 0.7, 0.7, 0.7, 0.7, 0]
+    assert [sources[f"vct3n{b}"] for b in range(6)] == [0, 0, 0, 0, 0, 0.7]
+    assert sum(volts > 0 for volts in sources.values()) == 7
+
+
+def test_residuals_refuse_garbled_pins(tmp_path):
+    with pytest.raises(ValueError, match="8 lines"):
+        slicers.residuals(TT, tmp_path, [0.5] * 7, [0] * 8)
+    with pytest.raises(ValueError, match="6 bits"):
+        slicers.residuals(TT, tmp_path, [0.5] * 8, [0] * 7 + [64])
+    with pytest.raises(ValueError, match="integer"):
+        slicers.residuals(TT, tmp_path, [0.5] * 8, [0] * 7 + [1.5])
+    assert not any(tmp_path.iterdir())
+
+
+def test_extraction_lines_are_ladder_taps():
+    lines = slicers.extraction_lines(0.7)
+    taps = [0.4 * 0.7 + code * 0.6 * 0.7 / 127 for code in (32, 56, 79, 103, 127)]
+    assert lines == pytest.approx(taps, abs=1e-12)
+
+
+# searches
+
+def test_bisection_finds_known_thresholds():
+    thresholds = np.array([-97.3, -12.06, 0.0, 3.3, 44.4, 101.9, -0.2, 120.0]) * MV
+    found = slicers.bisect(lambda step, levels: (levels > thresholds).astype(int), -0.128 * np.ones(8),
+                           0.128 * np.ones(8), 10)
+    assert np.abs(found - thresholds).max() <= 0.125 * MV + 1e-12
+
+
+@pytest.mark.parametrize("threshold", [-130 * MV, 130 * MV, 127.9 * MV])
+def test_bisection_fails_outside_its_span(threshold):
+    thresholds = np.array([0.0] * 7 + [threshold])
+    with pytest.raises(RuntimeError, match="3n"):
+        slicers.bisect(lambda step, levels: (levels > thresholds).astype(int), -0.128 * np.ones(8),
+                       0.128 * np.ones(8), 10)
+
+
+def test_toggle_code_is_exact_for_both_signs():
+    known = [KnownSlicer(offset, 3.3 * MV, 2.9 * MV) for offset in
+             (10.5 * MV, -10.5 * MV, 1.0 * MV, -1.0 * MV, 88.0 * MV, -101.0 * MV, 0.2 * MV, -57.4 * MV)]
+    expected = [-4, 4, -1, 1, -31, 31, -1, 18]
+    assert [slicer.stepped_toggle() for slicer in known] == expected
+    probes = []
+    found, start = slicers.toggle_search(cal_decide(known, probes))
+    assert found == expected
+    assert list(start) == [0, 1, 0, 1, 0, 1, 0, 1]
+    assert len(probes) == 6
+    assert all(code * toggle >= 0 for codes in probes for code, toggle in zip(codes, expected))
+
+
+def test_toggle_code_follows_every_offset_on_the_way():
+    for offset in np.arange(-90.0, 90.0, 0.37) * MV:
+        known = [KnownSlicer(offset, 3.1 * MV, 3.4 * MV, cal_shift=0.9 * MV)]
+        found, _ = slicers.toggle_search(cal_decide(known, []), count=1)
+        assert found == [known[0].stepped_toggle()]
+
+
+@pytest.mark.parametrize("offset", [110 * MV, -110 * MV])
+def test_toggle_search_fails_off_the_trim_range(offset):
+    known = [KnownSlicer(0.0015, 3.3 * MV, 3.3 * MV)] * 7 + [KnownSlicer(offset, 3.3 * MV, 3.3 * MV)]
+    with pytest.raises(RuntimeError, match="slicer 3n.*trim range"):
+        slicers.toggle_search(cal_decide(known, []))
+
+
+# extraction and the model built from it
+
+def test_extraction_builds_the_known_slicers():
+    lines = [0.45, 0.6, 0.5]
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        records = slicers.measure_lines([KnownBank(line, known_set(line)) for line in lines], pool)
+    assert len(records) == 24
+    model = slicers.build_slicers(records)
+    assert [slicer.line_volts for slicer in model] == [(0.45, 0.5, 0.6)] * 8
+
+    for record in records:
+        known = known_set(record["line"])[record["slicer"]]
+        assert record["name"] == slicers.slicer_name(record["slicer"])
+        assert record["toggle"] == known.stepped_toggle()
+        assert record["raw"] == pytest.approx(known.offset, abs=0.125 * MV)
+        assert record["at_toggle"] == pytest.approx(known.threshold(record["toggle"]), abs=0.125 * MV)
+        assert np.sign(record["other"]) == -np.sign(record["toggle"])
+        assert abs(record["other"]) >= max(abs(record["toggle"]), slicers.OTHER_LEAST)
+        assert record["at_other"] == pytest.approx(known.threshold(record["other"]), abs=0.125 * MV)
+        toggle_side = abs(record["toggle"])
+        plus_codes = toggle_side if record["toggle"] > 0 else abs(record["other"])
+        minus_codes = toggle_side if record["toggle"] < 0 else abs(record["other"])
+        assert record["gain_plus"] == pytest.approx(known.gain_plus, abs=0.25 * MV / plus_codes)
+        assert record["gain_minus"] == pytest.approx(known.gain_minus, abs=0.25 * MV / minus_codes)
+
+        slicer = model[record["slicer"]]
+        assert slicer.net_offset(0, record["line"]) == pytest.approx(record["raw"], abs=1e-12)
+        assert slicer.net_offset(record["toggle"], record["line"]) == pytest.approx(record["at_toggle"], abs=1e-12)
+        assert slicer.net_offset(record["other"], record["line"]) == pytest.approx(record["at_other"], abs=1e-12)
+
+
+def test_model_between_lines_interpolates_records():
+    records = []
+    for line, raw, plus, minus in [(0.5, 20 * MV, 3.0 * MV, 3.6 * MV), (0.6, 30 * MV, 4.0 * MV, 4.4 * MV)]:
+        for s in range(8):
+            records.append({"slicer": s, "line": line, "raw": raw + s * MV, "gain_plus": plus, "gain_minus": minus})
+    model = slicers.build_slicers(records)
+    assert model[3].net_offset(0, 0.55) == pytest.approx(28 * MV)
+    assert model[3].net_offset(-5, 0.55) == pytest.approx(28 * MV - 5 * 4.0 * MV)
+    assert model[3].net_offset(5, 0.55) == pytest.approx(28 * MV + 5 * 3.5 * MV)
+
+
+def test_model_refuses_missing_or_wrong_records():
+    records = [{"slicer": s, "line": line, "raw": 0.0, "gain_plus": 3 * MV, "gain_minus": 3 * MV}
+               for s in range(7) for line in (0.5, 0.6)]
+    with pytest.raises(ValueError, match="slicer 3n"):
+        slicers.build_slicers(records)
+    records += [{"slicer": 7, "line": line, "raw": 0.0, "gain_plus": 3 * MV, "gain_minus": -3 * MV}
+                for line in (0.5, 0.6)]
+    with pytest.raises(ValueError, match="gain_minus"):
+        slicers.build_slicers(records)
+
+
+def test_extraction_fails_on_a_slicer_beyond_the_trim():
+    known = known_set(0.5)
+    known[7] = KnownSlicer(112 * MV, 3.3 * MV, 3.3 * MV)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        with pytest.raises(RuntimeError, match="slicer 3n.*trim range"):
+            slicers.measure_lines([KnownBank(0.5, known)], pool)

@@ -98,6 +98,51 @@ with exactly these bits.
 | Calibration | `cal` | 1 ties each slicer's input to its own reference line | |
 | Termination | `odt_en` | 1 switches on 40 ohm to VDDQ | |
 
+## Model
+
+The eye model (`handrail/`) estimates the inner eye at the slicer after the DFE at 1e-12, with 8 DQ switching. One
+script serves two command benches at each corner: `python3 -m handrail.bench model` builds the model and trains the
+logic on it, and `python3 -m handrail.bench lane` does the same and goes on to the transistor lane. Every block run
+that the model reads is made inside the command at the corner, from the netlists that the sign-off tool writes, and
+nothing is kept between runs.
+
+| Block run | Deck | What the model takes |
+|---|---|---|
+| Driver (`tx_predriver`, `pod_driver`) into 40 ohm | `channel.driver_block` | pull-up and pull-down resistance at the data levels, 20-80 % pad edges |
+| Termination (`rx_term`) | `channel.termination_block` | resistance at the low and high data levels |
+| Channel (`dq_trace3`, 180 fF pads) in `.ac`, 0 to 150 GHz | `channel.channel_network` | a 4-port Touchstone file, read by scikit-rf |
+| Eight drivers through the TX package | `supply.supply_block` | the TX die's ground against the board |
+| Clock path at duty codes -8 and +8 | `lane.run_clock` | each phase's edge, the four phase spacings, the duty error a code |
+| VREF ladder, 30-code step up and back | `ladder.ladder_block` | the settling time constant that paces the model's lines |
+| Eight slicers at five line voltages, 0.55 x VDDQ to VDDQ, `cal` and data mode | `slicers.extract` | raw offset, toggle code and trim gain on both sides at each line |
+
+The channel network is renormalised to the driver's and the termination's resistances, and each path (victim,
+and the two coupled neighbours to the victim's far pad) is fitted by scikit-rf's `VectorFitting` with its delay
+taken out. Pulse responses come from the fit's poles and residues in closed form, with the driver's edge as a ramp,
+24 UI past the main cursor, and a pytest holds them to an FFT of the sampled transfer and to a transient of the same
+deck. The supply noise at the victim is the die ground's movement filtered by the victim's step response and
+sampled at the far pad's eye centre, because the die rails move together and the victim's driver reference moves
+with them. Each slicer's offset and trim gain are natural cubic splines in line voltage through the five
+extraction points.
+
+The statistical eye convolves the distributions of every victim cursor except the main one and h1, both
+neighbours' cursors and the noise terms on a 0.1 mV grid, for each of the four phases at its own offset and with
+each slicer's residual at its line, and takes the worst phase. The DFE meets h1 with the threshold pair the logic
+trained. Random jitter of 1 ps rms is convolved in time. The height is the largest opening in threshold at the
+best sampling instant, and the width the largest opening in time at the best threshold, each at a BER of 1e-12
+averaged over the four cases of current and previous bit. Every rate from the model is an estimate, and the bench
+prints the noise and jitter it assumed beside its figures. Slicer input noise (0.5 mV rms) is an estimate too,
+because ngspice transient is noiseless.
+
+The bring-up of `dq_logic` (WIDTH 16, Icarus, cocotb) then runs on the corner's bit-level lane model, whose `up`
+is the sign of the duty error until `duty_det` exists, and the eye is taken at the codes it ends with. The lane
+bench applies the raw output bits of that bring-up to the transistor lane's code pins, measures each slicer's
+residual at them on its own slicer instances, and compares the deterministic inner eye of its own stimulus (same
+words, neighbour streams and codes, noise and jitter off) on transistors and in the model (`model_error_pct`).
+
+`make eye CORNER=tt` runs the model bench and draws `doc/channel_loss_tt.png`, `doc/eye_tt.png` and
+`doc/bathtub_tt.png` (`handrail/plots.py`), each naming its run.
+
 ## Logic
 
 `dq_logic` (SystemVerilog, `logic/rtl/`, parameter `WIDTH` = 16 or 8) trains the slice and carries its words. It
@@ -237,6 +282,10 @@ Run the lane at the typical corner on a fresh clone (it installs the Python pack
 
     python3 -m pip install -r requirements.txt && make lane CORNER=tt
 
+Run the model bench at a corner and draw the channel, eye and bathtub plots into `doc/`:
+
+    make eye CORNER=tt
+
 Run the logic's cocotb bench and reset test, and lint and synthesize the RTL:
 
     make logic
@@ -249,7 +298,7 @@ Run the tests:
 ## Tools
 
 The slice needs ngspice 45 with the BSIM-CMG OSDI model of the ASAP7 kit (`$PDK_ROOT/asap7`), Python 3.11 with
-numpy, pytest, cocotb 2.1 and matplotlib, Icarus Verilog 13, Verilator, Yosys with `read_slang`, GNU make, and the
+numpy, scipy 1.17, scikit-rf 2.3 (its vector fit changed between releases), pytest, cocotb 2.1 and matplotlib, Icarus Verilog 13, Verilator, Yosys with `read_slang`, GNU make, and the
 sign-off command `signoff`, which runs every bench at every corner and judges each figure against the specification.
 Only a final line of `SIGNOFF PASS` is signed off. Until then the run ends `SIGNOFF OPEN`, and the rows still open
 are listed, each with its reason, in `signoff/pending`.
