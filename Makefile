@@ -20,7 +20,7 @@ signoff:
 wireload:
 	signoff run $(CONFIG) -D wire=2x
 
-MODEL_RUN = build/signoff/dq_slice/spec/model/$(CORNER)
+MODEL_RUN = build/signoff/dq_slice.sim.model/spec/model/$(CORNER)
 
 eye:
 	signoff sim $(CONFIG) model --corner $(CORNER)

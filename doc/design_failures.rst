@@ -173,6 +173,20 @@ Fast corner stops in the clock-path deck
 Model
 -----
 
+Divider stops dividing at a duty code of +8 at ss
+   *Symptom:* in the model bench's clock-path run at ss with duty code +8, every phase toggled every 125 ps
+   instead of 250 ps, ``ck0`` and ``ck270`` swung only from 0.14 to 0.68 V, and the four phase spacings read 89.9,
+   17.4, 188.3 and 204.4 ps. At -8 the same run gave four clean phases. The eye model took its duty error and
+   phase offsets from that run and lost a third of its width.
+   *Cause:* not isolated. At 1.39 ps a step, +8 lengthens the high time of ``ck8`` by about 11 ps at ss and leaves
+   a low time near 51 ps, with which the divider does not divide. The duty calibration ends within a few codes of
+   zero on this lane, so bring-up does not go there, but the duty trim's range reaches past what the divider
+   takes at ss.
+   *Fix:* the model bench takes the duty error from runs at -4 and +4, and the clock-path run now fails unless
+   every phase rises once every 250 ps (within 2 ps) with at least 80 % of VDD of swing. The divider's limit at
+   large duty codes stays open under the divider row of ``signoff/pending``, which runs the duty loop over 16
+   seeds at ss.
+
 Supply noise read twice its size
    *Symptom:* in the known-answer test of the supply noise at the far pad, a 300 MHz die-ground movement came out
    at 1.8 times the DC gain times its amplitude.
@@ -190,6 +204,15 @@ Die-ground movement taken whole
    *Fix:* the model filters the die ground through the victim's step response and samples it at the far pad's
    eye centre, one sample a bit: 1.9 mV rms, 5.5 mV peak at tt (model bench, ``signoff sim signoff/dq_slice.toml
    model --corner tt``, 2026-12-20).
+
+Straight lines between extraction points missed a millivolt
+   *Symptom:* with each slicer's offset and trim gain linear in line voltage between extraction points, the model
+   missed the transistors by up to 1.20 mV at code 0 (slicer 1p) at a line between the second and third points
+   at tt, against the 1 mV that the model's slicers must hold.
+   *Cause:* the offsets bend between points. A seven-line sweep of slicer 1p gave 13.28, 13.47 and 15.78 mV at
+   ladder codes 56, 67 and 79, so a straight line misses by about 1.0 mV with exact points, and the 0.25 mV
+   bisection adds to it.
+   *Fix:* natural cubic splines through the five points (``tests/test_slicer_lines.py`` passes at tt).
 
 Logic
 -----

@@ -15,7 +15,7 @@ STEP = 0.5e-12
 SPAN_UI = 24
 RJ_RMS = 1e-12
 BER = 1e-12
-DUTY_CODES = (-8, 8)
+DUTY_CODES = (-4, 4)
 CURSORS = 17
 
 # ngspice transient is noiseless, so the slicer's own noise is an estimate
@@ -78,8 +78,15 @@ class ClockModel:
 
 # the model at this corner
 
+BLOCKS = ("driver", "termination", "network", "supply", "ladder", "slicers", "slicer_records") + tuple(
+    f"clock{code}" for code in DUTY_CODES)
+
+
 class CornerModel:
     def __init__(self, corner, blocks):
+        missing = [name for name in BLOCKS if blocks.get(name) is None]
+        if missing:
+            raise RuntimeError(f"the model misses the block runs {', '.join(missing)}")
         self.corner = corner
         self.blocks = blocks
         vddq = corner.vddq

@@ -10,7 +10,7 @@ import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
 from handrail.lane import TRIM_RANGE
-from handrail.lanemodel import DUTY_RANGE, SLICER_COUNT, Codes, parameters_to_dict, sign_magnitude
+from handrail.lanemodel import DUTY_RANGE, SLICER_COUNT, Codes, check_keys, parameters_to_dict, sign_magnitude
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "logic" / "tb"
@@ -89,14 +89,7 @@ def _refuse_constant(text):
 
 def check_result(result):
     """Raises ValueError naming the first key that is missing, unknown, of the wrong type or inconsistent."""
-    if not isinstance(result, dict):
-        raise ValueError(f"the result must be a JSON object, got {type(result).__name__}")
-    missing = [key for key in RESULT_KEYS if key not in result]
-    if missing:
-        raise ValueError(f"the result misses {', '.join(missing)}")
-    unknown = sorted(str(key) for key in result if key not in RESULT_KEYS)
-    if unknown:
-        raise ValueError(f"the result has unknown keys {', '.join(unknown)}")
+    check_keys("the result", result, RESULT_KEYS)
 
     # placement
     width = result["width"]

@@ -1,4 +1,3 @@
-import re
 import shutil
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
@@ -53,47 +52,6 @@ def run_ngspice(folder, deck, timeout=600):
         raise RuntimeError(f"ngspice exited {result.returncode}; see {log_path}")
     spiceio.check_log(log_path)
     return folder / "deck.raw"
-
-
-def _read_complex_raw(path):
-    path = Path(path)
-    if not path.is_file():
-        raise FileNotFoundError(f"no raw file at {path}")
-    content = path.read_bytes()
-    found = re.search(rb"^Binary:\r?\n", content, re.MULTILINE)
-    if not found:
-        raise ValueError(f"{path} has no Binary: section")
-
-    fields, names = {}, []
-    lines = iter(content[:found.start()].decode("ascii", "replace").splitlines())
-    for line in lines:
-        key, _, value = line.partition(":")
-        if key.strip().lower() == "variables":
-            break
-        fields[key.strip().lower()] = value.strip()
-    for line in lines:
-        parts = line.split()
-        if len(parts) < 3:
-            raise ValueError(f"{path}: garbled variable line {line!r}")
-        names.append(parts[1].lower())
-    if "complex" not in fields.get("flags", "").lower().split():
-        raise ValueError(f"{path} is not a complex plot (flags {fields.get('flags')!r})")
-    try:
-        count = int(fields["no. variables"])
-        points = int(fields["no. points"])
-    except (KeyError, ValueError):
-        raise ValueError(f"{path} lacks a readable variable or point count") from None
-    if count != len(names) or points < 3:
-        raise ValueError(f"{path} declares {count} variables and {points} points and lists {len(names)}")
-
-    data = content[found.end():]
-    if len(data) != points * count * 16:
-        raise ValueError(f"{path} holds {len(data)} bytes of data, {points} points of {count} need "
-                         f"{points * count * 16} (truncated or a second plot)")
-    table = np.frombuffer(data, dtype="<c16").reshape(points, count)
-    if not np.isfinite(table).all():
-        raise ValueError(f"{path} holds NaN or infinite values")
-    return {name: table[:, k].copy() for k, name in enumerate(names)}
 
 
 # driver and termination at the corner
@@ -252,7 +210,8 @@ def channel_network(corner, folder):
     folder.mkdir(parents=True, exist_ok=True)
 
     def column(driven):
-        return _read_complex_raw(run_ngspice(folder / f"port{driven + 1}", channel_deck(corner.cap_scale, driven)))
+        raw = run_ngspice(folder / f"port{driven + 1}", channel_deck(corner.cap_scale, driven))
+        return spiceio.read_raw(raw, complex_data=True)
 
     with ThreadPoolExecutor(max_workers=2) as pool:
         runs = list(pool.map(column, range(len(PORTS))))

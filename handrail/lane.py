@@ -189,6 +189,7 @@ def run_launch(corner, folder):
 
 
 CLOCK_STEP = 1e-12
+PERIOD_TOLERANCE = 2e-12
 
 
 def run_clock(corner, folder, pins, bias):
@@ -208,9 +209,14 @@ def run_clock(corner, folder, pins, bias):
     late = t > stop - 1e-9
     phases = {}
     for name in PHASES:
-        rises = waves.crossings(t[late], data[f"v(xrx.{name})"][late], corner.vdd / 2, "rise")
+        wave = data[f"v(xrx.{name})"][late]
+        rises = waves.crossings(t[late], wave, corner.vdd / 2, "rise")
         if rises.size < 2:
             raise RuntimeError(f"slicer clock {name} does not toggle")
+        periods = np.diff(rises)
+        if np.max(np.abs(periods - QUARTER)) > PERIOD_TOLERANCE or wave.max() - wave.min() < 0.8 * corner.vdd:
+            raise RuntimeError(f"slicer clock {name} runs at {np.mean(periods) * 1e12:.1f} ps with "
+                               f"{wave.max() - wave.min():.2f} V of swing, not a quarter-rate clock")
         phases[name] = rises
     return {"phases": phase_offsets(phases, T0), "spacing": phase_spacing(phases),
             "vrefp": data["v(xrx.vrefp)"][-1], "vrefn": data["v(xrx.vrefn)"][-1]}

@@ -196,7 +196,8 @@ class Parameters:
 SLICER_FIELDS = ("line_volts", "offset", "gain_plus", "gain_minus")
 
 
-def _mapping(owner, data, names):
+def check_keys(owner, data, names):
+    """Fails unless data is a mapping with exactly the given keys."""
     if not isinstance(data, dict):
         raise ValueError(f"{owner} must be a mapping, got {type(data).__name__}")
     missing = [name for name in names if name not in data]
@@ -214,7 +215,7 @@ def _number_list(owner, name, value):
 
 
 def _slicer_from_dict(owner, data):
-    _mapping(owner, data, SLICER_FIELDS)
+    check_keys(owner, data, SLICER_FIELDS)
     values = {name: _number_list(owner, name, data[name]) for name in SLICER_FIELDS}
     try:
         return Slicer(**values)
@@ -242,7 +243,7 @@ def parameters_to_dict(params):
 def parameters_from_dict(data):
     """Parameters from parameters_to_dict's form; every key must be there and no other."""
     names = [field.name for field in dataclasses.fields(Parameters)]
-    _mapping("Parameters", data, names)
+    check_keys("Parameters", data, names)
     values = {}
     for name in names:
         value = data[name]

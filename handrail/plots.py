@@ -33,6 +33,7 @@ def channel_loss(data, label, path):
     axis.plot(gigahertz, 20 * np.log10(np.abs(data["fitted"])), "--", label="vector fit")
     axis.axvline(8, color="grey", linewidth=0.6)
     axis.set_xlim(0, 40)
+    axis.set_ylim(-40, 0)
     axis.set_xlabel("frequency (GHz)")
     axis.set_ylabel("victim transfer (dB)")
     axis.set_title(f"channel loss, {label}", fontsize=8)
@@ -50,7 +51,8 @@ def statistical_eye(data, label, path):
     levels = np.arange(-16, 1, 1)
     shown = np.clip(data["log_ber"].T, -16, 0)
     mesh = axis.contourf(picoseconds, millivolts, shown, levels=levels, cmap="viridis")
-    axis.contour(picoseconds, millivolts, data["log_ber"].T, levels=[-12], colors="white", linewidths=1.2)
+    axis.contour(picoseconds, millivolts, data["log_ber"].T, levels=[-12], colors="white", linewidths=1.2,
+                 linestyles="solid")
     figure.colorbar(mesh, ax=axis, label="log10 BER")
     axis.set_xlabel("sampling instant (ps)")
     axis.set_ylabel("threshold offset (mV)")

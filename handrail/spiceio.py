@@ -43,15 +43,17 @@ def _ascii_values(text, points, count):
     return table[:, 1:]
 
 
-def _binary_values(data, points, count):
-    need = points * count * 8
+def _binary_values(data, points, count, complex_data=False):
+    size = 16 if complex_data else 8
+    need = points * count * size
     if len(data) != need:
         raise ValueError(f"binary data holds {len(data)} bytes, {points} points of {count} need {need} "
                          "(truncated or a second plot)")
-    return np.frombuffer(data, dtype="<f8").reshape(points, count)
+    return np.frombuffer(data, dtype="<c16" if complex_data else "<f8").reshape(points, count)
 
 
-def read_raw(path):
+def read_raw(path, complex_data=False):
+    """Vectors of one ngspice plot, real (transient, operating point) or, with complex_data, complex (ac)."""
     path = Path(path)
     if not path.is_file():
         raise FileNotFoundError(f"no raw file at {path}")
@@ -65,7 +67,9 @@ def read_raw(path):
     fields, names, types = _header_fields(content[:found.start()].decode("ascii", "replace"))
 
     flags = fields.get("flags", "").lower().split()
-    if "real" not in flags or "complex" in flags:
+    if complex_data and "complex" not in flags:
+        raise ValueError(f"{path} is not a complex plot (flags {fields.get('flags')!r})")
+    if not complex_data and ("real" not in flags or "complex" in flags):
         raise ValueError(f"{path} is not a real plot (flags {fields.get('flags')!r})")
     try:
         count = int(fields["no. variables"])
@@ -79,7 +83,9 @@ def read_raw(path):
 
     data = content[found.end():]
     if found.group(1) == b"Binary":
-        table = _binary_values(data, points, count)
+        table = _binary_values(data, points, count, complex_data)
+    elif complex_data:
+        raise ValueError(f"{path} holds a complex plot as text, which is not read here")
     else:
         table = _ascii_values(data.decode("ascii", "replace"), points, count)
     if not np.isfinite(table).all():

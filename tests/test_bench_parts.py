@@ -229,3 +229,47 @@ def test_settling_fails_on_a_short_or_garbled_run():
     v[100] = np.nan
     with pytest.raises(ValueError):
         ladder.settling(t, v)
+
+
+def test_model_without_a_block_run_fails():
+    from handrail.bench import BLOCKS, CornerModel
+    blocks = {name: {} for name in BLOCKS}
+    del blocks["supply"]
+    with pytest.raises(RuntimeError, match="misses the block runs supply"):
+        CornerModel(None, blocks)
+    blocks["supply"] = None
+    with pytest.raises(RuntimeError, match="supply"):
+        CornerModel(None, blocks)
+
+
+def model_blocks(tmp_path, network, pull_up_ohm):
+    from handrail.bench import BLOCKS
+    from handrail.deck import Corner
+    blocks = {name: {} for name in BLOCKS}
+    blocks["driver"] = {"pull_up_ohm": pull_up_ohm, "pull_down_chord_ohm": 40.0, "rise": 7e-12, "fall": 11e-12}
+    blocks["termination"] = {"low_chord_ohm": 40.0, "high_ohm": 40.0}
+    blocks["network"] = network
+    corner = Corner({"SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "0.7", "SIGNOFF_VDDQ": "0.7", "SIGNOFF_RES_SCALE": "1",
+                     "SIGNOFF_CAP_SCALE": "1", "SIGNOFF_HEADER": __file__, "SIGNOFF_NETLIST": __file__,
+                     "SIGNOFF_DIR": str(tmp_path)})
+    return corner, blocks
+
+
+def test_model_on_a_garbled_channel_file_fails(tmp_path):
+    from handrail.bench import CornerModel
+    corner, blocks = model_blocks(tmp_path, "tests/cases/channel_garbled.s4p", 40.0)
+    with pytest.raises(ValueError, match="channel_garbled"):
+        CornerModel(corner, blocks)
+
+
+def test_model_on_a_nan_driver_figure_fails(tmp_path):
+    import skrf
+    from handrail.bench import CornerModel
+    frequency = skrf.Frequency.from_f([0.0, 1e9, 2e9], unit="hz")
+    through = np.zeros((3, 4, 4), dtype=complex)
+    through[:, 0, 1] = through[:, 1, 0] = 0.9
+    path = tmp_path / "through.s4p"
+    skrf.Network(frequency=frequency, s=through, z0=40).write_touchstone(str(path), skrf_comment=False)
+    corner, blocks = model_blocks(tmp_path, path, float("nan"))
+    with pytest.raises(ValueError, match="driver_ohm"):
+        CornerModel(corner, blocks)

@@ -129,7 +129,7 @@ def test_garbled_result_fails(tmp_path, change, name):
 @pytest.mark.parametrize("text, name", [
     (lambda text: text[:len(text) // 2], "not valid JSON|Expecting|Unterminated"),
     (lambda text: text.replace('"errors": 0', '"errors": NaN'), "NaN is not a number"),
-    (lambda text: "[]", "must be a JSON object"),
+    (lambda text: "[]", "must be a mapping"),
 ])
 def test_unreadable_result_fails(tmp_path, text, name):
     path = tmp_path / "bringup.json"

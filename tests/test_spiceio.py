@@ -1,3 +1,4 @@
+import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -109,3 +110,24 @@ def test_empty_log_raises(tmp_path):
     (tmp_path / "empty.log").write_text("")
     with pytest.raises(RuntimeError, match="no analysis"):
         check_log(tmp_path / "empty.log")
+
+
+def test_read_ac_as_complex(tmp_path):
+    # rc low-pass, 1 kohm and 159.15 pF: the pole is at 1 MHz, where the output is (1 - j) / 2
+    deck = ["lowpass deck", "vin in 0 dc 0 ac 1", "r1 in out 1k", "c1 out 0 159.155p", ".ac lin 3 0.5meg 1.5meg",
+            ".end"]
+    (tmp_path / "lowpass.sp").write_text("\n".join(deck) + "\n")
+    with open(tmp_path / "lowpass.log", "w") as log:
+        subprocess.run(["ngspice", "-b", "-r", "lowpass.raw", "lowpass.sp"], cwd=tmp_path, stdout=log,
+                       stderr=subprocess.STDOUT, timeout=60, check=False)
+    check_log(tmp_path / "lowpass.log")
+    vectors = read_raw(tmp_path / "lowpass.raw", complex_data=True)
+    assert np.allclose(vectors["frequency"].real, [0.5e6, 1e6, 1.5e6])
+    assert vectors["v(out)"][1] == pytest.approx(0.5 - 0.5j, abs=1e-4)
+    with pytest.raises(ValueError, match="not a real plot"):
+        read_raw(tmp_path / "lowpass.raw")
+
+
+def test_real_plot_read_as_complex_fails(divider_raw):
+    with pytest.raises(ValueError, match="not a complex plot"):
+        read_raw(divider_raw, complex_data=True)
