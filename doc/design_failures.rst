@@ -167,8 +167,9 @@ Fast corner stops in the clock-path deck
    *Cause:* not isolated. The node carries the termination switch and the eight slicers' input switches, and the
    run starts from zero volts.
    *Fix:* the clock-path deck, 3.2 ns long, runs at a 1 ps step at every corner, which also takes out the 0.5 ps
-   that a 3 ps step moved its edges by. The lane deck itself keeps 3 ps, because 1 ps would double its CPU time,
-   so the lane at ff waits under the PRBS7 row of ``signoff/pending``.
+   that a 3 ps step moved its edges by. The lane deck itself keeps 3 ps, because 1 ps would double its CPU time.
+   At ff it stops 0.45 ns in with the same message on a channel node (``xch.a30m``), so the lane at ff waits under
+   the PRBS7 row of ``signoff/pending``.
 
 Model
 -----
@@ -204,6 +205,24 @@ Die-ground movement taken whole
    *Fix:* the model filters the die ground through the victim's step response and samples it at the far pad's
    eye centre, one sample a bit: 1.9 mV rms, 5.5 mV peak at tt (model bench, ``signoff sim signoff/dq_slice.toml
    model --corner tt``, 2026-12-20).
+
+Model eye above the transistors at ss
+   *Symptom:* in the sign-off run of 2026-12-20 (``.ci/run``, commit that added the model) the lane bench's
+   deterministic inner eye at ss was 110.6 mV on transistors against 166.2 mV in the model on the same words,
+   neighbours and codes, 50.2 % apart. At tt the two were 166.7 and 187.8 mV (12.7 %).
+   *Cause:* not isolated. On the launch run at ss (far pad, neighbours quiet) the linear model of the same bits
+   missed the transistors by 12.0 mV rms, and at the eye centre the lowest one sat at 525.9 mV on transistors
+   against 565.3 mV in the model, while the highest zero differed by 13 mV. The TX's rising crossings lag its
+   falling ones by 5.1 ps at the near pad at ss (3.3 ps at tt), and its pad edges are 10.2 and 18.3 ps (20-80 %),
+   which the model replaces by one average ramp. The driver block run shows the pull-up's gate (``pu_n``) still
+   at 0.40 V one UI after a rise at tt, so an isolated one meets a pull-up that is not fully on.
+   *Attempts:* (1) the model as built: one Thevenin source with the mean of the pull-up and pull-down resistances
+   and one ramp, 50.2 % at ss. (2) Separate rising and falling step responses, each with its own ramp and a
+   rise-fall delay, fitted to the ss launch run (ramps of 17 to 36 ps, delays 0 to 9 ps): the best pair took the
+   waveform error from 12.0 to 9.7 mV rms and the lowest one only to 552.9 mV, so it was not adopted.
+   *Fix:* open, listed under ``dq_slice:spec:model_agreement``. The next steps are a predriver whose ``pu_n``
+   settles within the bit, with the pad edge set by the driver itself, and a driver model taken from the
+   transistor driver's response to the pattern rather than from two resistances.
 
 Straight lines between extraction points missed a millivolt
    *Symptom:* with each slicer's offset and trim gain linear in line voltage between extraction points, the model

@@ -72,7 +72,8 @@ its part is not built.
      - The model's 1e-12 eye was compared with a noiseless transistor eye.
      - high
      - Both sides measure the deterministic inner eye at the sampling instants against the selected threshold.
-     - The lane bench prints both deterministic inner eyes and ``model_error_pct`` at each corner.
+     - The lane bench prints both deterministic inner eyes and ``model_error_pct`` at each corner: 12.7 % at tt and
+       50.2 % at ss in the sign-off run of 2026-12-20, so ``model_agreement`` is listed at ss with its cause.
        ``tests/test_bench_parts.py`` measures one synthetic waveform both ways and gets the same height.
    * - R10
      - Faults aimed at the lane rerun it at three corners and push CI past its time.

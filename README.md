@@ -28,18 +28,23 @@ divider and selector on the fast path is differential pseudo-NMOS with PMOS trio
 Figures from transistors come from ngspice on the schematic netlists (nothing analog is drawn on ASAP7), with 0.15 fF
 of wire on each local net and a fixed-seed 15 mV threshold mismatch on every transistor of the lane. ngspice
 transient is noiseless, so a lane run shows the deterministic eye over the bits it simulated and proves no error
-rate. The lane figures below come from `make lane CORNER=tt` (`signoff sim signoff/dq_slice.toml lane --corner tt`)
-on the commit of 2026-12-20 that added the first-cut blocks; the block figures from each bench named, at the corner
-given, on the same commit. The logic figures come from `make logic` on the commit of 2026-12-20 that added the
-logic.
+rate. The lane and model figures below come from the whole sign-off run in `.ci/run` on a clean clone of the commit
+of 2026-12-20 that added the model (`signoff run signoff/dq_slice.toml`, benches `lane` and `model`); the block
+figures from each bench named, at the corner given, on the commit that added the first-cut blocks. The logic
+figures come from `make logic` on the commit of 2026-12-20 that added the logic.
 
 | Figure | Value | Source | Run |
 |---|---|---|---|
-| PRBS7 errors, 16 Gb/s, through pads and channel, 8 DQ switching | 0 of 384 bits compared | transistors | lane, tt |
-| Latency, word in to word out | 1825 ps (34 bits, rotation 2) | transistors | lane, tt |
-| Inner eye at the sampling instants, against the DFE-selected threshold | 176.7 mV | transistors | lane, tt |
-| Worst slicer residual offset at its applied trim code | 6.56 mV | transistors | lane, tt |
-| Energy, victim branches and one eighth of WCK | 0.333 pJ/bit (5.35 mW) | transistors | lane, tt |
+| PRBS7 errors, 16 Gb/s, through pads and channel, 8 DQ switching | 0 of 384 bits compared at tt and at ss | transistors | lane, tt ss |
+| Latency, word in to word out | 1827 ps (34 bits, rotation 2) | transistors | lane, tt |
+| Inner eye at the sampling instants, against the DFE-selected threshold | 166.7 mV at tt, 110.6 mV at ss | transistors | lane, tt ss |
+| Same stimulus in the model, deterministic (`model_error_pct`) | 187.8 mV (12.7 %) at tt, 166.2 mV (50.2 %) at ss | model | lane, tt ss |
+| Worst slicer residual at the logic's raw trim bits | 1.38 mV at tt, 2.88 mV at ss | transistors | lane, tt ss |
+| Phase spacings at the logic's duty code, worst against 62.5 ps | 62.46, 62.02, 63.83, 61.69 ps (1.33 ps) at tt; 1.67 ps at ss | transistors | lane, tt ss |
+| Energy, victim branches and one eighth of WCK | 0.333 pJ/bit (5.33 mW) | transistors | lane, tt |
+| Inner eye height at 1e-12 after the DFE, best phase (estimate) | 157.5 mV at tt, 128.9 mV at ss, 160.0 mV at ff | model | model, tt ss ff |
+| Inner eye width at 1e-12 after the DFE, best threshold (estimate) | 0.665 UI at tt, 0.623 UI at ss, 0.666 UI at ff | model | model, tt ss ff |
+| Training from reset, dq_logic on each corner's model | 18,432 UI at tt, 18,064 at ss, 19,104 at ff | RTL on the model | model, tt ss ff |
 | StrongARM resolve, +-10 mV to full swing | 33.3 ps | transistors | `strongarm_tb.sp`, ss |
 | Ladder step (largest), monotonic, h1 range | 3.23 to 3.47 mV, 0 falling steps, 165 to 184 mV | transistors | `ladder_tb.sp`, tt ss ff |
 | Termination power, TX held at zeros | 6.10 mW | transistors | `term_zeros_tb.sp`, tt |
@@ -49,22 +54,29 @@ logic.
 | Training from reset, typical lane model | 19,200 UI at 16 bits, 15,808 UI at 8 bits | RTL on the lane model | `make logic` |
 | Output bits unknown after reset, both widths | 0 of 230 | RTL in Icarus | `make logic` |
 
-In the whole sign-off run (`signoff run signoff/dq_slice.toml`, same date) the lane at ss also compared 384 bits
-with 0 errors, with a 126.1 mV inner eye and a worst slicer residual of 7.19 mV. At ff the lane stops in its
-clock-path deck before any bit is compared. That, the eye model, the slicer mismatch bench, the divider bench and
-the logic are not closed or not built yet, and each such row is listed with its reason in `signoff/pending`.
+The eye estimates assume 1 ps rms of random jitter, 0.5 mV rms of slicer input noise and the supply noise that the
+model bench derives at each corner (1.87 mV rms at tt, 1.94 mV at ss, 2.05 mV at ff), and take each phase's offset
+and each slicer's residual at the logic's codes. The model is optimistic against the transistor lane, by 12.7 % at
+tt and 50.2 % at ss, so `model_agreement` misses at ss and is listed in `signoff/pending` with its cause. At ff the
+lane deck stops 0.45 ns in, before any bit is compared. That, the slicer mismatch bench, the divider bench, the
+layout flow and the faults are not closed or not built yet, and each such row is listed with its reason in
+`signoff/pending`.
 
-The lane's power by branch at tt, over two whole PRBS7 periods:
+![statistical eye at tt](doc/eye_tt.png)
+
+![bathtubs at tt](doc/bathtub_tt.png)
+
+The lane's power by branch at tt, over two whole PRBS7 periods (same run):
 
 | Branch | mW |
 |---|---|
 | TX core (16:4 stage, 4:1 mux, predriver) | 0.273 |
 | TX driver, through its own sense source | -0.020 |
-| Termination | 3.104 |
-| RX core (slicers, DFE, deserializer) | 0.699 |
-| RX clock path (WCK receiver, divider, buffers) | 0.386 |
+| Termination | 3.100 |
+| RX core (slicers, DFE, deserializer) | 0.695 |
+| RX clock path (WCK receiver, divider, buffers) | 0.385 |
 | VREF ladder | 0.097 |
-| One eighth of the WCK drivers and terminations | 0.795 |
+| One eighth of the WCK drivers and terminations | 0.794 |
 
 The TX phases come from the controller's clock generator outside the slice and are not counted. The driver branch
 reads slightly negative because the pad overshoots VDDQ on long runs of ones and returns current through the
@@ -72,17 +84,22 @@ pull-up.
 
 ### Simulation cost
 
-The lane deck holds 2,500 transistors and simulated 451 UI in 3,402 CPU s, about 7.5 CPU s a bit, with a peak
-ngspice size of 51 MB as ngspice itself reports it (the run was not wrapped in `/usr/bin/time -v`). The whole lane
-bench at tt, with its launch, clock and slicer-extraction runs, took 67 CPU minutes. Static devices dominate the
-count: the eight slicers hold 1,064 transistors, of which 832 are trim switches and their enable gates, and the
-VREF ladder's switch trees hold 506. The deserializer holds 304 and the 16:4 stage 236. The lane decks use a 3 ps
-maximum time step. Against a 1 ps step this moved the slicer clock edges by 0.5 ps in the clock-path deck at tt and
-halved its run time; a 5 ps step stopped the run.
+The lane deck holds 2,500 transistors. In the sign-off run of the commit that added the model it simulated 448 UI
+in 1,589 CPU s at tt (3.5 CPU s a bit) and in 1,301 CPU s at ss, each beside the other benches on 8 cores; the first
+lane, run alone, had taken 3,402 CPU s for 451 UI. Static devices dominate the count: the eight slicers hold 1,064
+transistors, of which 832 are trim switches and their enable gates, and the VREF ladder's switch trees hold 506.
+The deserializer holds 304 and the 16:4 stage 236. The lane deck uses a 3 ps maximum time step, and a 5 ps step
+stopped it. The clock-path deck uses 1 ps (see `doc/design_failures.rst`, Clock path).
 
-The whole CI run (`.ci/run` on a clean clone with `CI=true`, 8 cores, on the commit of 2026-12-20 that moved the
-step decode into `bringup_seq`) took 2,413 s of wall time, 40 minutes, and ended `SIGNOFF OPEN` with every failed row listed in
-`signoff/pending`. The logic bench ran its two widths side by side in about 50 s of it.
+The model bench took 3.9 minutes of wall time and 20.5 CPU minutes at tt (`make eye CORNER=tt`) and 3.7 and 20.5 at
+ss (`signoff sim signoff/dq_slice.toml model --corner ss`), each beside one running lane, on the commit that added
+the model. The slicer extraction at five lines takes about 16 CPU minutes of it, as five chains side by side; the
+bring-up in Icarus takes about 4 s. The lane bench runs the same block runs before its lane deck.
+
+The whole CI run (`.ci/run` on a clean clone with `CI=true` and an empty HOME, 8 cores, on the commit of 2026-12-20
+that added the model) took 2,868 s of wall time, 48 minutes, and ended `SIGNOFF OPEN` with every failed row listed
+in `signoff/pending`. `make test` took 225 s of it, most of that in the slicer extraction of
+`tests/test_slicer_lines.py`.
 
 ## Codes
 
@@ -298,7 +315,8 @@ Run the tests:
 ## Tools
 
 The slice needs ngspice 45 with the BSIM-CMG OSDI model of the ASAP7 kit (`$PDK_ROOT/asap7`), Python 3.11 with
-numpy, scipy 1.17, scikit-rf 2.3 (its vector fit changed between releases), pytest, cocotb 2.1 and matplotlib, Icarus Verilog 13, Verilator, Yosys with `read_slang`, GNU make, and the
-sign-off command `signoff`, which runs every bench at every corner and judges each figure against the specification.
+numpy, scipy 1.17, scikit-rf 2.3 (its vector fit changed between releases), pytest, cocotb 2.1 and matplotlib,
+Icarus Verilog 13, Verilator, Yosys with `read_slang`, GNU make, and the sign-off command `signoff`, which runs
+every bench at every corner and judges each figure against the specification.
 Only a final line of `SIGNOFF PASS` is signed off. Until then the run ends `SIGNOFF OPEN`, and the rows still open
 are listed, each with its reason, in `signoff/pending`.
