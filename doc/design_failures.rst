@@ -213,16 +213,21 @@ Model eye above the transistors at ss
    *Cause:* not isolated. On the launch run at ss (far pad, neighbours quiet) the linear model of the same bits
    missed the transistors by 12.0 mV rms, and at the eye centre the lowest one sat at 525.9 mV on transistors
    against 565.3 mV in the model, while the highest zero differed by 13 mV. The TX's rising crossings lag its
-   falling ones by 5.1 ps at the near pad at ss (3.3 ps at tt), and its pad edges are 10.2 and 18.3 ps (20-80 %),
-   which the model replaces by one average ramp. The driver block run shows the pull-up's gate (``pu_n``) still
-   at 0.40 V one UI after a rise at tt, so an isolated one meets a pull-up that is not fully on.
-   *Attempts:* (1) the model as built: one Thevenin source with the mean of the pull-up and pull-down resistances
-   and one ramp, 50.2 % at ss. (2) Separate rising and falling step responses, each with its own ramp and a
-   rise-fall delay, fitted to the ss launch run (ramps of 17 to 36 ps, delays 0 to 9 ps): the best pair took the
-   waveform error from 12.0 to 9.7 mV rms and the lowest one only to 552.9 mV, so it was not adopted.
-   *Fix:* open, listed under ``dq_slice:spec:model_agreement``. The next steps are a predriver whose ``pu_n``
-   settles within the bit, with the pad edge set by the driver itself, and a driver model taken from the
-   transistor driver's response to the pattern rather than from two resistances.
+   falling ones by 5.1 ps at the near pad and 6.3 ps at the far pad at ss (3.3 and 3.9 ps at tt), and its pad
+   edges are 10.2 and 18.3 ps (20-80 %), which the model replaces by one average ramp.
+   *Attempts:* each compared with the ss launch run's far pad on the same bits, outside the benches.
+   (1) The model as built: one Thevenin source with the mean of the pull-up and pull-down resistances and one
+   ramp: 12.0 mV rms, lowest one 565.3 mV, 50.2 % in the lane bench.
+   (2) Separate rising and falling step responses, each with its own ramp and a rise-fall delay, fitted to the
+   launch run (ramps of 17 to 36 ps, delays 0 to 9 ps): at best 9.7 mV rms and a lowest one of 552.9 mV.
+   (3) The source taken from transistor runs of the same bits into 40 ohm, through the channel fit: the
+   predriver and driver alone from a bench source gave 19.6 mV rms, a lowest one of 568.3 mV and rising crossings
+   6.5 ps ahead of the falling ones; the whole transmitter (16:4 stage, mux, predriver, driver, package) gave
+   9.0 mV rms, a lowest one of 556.5 mV and 2.9 ps of lag. So the serializer and mux set the sign of the
+   asymmetry, and about 30 mV of the isolated ones' deficit is still unexplained; its dependence on the channel's
+   loading of the driver (the runs into 40 ohm leave out the pad and the line) is the next thing to test.
+   *Fix:* open, listed under ``dq_slice:spec:model_agreement`` with these three attempts. None was adopted,
+   because none brings the model within the 20 % that the row allows at ss.
 
 Straight lines between extraction points missed a millivolt
    *Symptom:* with each slicer's offset and trim gain linear in line voltage between extraction points, the model
