@@ -84,9 +84,9 @@ pull-up.
 
 ### Simulation cost
 
-The lane deck holds 2,500 transistors. In the sign-off run of the commit that added the model it simulated 448 UI
-in 1,589 CPU s at tt (3.5 CPU s a bit) and in 1,301 CPU s at ss, each beside the other benches on 8 cores; the first
-lane, run alone, had taken 3,402 CPU s for 451 UI. Static devices dominate the count: the eight slicers hold 1,064
+The lane deck holds 2,500 transistors. In the last sign-off run below it simulated 448 UI in 1,883 CPU s at tt
+(4.2 CPU s a bit) and in 1,472 CPU s at ss, each beside the other benches on 8 cores; the first lane, run alone, had
+taken 3,402 CPU s for 451 UI. Static devices dominate the count: the eight slicers hold 1,064
 transistors, of which 832 are trim switches and their enable gates, and the VREF ladder's switch trees hold 506.
 The deserializer holds 304 and the 16:4 stage 236. The lane deck uses a 3 ps maximum time step, and a 5 ps step
 stopped it. The clock-path deck uses 1 ps (see `doc/design_failures.rst`, Clock path).
@@ -96,10 +96,11 @@ ss (`signoff sim signoff/dq_slice.toml model --corner ss`), each beside one runn
 the model. The slicer extraction at five lines takes about 16 CPU minutes of it, as five chains side by side; the
 bring-up in Icarus takes about 4 s. The lane bench runs the same block runs before its lane deck.
 
-The whole CI run (`.ci/run` on a clean clone with `CI=true` and an empty HOME, 8 cores, on the commit of 2026-12-20
-that added the model) took 2,868 s of wall time, 48 minutes, and ended `SIGNOFF OPEN` with every failed row listed
-in `signoff/pending`. `make test` took 225 s of it, most of that in the slicer extraction of
-`tests/test_slicer_lines.py`.
+The whole CI run (`.ci/run` on a clean clone with `CI=true` and an empty HOME, 8 cores) took 2,868 s of wall time
+(48 minutes) on the commit of 2026-12-20 that added the model, and 3,562 s (59 minutes) on the commit of the same
+day that recorded the model's attempts at ss, during whose first 6 minutes a `make eye` run shared the machine. Both
+ended `SIGNOFF OPEN` with every failed row listed in `signoff/pending` and the same figures. `make test` took 225 s
+and 318 s of them, most of that in the slicer extraction of `tests/test_slicer_lines.py`.
 
 ## Codes
 
