@@ -110,7 +110,7 @@ with exactly these bits.
 | Code | Pins | Encoding | Polarity |
 |---|---|---|---|
 | Slicer offset trim | `trim[5:0]` (`t5` to `t0` on `rx_slicer`) | `t5` sign (1 negative), `t4..t0` magnitude 0 to 31 | a positive code raises the slicer's threshold, about 3.3 mV a step at tt |
-| WCK duty trim | `duty[4:0]` | `duty4` sign (1 negative), `duty3..duty0` magnitude 0 to 15 | a positive code lengthens the high time of `ck8`, about 1 ps a step |
+| WCK duty trim | `duty[4:0]` | `duty4` sign (1 negative), `duty3..duty0` magnitude 0 to 15 | a positive code lengthens the high time of `ck8`, 1.2 to 1.7 ps a step near zero (model bench, tt ss ff) |
 | VREF taps | `code_p[6:0]`, `code_n[6:0]` | binary tap index | tap voltage 0.40 x VDDQ + code x 0.6 x VDDQ / 127 |
 | DFE force | `force[1:0]` | `0x` normal, `10` every lane takes VREF-h1, `11` every lane takes VREF+h1 | |
 | Calibration | `cal` | 1 ties each slicer's input to its own reference line | |
