@@ -175,7 +175,8 @@ Model
 -----
 
 Divider stops dividing at a duty code of +8 at ss
-   *Symptom:* in the model bench's clock-path run at ss with duty code +8, every phase toggled every 125 ps
+   *Symptom:* in the model bench's clock-path run at ss with duty code +8 (``signoff sim signoff/dq_slice.toml
+   model --corner ss``, 2026-12-20), every phase toggled every 125 ps
    instead of 250 ps, ``ck0`` and ``ck270`` swung only from 0.14 to 0.68 V, and the four phase spacings read 89.9,
    17.4, 188.3 and 204.4 ps. At -8 the same run gave four clean phases. The eye model took its duty error and
    phase offsets from that run and lost a third of its width.
@@ -232,7 +233,7 @@ Model eye above the transistors at ss
 Straight lines between extraction points missed a millivolt
    *Symptom:* with each slicer's offset and trim gain linear in line voltage between extraction points, the model
    missed the transistors by up to 1.20 mV at code 0 (slicer 1p) at a line between the second and third points
-   at tt, against the 1 mV that the model's slicers must hold.
+   at tt (``tests/test_slicer_lines.py``, 2026-12-20), against the 1 mV that the model's slicers must hold.
    *Cause:* the offsets bend between points. A seven-line sweep of slicer 1p gave 13.28, 13.47 and 15.78 mV at
    ladder codes 56, 67 and 79, so a straight line misses by about 1.0 mV with exact points, and the 0.25 mV
    bisection adds to it.

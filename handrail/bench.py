@@ -1,5 +1,4 @@
 import argparse
-import json
 import sys
 from collections import Counter
 from concurrent.futures import ThreadPoolExecutor
@@ -251,7 +250,7 @@ def save_plots_data(folder, model, found):
              fitted=model.fit.paths["victim"].response(model.transfers.frequency))
 
 
-def lane_bench(corner, folder, model, blocks, trained, words):
+def lane_bench(corner, folder, model, blocks, trained, modelled, words):
     pins = dict(trained["pins"])
     launch = blocks["launch"]
     duty = sign_magnitude(pins["duty"], 5)
@@ -289,8 +288,7 @@ def lane_bench(corner, folder, model, blocks, trained, words):
         residual = measured[s] * 1e3
         worst = max(worst, abs(residual))
         print(f"slicer {k}{side}: trim pins {pins['trim'][s]:06b}, residual {residual:+.2f} mV on transistors, "
-              f"{model.residuals([sign_magnitude(v, 6) for v in pins['trim']], lines[0], lines[1])[s] * 1e3:+.2f} "
-              f"mV in the model")
+              f"{modelled[s] * 1e3:+.2f} mV in the model")
     print(f"worst_residual_mv = {worst:.2f}")
     print(f"latency_ps = {result['latency_ps']:.1f}")
     print(f"latency_bits = {result['latency_bits']}")
@@ -319,13 +317,12 @@ def main():
     trained = bringup.run(model.parameters(), folder / "bringup", width=16)
     found, residuals = model.trained_eye(trained["pins"])
     save_plots_data(folder, model, found)
-    (folder / "bringup.json").write_text(json.dumps(trained, indent=1, default=str))
     print_model(model, trained, found, residuals)
 
     if options.bench == "lane":
         if not trained["trained"]:
             raise RuntimeError("the logic did not train on this corner's model, so the lane has no codes to apply")
-        lane_bench(corner, folder, model, blocks, trained, options.words)
+        lane_bench(corner, folder, model, blocks, trained, residuals, options.words)
 
 
 if __name__ == "__main__":

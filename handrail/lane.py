@@ -181,9 +181,7 @@ def run_launch(corner, folder):
     near_instants = near_first + UI * np.arange(int((stop - near_first) / UI))
     near_bits = (eye.sample(t, near, near_instants) > near_middle).astype(np.uint8)
     near_lag = align.find_lag(sent, near_bits, max_lag=60, skip_bits=0)
-    vref = 0.5 * (level[(1, 0)] + level[(0, 1)])
-    h1 = 0.5 * (level[(1, 1)] - level[(0, 1)])
-    return {"centre": centre, "launch_phase": launch_phase, "levels": level, "vref": vref, "h1": h1,
+    return {"centre": centre, "launch_phase": launch_phase, "levels": level,
             "first_bit_time": instants[lag], "near_first_bit_time": near_instants[near_lag],
             "launch_errors": align.compare(sent, received, lag, lag)["errors"]}
 
@@ -202,7 +200,7 @@ def run_clock(corner, folder, pins, bias):
     deck.add("rdqbias dq_bias dq_far 40", f"cpadrx dq_far 0 {180e-15 * corner.cap_scale:.6g}")
     add_rx(deck, corner, pins, wck_rise=T0)
     stop = T0 + 3e-9
-    save = [f"v(xrx.{name})" for name in PHASES] + ["v(xrx.vrefp)", "v(xrx.vrefn)"]
+    save = [f"v(xrx.{name})" for name in PHASES]
     data, _ = simulate(corner, deck, folder, stop, step=CLOCK_STEP, save=save, initial=rx_initial(corner, pins))
 
     t = data["time"]
@@ -218,8 +216,7 @@ def run_clock(corner, folder, pins, bias):
             raise RuntimeError(f"slicer clock {name} runs at {np.mean(periods) * 1e12:.1f} ps with "
                                f"{wave.max() - wave.min():.2f} V of swing, not a quarter-rate clock")
         phases[name] = rises
-    return {"phases": phase_offsets(phases, T0), "spacing": phase_spacing(phases),
-            "vrefp": data["v(xrx.vrefp)"][-1], "vrefn": data["v(xrx.vrefn)"][-1]}
+    return {"phases": phase_offsets(phases, T0), "spacing": phase_spacing(phases)}
 
 
 def phase_spacing(rises):
@@ -311,7 +308,6 @@ def measure_lane(corner, words, data, launch):
     result["inner_eye_mv"] = inner["height"] * 1e3
     result["eye_samples"] = {"index": index, "offset": instants - launch["first_bit_time"] - index * UI,
                              "vrefp": vrefp, "vrefn": vrefn, "bits": sent[index], "previous": sent[index - 1]}
-    result["lines"] = (float(np.mean(vrefp)), float(np.mean(vrefn)))
 
     # energy over two whole prbs7 periods
     start = T0 + 6 * WORD

@@ -6,7 +6,7 @@ import numpy as np
 
 from handrail import eye
 from handrail.deck import QUARTER, Deck, node_voltages, simulate
-from handrail.lane import SLICERS, TRIM_RANGE, ladder_code, ladder_volts
+from handrail.lane import SLICERS, TRIM_RANGE, code_pins, ladder_code, ladder_volts
 from handrail.lanemodel import Slicer, sign_magnitude
 
 LINE_FRACTIONS = (0.55, 0.6625, 0.775, 0.8875, 1.0)
@@ -37,14 +37,6 @@ def slicer_name(index):
 
 
 # trim pins
-
-def trim_pins(code):
-    """Sign-magnitude pin value of a signed trim code: t5 the sign (1 negative), t4..t0 the magnitude."""
-    code = operator.index(code)
-    if abs(code) > TRIM_RANGE:
-        raise ValueError(f"trim code {code} outside +-{TRIM_RANGE}")
-    return abs(code) | (32 if code < 0 else 0)
-
 
 def pin_levels(pins):
     """Levels of t0 to t5 for a raw 6-bit trim pin value, bit b on t{b}."""
@@ -277,7 +269,7 @@ def first_pass(bank):
     raw = bisect_offsets(bank, "raw", zero, np.zeros(len(SLICERS)), RAW_SPAN, RAW_STEPS)
 
     toggles, start = toggle_search(lambda number, codes: bank.cal(f"toggle/round{number}",
-                                                                  [trim_pins(code) for code in codes]))
+                                                                  [code_pins(code, 6) for code in codes]))
     return {"raw": raw, "start": start, "toggle": toggles}
 
 
@@ -287,7 +279,7 @@ def other_codes(toggles):
 
 
 def offsets_at_toggle(bank, toggles):
-    return bisect_offsets(bank, "at_toggle", [trim_pins(code) for code in toggles], np.zeros(len(SLICERS)),
+    return bisect_offsets(bank, "at_toggle", [code_pins(code, 6) for code in toggles], np.zeros(len(SLICERS)),
                           NEAR_SPAN, NEAR_STEPS)
 
 
@@ -297,7 +289,7 @@ def offsets_at_other(bank, raw, toggles):
     codes = np.array(other_codes(toggles))
     implied = [abs(offset) / (abs(code) - 0.5) if abs(code) >= 3 else GAIN_GUESS
                for offset, code in zip(raw, toggles)]
-    return bisect_offsets(bank, "at_other", [trim_pins(code) for code in codes], raw + np.array(implied) * codes,
+    return bisect_offsets(bank, "at_other", [code_pins(code, 6) for code in codes], raw + np.array(implied) * codes,
                           OTHER_SPAN, OTHER_STEPS)
 
 

@@ -5,6 +5,7 @@ import numpy as np
 import pytest
 
 from handrail import slicers
+from handrail.lane import code_pins
 from handrail.lanemodel import sign_magnitude
 
 MV = 1e-3
@@ -73,14 +74,14 @@ def known_set(line):
 # pins
 
 def test_sign_magnitude_pins():
-    assert slicers.trim_pins(-1) == 0b100001
+    assert code_pins(-1, 6) == 0b100001
     assert sign_magnitude(0b100001, 6) == -1
     assert slicers.pin_levels(0b100001) == [1, 0, 0, 0, 0, 1]
-    assert slicers.trim_pins(5) == 0b000101 and slicers.trim_pins(-5) == 0b100101
-    assert slicers.trim_pins(31) == 31 and slicers.trim_pins(-31) == 63
-    assert all(sign_magnitude(slicers.trim_pins(code), 6) == code for code in range(-31, 32))
+    assert code_pins(5, 6) == 0b000101 and code_pins(-5, 6) == 0b100101
+    assert code_pins(31, 6) == 31 and code_pins(-31, 6) == 63
+    assert all(sign_magnitude(code_pins(code, 6), 6) == code for code in range(-31, 32))
     with pytest.raises(ValueError):
-        slicers.trim_pins(32)
+        code_pins(32, 6)
     with pytest.raises(ValueError):
         slicers.pin_levels(64)
     with pytest.raises(ValueError):
