@@ -34,11 +34,24 @@ Xbuf90 q ck90 vddbuf 0 clk_buf
 Xbuf180 ib ck180 vddbuf 0 clk_buf
 Xbuf270 qb ck270 vddbuf 0 clk_buf
 
-* each phase drives two slicer clock pins (3.35 fF each by input charge at tt) and 2 fF of dfe latches and wire
+* each phase drives two slicer clock pins (3.35 fF each by input charge at tt), 2 fF of dfe latches and wire,
+* and the deserializer's clock input or its copy
 Cload0 ck0 0 {6.7f+2f*cap_scale}
 Cload90 ck90 0 {6.7f+2f*cap_scale}
 Cload180 ck180 0 {6.7f+2f*cap_scale}
 Cload270 ck270 0 {6.7f+2f*cap_scale}
+Xinput0 ck0 input0 input0b vddbuf 0 clock_input
+Xinput90 ck90 input90 input90b vddbuf 0 clock_input
+Xinput180 ck180 input180 input180b vddbuf 0 clock_input
+Xinput270 ck270 input270 input270b vddbuf 0 clock_input
+
+* duty detector on the four phases, its comparator on a 1 GHz word clock
+Xdetector ck0 ck180 ck90 ck270 chop ckword up vddbuf 0 duty_det
+Vckword ckwordsource 0 PULSE(0 {vdd} 500p 10p 10p 490p 1n)
+Rckword ckwordsource ckword 40
+Vchop chopsource 0 0
+Rchop chopsource chop {1k*res_scale}
+Cup up 0 {2f*cap_scale}
 
 .control
 set noaskquit
@@ -49,6 +62,7 @@ set vs = "$&supply"
 set half = "$&halfsupply"
 set start = 3.5n
 set stop = 5n
+set check = 2n
 
 * codes in sign-magnitude, duty4 the sign
 foreach code 0 1 -1 15 -15
@@ -73,11 +87,46 @@ foreach code 0 1 -1 15 -15
   alter vduty4 dc = $&level4
   tran 0.5p 5n
 
+  * every period of every phase from 2 ns, where the bias has settled, to the end
+  let worstperiod = 0
+  let smallestswing = $vs
+  foreach phase ck0 ck90 ck180 ck270
+    meas tran top max v($phase) from=$check to=$stop
+    meas tran bottom min v($phase) from=$check to=$stop
+    if top - bottom < smallestswing
+      let smallestswing = top - bottom
+    end
+    meas tran edge when v($phase)=$half rise=1 td=$check
+    let previous = edge
+    foreach count 2 3 4 5 6 7 8 9 10 11
+      meas tran edge when v($phase)=$half rise=$count td=$check
+      let deviation = abs(edge - previous - 250p) * 1e12
+      if deviation > worstperiod
+        let worstperiod = deviation
+      end
+      let previous = edge
+    end
+  end
+  let swingpct = 100 * smallestswing / $vs
+  echo "period_error_max_ps_$code = $&worstperiod"
+  echo "swing_min_pct_$code = $&swingpct"
+  if worstperiod > 2
+    echo "error: at duty code $code a phase has a period $&worstperiod ps away from 250 ps"
+    quit 1
+  end
+  if swingpct < 80
+    echo "error: at duty code $code a phase swings only $&swingpct percent of vdd"
+    quit 1
+  end
+
   * ck8 high time and duty between the crossings of ck8 and ck8b
   meas tran ck8rise when v(ck8)=v(ck8b) rise=1 td=$start
   meas tran ck8fall when v(ck8)=v(ck8b) fall=1 td=$&ck8rise
   meas tran ck8next when v(ck8)=v(ck8b) rise=1 td=$&ck8fall
   let ck8high = (ck8fall - ck8rise) * 1e12
+  meas tran crossup find v(ck8) at=$&ck8rise
+  meas tran crossdown find v(ck8) at=$&ck8fall
+  let crossing = 50 * (crossup + crossdown) / $vs
   let ck8duty = 100 * (ck8fall - ck8rise) / (ck8next - ck8rise)
 
   * phase spacings, rising edges in order
@@ -142,6 +191,7 @@ foreach code 0 1 -1 15 -15
     echo "quadrature_error_ps = $&worst"
     echo "ck8_high_ps = $&ck8high"
     echo "ck8_duty_pct = $&ck8duty"
+    echo "ck8_crossing_pct = $&crossing"
     echo "wck_slope_mv_ps = $&slope"
     echo "current_rx_ma = $&rxma"
     echo "current_div_ma = $&divma"

@@ -25,7 +25,7 @@ vdata src 0 pwl(
 + 8245p {vdd} 8255p 0 8370p 0 8380p {vdd} 8432.5p {vdd} 8442.5p 0 8495p 0 8505p {vdd} 8557.5p {vdd} 8567.5p 0
 + 8620p 0 8630p {vdd} 8682.5p {vdd} 8692.5p 0 8745p 0 8755p {vdd}
 + )
-rdata src in 40
+rdata src in {40*res_scale}
 
 xpre in pu_n pd vdd 0 tx_predriver
 xdrv pu_n pd txpad vddq_tx 0 pod_driver

@@ -30,20 +30,20 @@ vcn5 cns5 0 {vdd}
 vcn6 cns6 0 0
 
 * codes through 1 kohm
-rcp0 cps0 cp0 1k
-rcp1 cps1 cp1 1k
-rcp2 cps2 cp2 1k
-rcp3 cps3 cp3 1k
-rcp4 cps4 cp4 1k
-rcp5 cps5 cp5 1k
-rcp6 cps6 cp6 1k
-rcn0 cns0 cn0 1k
-rcn1 cns1 cn1 1k
-rcn2 cns2 cn2 1k
-rcn3 cns3 cn3 1k
-rcn4 cns4 cn4 1k
-rcn5 cns5 cn5 1k
-rcn6 cns6 cn6 1k
+rcp0 cps0 cp0 {1k*res_scale}
+rcp1 cps1 cp1 {1k*res_scale}
+rcp2 cps2 cp2 {1k*res_scale}
+rcp3 cps3 cp3 {1k*res_scale}
+rcp4 cps4 cp4 {1k*res_scale}
+rcp5 cps5 cp5 {1k*res_scale}
+rcp6 cps6 cp6 {1k*res_scale}
+rcn0 cns0 cn0 {1k*res_scale}
+rcn1 cns1 cn1 {1k*res_scale}
+rcn2 cns2 cn2 {1k*res_scale}
+rcn3 cns3 cn3 {1k*res_scale}
+rcn4 cns4 cn4 {1k*res_scale}
+rcn5 cns5 cn5 {1k*res_scale}
+rcn6 cns6 cn6 {1k*res_scale}
 
 xladder cp0 cp1 cp2 cp3 cp4 cp5 cp6 cn0 cn1 cn2 cn3 cn4 cn5 cn6 vrefp vrefn vdd vddq 0 vref_ladder
 

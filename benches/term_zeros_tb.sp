@@ -8,7 +8,7 @@ vquiet vddq_nb 0 {vddq}
 vodt odt_src 0 {vdd}
 rodt odt_src odt 1k
 vdata src 0 0
-rdata src in 40
+rdata src in {40*res_scale}
 
 xpre in pu_n pd vdd 0 tx_predriver
 xdrv pu_n pd txpad vddq_tx 0 pod_driver

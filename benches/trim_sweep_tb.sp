@@ -139,6 +139,9 @@ foreach code -31 -30 -29 -28 -27 -26 -25 -24 -23 -22 -21 -20 -19 -18 -17 -16 -15
     end
     let threshold_mv = threshold * 1000
     echo "code $code: threshold $&threshold_mv mV"
+    if $code = 0
+      set plus_zero = "$&threshold"
+    end
 
     * steps against the previous code
     if $first > 0
@@ -160,11 +163,46 @@ foreach code -31 -30 -29 -28 -27 -26 -25 -24 -23 -22 -21 -20 -19 -18 -17 -16 -15
     set first = 0
 end
 
+* negative zero, sign set and magnitude 0, against the positive zero
+alter Vt0 dc = 0
+alter Vt1 dc = 0
+alter Vt2 dc = 0
+alter Vt3 dc = 0
+alter Vt4 dc = 0
+alter Vt5 dc = $vs
+let l = $plus_zero - 0.008
+let h = $plus_zero + 0.008
+set low = "$&l"
+set high = "$&h"
+set steps = 0
+while $steps < 8
+  let middle = ($low + $high) / 2
+  set mid = "$&middle"
+  let level = $vref + $mid
+  alter Vdq dc = $&level
+  tran 1p 130p 0 1p
+  let last = length(time) - 1
+  let decision = v(q)[last] - v(qb)[last]
+  if decision > 0
+    set high = "$mid"
+  else
+    set low = "$mid"
+  end
+  destroy all
+  let next = $steps + 1
+  set steps = "$&next"
+end
+let minus_zero = ($low + $high) / 2
+let split = abs(minus_zero - $plus_zero) * 1000
+let minus_zero_mv = minus_zero * 1000
+echo "code -0: threshold $&minus_zero_mv mV"
+
 let range = ($previous - $bottom) * 1000
 echo "trim_nonmonotonic_steps = $nonmonotonic"
 echo "trim_max_step_mv = $largest"
 echo "trim_min_step_mv = $smallest"
 echo "trim_range_mv = $&range"
+echo "trim_zero_split_mv = $&split"
 .endc
 
 .end

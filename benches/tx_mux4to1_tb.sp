@@ -54,18 +54,18 @@ Rd15 d15_src d15 {40*res_scale}
 Xser d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 word_clk ck0 ck90 ck180 ck270 q0 q1 q2 q3 vdd_ser 0 tx_ser16to4
 Xmux q0 q1 q2 q3 ck0 ck90 ck180 ck270 y yb vdd_mux 0 tx_mux4to1
 
-* y drives the predriver and pod driver into a terminated pad, yb drives an equal dummy chain
+* y drives the predriver and pod driver into a terminated pad, yb the input stage copy as in dq_tx
 Vpre vdd_pre 0 {vdd}
 Vq vddq 0 {vddq}
 Xpre y pu_n pd vdd_pre 0 tx_predriver
 Xdrv pu_n pd pad vddq 0 pod_driver
 Cpad pad 0 {180f*cap_scale}
 Rterm pad vddq {40*res_scale}
-Xpre_dummy yb pu_n_dummy pd_dummy vdd_pre 0 tx_predriver
-Xdrv_dummy pu_n_dummy pd_dummy pad_dummy vddq 0 pod_driver
-Cpad_dummy pad_dummy 0 {180f*cap_scale}
-Rterm_dummy pad_dummy vddq {40*res_scale}
+Xbalance yb balance vdd_pre 0 tx_pre_input
 
+* 1 gohm from every node to ground, because the stack nodes of a shut mux branch sit between two
+* off clock switches and cold leakage is too small to give them an operating point
+.option rshunt=1e9
 .tran 0.25p 33600p 0 1p
 
 .control

@@ -5,48 +5,48 @@
 * trim works as an offset between the two gates, which the wck slope turns into time
 Ccouplep wck gatep {30f*cap_scale} $ passes 8 ghz to the gate with little loss against the bias divider
 Ccouplen wckb gaten {30f*cap_scale} $ matches ccouplep
-Rtopp vdd gatep {15k*res_scale} $ with rbottomp sets 0.65 x vdd, 9.8k so the bias settles within a ns
-Rbottomp gatep vss {28k*res_scale} $ with rtopp sets 0.65 x vdd
-Rtopn vdd gaten {15k*res_scale} $ matches rtopp
-Rbottomn gaten vss {28k*res_scale} $ matches rbottomp
+Rtopp vdd gatep {11k*res_scale} $ with rbottomp sets 0.75 x vdd, 8.3k so the bias settles within a ns
+Rbottomp gatep vss {33k*res_scale} $ with rtopp sets 0.75 x vdd, which leaves the mirrored tail its headroom
+Rtopn vdd gaten {11k*res_scale} $ matches rtopp
+Rbottomn gaten vss {33k*res_scale} $ matches rbottomp
 Cgatep gatep vss {cwire}
 Cgaten gaten vss {cwire}
 
 * input pair
-* resistor loads add no offset of their own, and their spread with the process keeps the
-* output common mode within 50 mV of the inverter threshold at every corner
+* resistor loads add no offset of their own. the tail mirrors a current set by a resistor of the
+* same kind as the loads, so the output common mode stays near 0.4 to 0.46 v when the passives and
+* the transistors go to opposite corners
 Ninp ampn gatep tail vss nmos_lvt l=21n nfin=8 $ small-signal gain near 3 at 8 ghz into 5k
 Ninn ampp gaten tail vss nmos_lvt l=21n nfin=8 $ matches ninp
-Ntail tail vdd vss vss nmos_lvt l=21n nfin=12 $ triode tail, about 130 ua at tt
+Ntail tail tailbias vss vss nmos_lvt l=21n nfin=16 $ about 190 ua at tt, eight times the reference
+Nreference tailbias tailbias vss vss nmos_lvt l=21n nfin=2 $ diode of the tail mirror
+Rreference vdd tailbias {20k*res_scale} $ same kind as the loads, so their drop does not follow res_scale
+Ctailbias tailbias vss {cwire}
 Rloadn vdd ampn {5k*res_scale} $ gain of the pair at 8 ghz without a pmos load's offset
 Rloadp vdd ampp {5k*res_scale} $ matches rloadn
 Campn ampn vss {cwire}
 Campp ampp vss {cwire}
 Ctail tail vss {cwire}
 
-* full swing with keepers
-Nlevnn levn ampp vss vss nmos_lvt l=21n nfin=2 $ drives a keeper and the output inverter
-Nlevnp levn ampp vdd vdd pmos_lvt l=21n nfin=2 $ drives a keeper and the output inverter
-Nlevpn levp ampn vss vss nmos_lvt l=21n nfin=2 $ matches nlevnn
-Nlevpp levp ampn vdd vdd pmos_lvt l=21n nfin=2 $ matches nlevnp
-Nkeepnn levn levp vss vss nmos_lvt l=21n nfin=1 $ weak, only holds the two sides complementary
-Nkeepnp levn levp vdd vdd pmos_lvt l=21n nfin=1 $ weak, only holds the two sides complementary
-Nkeeppn levp levn vss vss nmos_lvt l=21n nfin=1 $ matches nkeepnn
-Nkeeppp levp levn vdd vdd pmos_lvt l=21n nfin=1 $ matches nkeepnp
-Clevn levn vss {cwire}
-Clevp levp vss {cwire}
+* full swing
+* each converter switches where ampp crosses ampn, whatever their common mode, which moves by
+* 100 mV or more when the load resistors and the pair's current go to opposite corners
+Xconvertp ampp ampn ck8drive vdd vss clock_converter
+Xconvertn ampn ampp ck8bdrive vdd vss clock_converter
 
 * outputs
-Nck8n ck8 levn vss vss nmos_lvt l=21n nfin=3 $ about 2 ff of divider clock gates
-Nck8p ck8 levn vdd vdd pmos_lvt l=21n nfin=3 $ about 2 ff of divider clock gates
-Nck8bn ck8b levp vss vss nmos_lvt l=21n nfin=3 $ matches nck8n
-Nck8bp ck8b levp vdd vdd pmos_lvt l=21n nfin=3 $ matches nck8p
+* the nmos is the stronger side, which puts the crossing of ck8 and ck8b at 40 to 57 percent of
+* vdd over the corners and the crossed passives, so the divider latches are never both transparent
+Nck8n ck8 ck8drive vss vss nmos_lvt l=21n nfin=5 $ stronger than the pmos to centre the crossing
+Nck8p ck8 ck8drive vdd vdd pmos_lvt l=21n nfin=4 $ about 2 ff of divider clock gates
+Nck8bn ck8b ck8bdrive vss vss nmos_lvt l=21n nfin=5 $ matches nck8n
+Nck8bp ck8b ck8bdrive vdd vdd pmos_lvt l=21n nfin=4 $ matches nck8p
 Cck8 ck8 vss {cwire}
 Cck8b ck8b vss {cwire}
 
 * duty trim
 * a positive code pulls gaten below its bias and stretches the high time of ck8, and a negative
-* code pulls gatep. one unit, 820k against the 9.8k divider, is about 5 mV or 1 ps of ck8 high time.
+* code pulls gatep. one unit, 820k against the 8.3k divider, is about 5 mV or 1 ps of ck8 high time.
 * single resistors serve as binary weights because the offset is static, so the wire load
 * of a switched net, behind at least 100k, cannot change it
 Nsignn signb duty4 vss vss nmos_lvt l=21n nfin=1 $ static code, minimum

@@ -60,6 +60,53 @@ PMOS loads doubled the receiver's duty error
    *Cause:* mismatch of the PMOS loads added to that of the input pair.
    *Fix:* resistor loads, leaving 5.0 ps per sigma, of which 4.6 ps is the input pair.
 
+WCK receiver crossing at 80 % of VDD
+   *Symptom:* at ss with passives -20 % (``signoff sim signoff/dq_slice.toml clock_path --corner ss --at
+   res_scale=0.8 --at cap_scale=0.8``) ``ck8`` and ``ck8b`` crossed at about 80 % of VDD, both divider latches were
+   transparent at once and ``clk_div2`` slipped, with one ``ck0`` period of 237.7 ps, while the bench read 0.14 ps of
+   quadrature error because its window fell on clean cycles.
+   *Cause:* the amplifier's output common mode followed its load resistors against a current set by the process,
+   459 mV at ss with passives -20 % against 255 mV at ff with passives +20 %, and the level inverters switch at
+   their own threshold, so the outputs crossed at 61 to 64 % of VDD even at the locked corners.
+   *Fix:* self-biased converters that switch where the two amplifier outputs cross, and a tail that mirrors a
+   current set by a resistor of the loads' kind. The crossing sits at 41 to 57 % of VDD at the four crossed corners,
+   and every bench that runs the clock path now checks every period of its run.
+
+Duty trim +15 stopped the clock at ss with passives -20 %
+   *Symptom:* with the converters alone, ``clock_path_tb.sp`` at ss with passives -20 % stopped on a 125.0 ps period
+   at duty code +15.
+   *Cause:* the converters were starved at 460 mV of input common mode, and ``wck_rx`` dropped pulses.
+   *Fix:* the resistor-referenced tail mirror and 5-fin converter PMOS; the whole +-15 range divides at every
+   crossed corner.
+
+Divider row missed through the detector's own mismatch
+   *Symptom:* the divider bench (16 seeds at ss, duty code found by the duty-calibration algorithm on each seed's
+   extraction and checked by one more run) reads 4.21 ps of worst phase spacing error against 2.5 ps
+   (``signoff sim signoff/dq_slice.toml divider --corner ss``, 2026-12-20); seed 12 ends at +3.0 ps of duty error.
+   *Cause:* the mismatch of ``duty_det``'s own XOR gates and averages moves the loop's null by 2 to 4 ps, and the
+   chop, which swaps the averages at the comparator, cancels only the comparator's offset; mismatch in ``clk_div2``
+   and ``clk_buf`` leaves +-1 to 2 ps that the duty trim cannot remove, and the trim step through the WCK channel
+   quantizes to about +-0.75 ps.
+   *Attempts:* (1) eight StrongARM slices in parallel, withdrawn, because parallel instances of one device share
+   one mismatch draw and the gain was only in the model; (2) the chopped average with an auto-zeroed inverter
+   comparator, giving the 4.21 ps above.
+   *Fix:* open, listed under ``dq_slice:spec:divider_quadrature``. Chopping at the detector's input, ahead of the
+   XOR gates, is the next attempt.
+
+Divider stops dividing with mismatch at duty code +4
+   *Symptom:* in the divider bench at ss with passives -20 %, seed 4 stopped dividing at code +4, with ``ck8`` high
+   for about 80 ps: the master latch stuck while the slave toggled at 8 GHz.
+   *Cause:* the divider's limit at a long high time of ``ck8`` (the failure met at code +8 at ss, Model), reached
+   sooner with the seed's duty error.
+   *Fix:* open, listed under ``dq_slice:spec:divider_quadrature``.
+
+Detector averages too slow for the extraction
+   *Symptom:* in the divider bench at ss, 6 of 16 check runs disagreed with the extraction's prediction of ``up``,
+   and at ff, 125 C, 0.665 V seed 3's decisions contradicted each other and the bench stopped.
+   *Cause:* three loaded RC sections settle in about 2.5 ns, not 0.75 ns, and the comparator's switched input
+   capacitor acts as a resistor between the two averages, so the extraction decides on unsettled averages.
+   *Fix:* open, with the divider row.
+
 Transmitter
 -----------
 
@@ -84,6 +131,32 @@ Lane spread that followed the pattern
    *Symptom:* the same circuit gave a lane spread of 1.98 ps over 8 words and 1.15 ps over 16 words at ss.
    *Cause:* each lane carried a different part of the PRBS7 sequence.
    *Fix:* the mux bench compares a 508-bit window, so every lane carries each PRBS7 position once.
+
+Pull-up slow to turn fully on
+   *Symptom:* in the launch run at ss (far pad, neighbours quiet, 143 bits) the lowest one at the eye centre was
+   526.2 mV on transistors against 564.5 mV in the linear model of the same bits, 11.9 mV rms apart, and the
+   rising crossings lagged the falling ones by 5.1 ps at the near pad and 6.3 ps at the far pad.
+   *Cause:* the 5-fin ``N3un`` of the predriver pulls down the gate of the 620-fin pull-up. At ss ``pu_n`` was still
+   0.43 V in the middle of an isolated one and took about 3 UI to reach ground, so a single one got only part of
+   the pull-up's drive. The driver block runs into 40 ohm to VDDQ, where an isolated one reaches VDDQ on the load
+   alone, so the model never saw it.
+   *Fix:* ``N3un`` 16 fins and ``N2up`` 6 fins, which rebalance the delays: 556.4 mV against 564.4 mV, 8.0 mV rms,
+   and the rising crossings 1.5 and 2.7 ps ahead of the falling ones, in the same run.
+
+Mux bench had no operating point cold
+   *Symptom:* in ``tx_mux4to1_tb.sp`` at ff with passives +20 % and at ss at -40 C, gmin and source stepping failed
+   ("timestep too small" on ``ck0``).
+   *Cause:* at the bench's first instant all four phases are low, so every shut branch's stack nodes sit between two
+   off clock switches and float on leakage, which is too small when cold.
+   *Fix:* the deck sets ``rshunt`` to 1 Gohm, as the slicer and lane decks do.
+
+Pull-down weak near VDDQ
+   *Symptom:* in ``driver_tb.sp`` at ss with passives -20 % the fall delay is 55.5 ps against a rise delay of
+   42.4 ps, with a 24.9 ps fall edge; into 40 ohm at ss the fall edge is 19.6 ps against a rise of 9.8 ps.
+   *Cause:* the pull-down saturates while the pad is high; its resistance rises from 51 ohm at 0.3 V to 58 ohm at
+   0.645 V (99 ohm incremental near VDDQ).
+   *Fix:* open. A wider pull-down leg (690 fins, 31 ohm) gave 51 ohm incremental and a 16.4 ps fall in short
+   driver-only runs at ss, and needs the predriver's delays rebalanced and a whole rerun.
 
 Slicer
 ------
@@ -120,6 +193,64 @@ Slow SR latch
    *Fix:* a pseudo-NMOS NOR latch behind skewed inverters, so a set or reset pulls one output down directly. The
    clock edge to the output crossing takes 35 to 43 ps at ss.
 
+Series trim switches lost their gain
+   *Symptom:* with a bit switch and a sign switch in series, a trim unit gave 0.78 mV at tt with 1-fin switches;
+   with 2-fin switches 1.76 mV a unit at small codes but only 32.6 mV at code 31 (``trim_sweep_tb.sp`` at tt).
+   *Cause:* two switches in series halve each unit's conductance, and every set bit's middle node loads both
+   integration nodes.
+   *Fix:* one switch a weight and side, behind a decoded enable.
+
+Two-device enable held off by a threshold drop
+   *Symptom:* the deselected side's enables sat at 0.615 V at tt, 0.651 V at ss and 0.605 V at ff at the operating
+   point, so its switches were not fully off.
+   *Cause:* the NMOS that passes the high select line stops at VDD less its threshold.
+   *Fix:* a PMOS pull-up from the other side's select line on each enable, three devices a weight and side.
+
+No operating point cold with multiplicity on the weights
+   *Symptom:* with each weight written as ``nfin=1 m=2^i``, the eight-slicer bank of the slicer-offset bench had no
+   operating point at ff (-40 C), while the flat trim converged in 19.5 s.
+   *Cause:* not isolated; the same deck converges without mismatch draws (6 s) or with the weights written as
+   ``nfin=2^i`` (1.2 s).
+   *Fix:* each weight is one device of ``nfin=2^i``, which the results otherwise match to the digit.
+
+Offset after trim set by the input switches
+   *Symptom:* the slicer-offset bench's worst residual is 8.88 mV at tt (slicer 2p, seed offset-2, at the low
+   line), 1.1 to 1.9 mV inside the specification's 10 mV at the three corners.
+   *Cause:* the mismatch of the cal, data and reference input switches: with only those six devices' draws set to
+   zero, that line's worst residual fell from 8.88 to 2.88 mV and slicer 2p's raw offset moved by 14.5 mV.
+   *Fix:* none yet; the row is met. Larger or better-driven input switches in ``rx_slicer`` are the next step.
+
+Receiver back end
+-----------------
+
+Word hold lost behind the clock buffer
+   *Symptom:* once ``ck0`` entered the deserializer through one buffer cell, ``word_hold`` in ``rx_dfe_tb.sp`` fell
+   to 20.4 ps at tt against 33.1 ps before.
+   *Cause:* the word clock came from the b master through two inverters, while the output window opened sooner,
+   because the new complement clock is driven harder than the old one.
+   *Fix:* the word clock keeps its own latch, one gate from its input, and the window's NMOS stack went from 3 to 2
+   fins: 32.2 ps at tt.
+
+Capture hold lost behind the clock buffer
+   *Symptom:* in the same change ``capture_hold`` fell to 31.5 ps at tt and 21.6 ps at ss, against 36.2 and 26.8 ps.
+   *Cause:* the q1 window closes on b falling, and b now follows the buffered clock, 46 ps after the ``ck0`` rise
+   against 42 ps before.
+   *Fix:* the b slave uses the strong pass latch, and the q1 window's b PMOS and inverter NMOS have 2 fins: 40.0,
+   32.7 and 44.9 ps at tt, ss and ff.
+
+No operating point at ff in the DFE bench
+   *Symptom:* the first ff run of the generated ``rx_dfe_tb.sp`` failed gmin and source stepping ("timestep too
+   small" on ``ck0``).
+   *Cause:* not isolated; the deck drives the clocks from ideal sources through 40 ohm with every latch's inner
+   nodes free.
+   *Fix:* the deck sets ``rshunt`` to 1 Gohm, as the slicer and lane decks do.
+
+Latency search defeated by a swapped selector
+   *Symptom:* in the bit-level check of the in-band run with one selector swapped, dense random in-band runs made
+   the latency search fail ("no clear lag", 15 mismatches against 58) instead of counting word errors.
+   *Fix:* the in-band run carries PRBS7 with sparse runs of exactly three in-band samples, so the lag stays clear and
+   the swapped selector shows as word errors (4 of 11 words at tt).
+
 References
 ----------
 
@@ -136,9 +267,19 @@ Transient stopped at code edges
    8 ps or less through the switching.
 
 Leakage of the off switches at ss
-   *Symptom:* at ss and 125 C the step from code 63 to 64 is only 2.37 mV, and the top codes read up to 0.89 mV low.
+   *Symptom:* at ss and 125 C the step from code 63 to 64 is only 2.26 mV, and the top codes read up to 0.69 mV low
+   (``signoff sim signoff/dq_slice.toml ladder --corner ss``; 2.37 and 0.89 mV with the flat switch trees).
    *Cause:* wide PMOS switches with no gate drive leak through the selected path.
    *Fix:* none. The ladder stays monotonic with margin, and the error is 1 mV or less.
+
+Ladder decode without an operating point cold
+   *Symptom:* at ss, -40 C and 0.665 V, ``ladder_tb.sp`` on the flat ladder failed gmin and source stepping and then
+   "Transient op failed, timestep too small", and the bench went on to print a largest step of 1000 mV.
+   *Cause:* the middle node of each decode NAND's series stack floats on leakage when cold; 1 Gohm on those 24
+   nodes alone let a hand-run operating point converge.
+   *Fix:* pass-gate NANDs in the tree's decode, which have no series stack, and the bench stops with an error when
+   its transient ends early or a level fails to measure. The ladder now converges at every crossed corner without
+   a shunt.
 
 Lane bench
 ----------
@@ -159,17 +300,29 @@ Positive trim codes did nothing in the extraction decks
    trim switches had not charged their gates by the first clock edge, so both sides were loaded.
    *Fix:* each extraction starts from the operating point of its own slicer bank at its own codes.
 
-Fast corner stops in the clock-path deck
-   *Symptom:* at ff (-40 C) the lane bench's clock-path deck stops 0.5 to 0.7 ns into the run with "timestep too
-   small" on ``dq_far``, at the 3 ps maximum step that the lane decks use. A 180 fF pad on ``dq_far`` did not help,
-   nor did Gear integration, a larger gmin or initial conditions on ``dq_far`` at its bias. With a 1 ps maximum
-   step the same deck runs through (200 s at ff).
-   *Cause:* not isolated. The node carries the termination switch and the eight slicers' input switches, and the
-   run starts from zero volts.
-   *Fix:* the clock-path deck, 3.2 ns long, runs at a 1 ps step at every corner, which also takes out the 0.5 ps
-   that a 3 ps step moved its edges by. The lane deck itself keeps 3 ps, because 1 ps would double its CPU time.
-   At ff it stops 0.45 ns in with the same message on a channel node (``xch.a30m``), so the lane at ff waits under
-   the PRBS7 row of ``signoff/pending``.
+Fast corner stops in the clock-path and lane decks
+   *Symptom:* at ff (-40 C) the lane bench's clock-path deck stopped 0.5 to 0.7 ns into the run with "timestep too
+   small" on ``dq_far`` at a 3 ps maximum step, and the lane deck stopped at 448.099 ps with the same message on a
+   channel node (``xch.a30m``). The lane deck stopped at exactly that time with Gear integration, ``itl4=100`` and
+   the package inductors at 1e-15 H, and the node named moved between runs (``a30m``, ``a16m``, ``xtx.q1``,
+   ``tck1``). TT models at -40 C stopped at 116 ps and FF models at 25 C at 514 ps, so temperature alone is not the
+   cause.
+   *Cause:* isolated as far as this: the last good point lies inside the first rise of ``ck270`` with slicers 3p and
+   3n evaluating, and the StrongARM kickback reaches ``dq_far`` through the 24-fin input switches. A 3 ps step across
+   that first fast clock edge lets the Newton iteration diverge, and the kit's compiled devices start each retry
+   from the last iterate with no predictor, so every smaller retry starts from the diverged point. The single device
+   responsible was not found.
+   *Fix:* the lane and clock-path decks run at a 2 ps step with the KLU solver at every corner. On the same lane
+   deck over 2.5 ns at tt KLU gave the same 1765 time points and the same waveforms as the default solver in 23 %
+   less CPU time, and 2 ps cost 11.6 % more than 3 ps and moved settled clock edges by 0.25 to 0.31 ps. The ff
+   lane runs through with 0 errors. Starting the slicer banks from their own operating point, which might let
+   3 ps run at ff, was not tried.
+
+ngspice's analysis time is wall time
+   *Symptom:* ngspice's "Total analysis time" read 205.75 s for a run whose process used 160.85 s of CPU.
+   *Cause:* on this build the figure follows the wall clock, which other runs on the machine stretch.
+   *Fix:* each simulation's log ends with the CPU time that the operating system counted for the ngspice process,
+   and the lane's CPU seconds a bit come from it.
 
 Model
 -----
@@ -187,7 +340,9 @@ Divider stops dividing at a duty code of +8 at ss
    *Fix:* the model bench takes the duty error from runs at -4 and +4, and the clock-path run now fails unless
    every phase rises once every 250 ps (within 2 ps) with at least 80 % of VDD of swing. The divider's limit at
    large duty codes stays open under the divider row of ``signoff/pending``, which runs the duty loop over 16
-   seeds at ss.
+   seeds at ss. With the WCK receiver's converters (Clock path, "WCK receiver crossing at 80 % of VDD") the whole
+   +-15 range divides at the locked and crossed corners without mismatch; with mismatch one seed still stops at +4
+   at ss with passives -20 %.
 
 Supply noise read twice its size
    *Symptom:* in the known-answer test of the supply noise at the far pad, a 300 MHz die-ground movement came out

@@ -38,7 +38,10 @@ its part is not built.
      - high
      - Each slicer is calibrated at its own reference line, and resolves from 0.55 x VDDQ to VDDQ.
      - ``strongarm_tb.sp`` at ss over trim -31, 0, +31 and both common-mode ends. The lane extracts every slicer at
-       its own reference.
+       its own reference. The slicer-offset bench (``python3 -m handrail.offset``, row ``slicer_offset``) trims all
+       eight slicers of ``dq_rx`` over four fixed seeds in cal mode by the offset-calibration algorithm at VREF and
+       at VREF +- 120 mV, and reads each residual in data mode: worst 8.88 mV at tt, 8.62 mV at ss and 8.12 mV at ff
+       (``signoff sim signoff/dq_slice.toml slicer_offset``, 2026-12-20).
    * - R4
      - One logic clock for two word clocks crosses an untimed boundary, and a stopped WCK freezes every time-out.
      - high
@@ -57,7 +60,12 @@ its part is not built.
      - ``wck_rx`` has a 5-bit duty trim, nulled through ``duty_det`` at bring-up.
      - The duty trim and ``duty_cal`` are built. The model takes each phase's offset from two clock-path runs at
        every corner, and ``tests/test_stateye.py`` shows an injected phase offset narrowing the width by exactly
-       that offset. ``duty_det`` and the 16-seed divider bench wait under ``dq_slice:spec:divider_quadrature``.
+       that offset. ``duty_det`` (chopped averages of ``i xor q`` and its complement, an auto-zeroed comparator) is
+       built, and the lane's bring-up takes the detector's gain and time constant from the corner's clock-path runs.
+       The divider bench (``python3 -m handrail.divider``) runs ``wck_rx``, ``clk_div2``, four ``clk_buf`` with equal
+       loads and ``duty_det`` from the WCK bench source through its trace over 16 seeds at ss and reads 4.21 ps
+       against 2.5 ps (``signoff sim signoff/dq_slice.toml divider --corner ss``, 2026-12-20), so the row stays
+       listed under ``dq_slice:spec:divider_quadrature`` with its cause.
    * - R7
      - Combinational selectors form a ring of four, so an in-band sample ripples through stale decisions.
      - medium
@@ -99,7 +107,8 @@ its part is not built.
      - high
      - Data and cal paths use the same switch, and the reference input sees an identical one.
      - ``slicer_cal_tb.sp``: a 30 mV offset trimmed in cal mode and measured in data mode from a 20 ohm, 180 fF
-       source leaves 4.10 mV (tt), 2.93 mV (ss) and 1.37 mV (ff).
+       source leaves 4.49 mV (tt), 2.93 mV (ss) and 1.76 mV (ff). The slicer-offset bench does the same for all
+       eight slicers of ``dq_rx`` over four seeds and three lines (row ``slicer_offset``, R3 above).
    * - R14
      - A deep switch tree settles in about 100 ns into 1 pF, so LMS overshoots.
      - medium
@@ -126,8 +135,11 @@ its part is not built.
      - high
      - The lane bench runs the in-band DFE pattern on its own ``rx_dfe`` and adds those word errors to
        ``prbs_errors``.
-     - ``rx_dfe_tb.sp`` shows the case: with one lane's selector inputs swapped it reads 2 errors in 2 words. Its
-       run inside the lane bench waits (``dfe_in_band``).
+     - The lane bench runs ``handrail/dfe_run.py`` at every corner: the lane's own ``rx_dfe`` and ``rx_des4to16``
+       (same instance paths and mismatch draws) carry 208 PRBS7 bits with runs of three in-band samples, and their
+       word errors are added to ``prbs_errors``. With ``tests/cases/dfe_selector_swap.patch`` applied to a copy
+       (one selector's inputs swapped) the run reads 4 word errors in 11 words at tt, and 0 without it (2026-12-20,
+       outside CI).
    * - S3
      - With only 0x00FF known, LMS measures h1 + h2 + h3 + h4 and one slicer pair sets two levels.
      - high
@@ -175,10 +187,14 @@ its part is not built.
      - Lane segments each lose about 100 UI to settling, so five segments a corner cost twice an unsplit run.
      - low
      - Two segments a corner, budgeted as (254 + 100 N) UI at the measured rate.
-     - Waits for the segmented lane (``lane_segments``).
+     - The lane runs as two segments of 232 UI side by side, each with 100 UI of settling and 128 compared bits,
+       and prints its CPU seconds a bit from the CPU time of each ngspice process; the README records the figures
+       with their run.
    * - R20
      - Running the duty loop on transistors for each of 16 seeds makes the divider row the longest run of CI.
      - medium
      - Per seed, two extraction runs and one check run of the code the duty-calibration algorithm finds, seeds side
        by side.
-     - Waits for the divider bench (``dq_slice:spec:divider_quadrature``).
+     - The divider bench extracts each seed's duty error and ``up`` at two codes, runs the duty-calibration
+       algorithm on the extraction and checks its code with one more run, seeds side by side; 13.5 minutes on six
+       workers at ss on a loaded machine (2026-12-20). The README records its time in the sign-off run.

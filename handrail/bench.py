@@ -1,12 +1,13 @@
 import argparse
 import sys
+import time
 from collections import Counter
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from handrail import bringup, channel, eye, ladder, lane, prbs, slicers, stateye, supply, waves
-from handrail.deck import UI, Corner
+from handrail import bringup, channel, dfe_run, eye, ladder, lane, prbs, slicers, stateye, supply, waves
+from handrail.deck import UI, Corner, cpu_seconds
 from handrail.lane import PHASES, SLICERS, T0, ladder_code, ladder_volts
 from handrail.lanemodel import Parameters, sign_magnitude
 
@@ -58,6 +59,9 @@ class ClockModel:
         self.step = (self.errors[self.high] - self.errors[self.low]) / (self.high - self.low)
         if not self.step > 0:
             raise RuntimeError(f"the duty trim does not lengthen ck8's high time: {self.step * 1e12:.3f} ps a step")
+        self.detector = None
+        if all("detector" in run for run in runs.values()):
+            self.detector = DetectorResponse({self.errors[code]: run["detector"] for code, run in runs.items()})
 
     def error(self, code):
         return self.errors[self.low] + self.step * (code - self.low)
@@ -73,6 +77,57 @@ class ClockModel:
     def offsets(self, code):
         edges = self.phases(code)
         return edges - edges.mean()
+
+
+DETECTOR_FIT_START = 1.5e-9
+DETECTOR_FIT_FLOOR = 2e-3
+
+
+class DetectorResponse:
+    """duty_det at chop 0 from two clock-path runs, keyed by their duty errors (seconds).
+
+    The settled input (inn less inp) is -gain x error + systematic; the averaging time constant comes from the
+    input's distance to its settled value after the start, fitted as one exponential while over 2 mV, in the
+    run that starts farther from its settled value, because the comparator's kicks can outweigh a small distance.
+    The comparator's own offset is not observable in these runs, which decide at one chop state only.
+    """
+
+    def __init__(self, runs):
+        if len(runs) != 2:
+            raise RuntimeError(f"the detector response needs runs at two duty errors, got {len(runs)}")
+        (low_error, low), (high_error, high) = sorted(runs.items())
+        slope = (high["settled"] - low["settled"]) / (high_error - low_error)
+        self.gain = -slope * 1e-12
+        if not self.gain > 0:
+            raise RuntimeError(f"duty_det's input does not fall as the duty error grows: {self.gain * 1e3:+.2f} mV/ps")
+        self.systematic = low["settled"] - slope * low_error
+
+        # the systematic input turns with chop as the duty error does, so the loop takes it for one
+        self.shift_ps = -self.systematic / self.gain
+        self.tau = self.time_constant(max((low, high), key=self.start_distance))
+
+    @staticmethod
+    def start_distance(run):
+        return abs(float(np.interp(DETECTOR_FIT_START, run["time"], run["input"])) - run["settled"])
+
+    @staticmethod
+    def time_constant(run):
+        t, distance = np.asarray(run["time"]), np.asarray(run["input"]) - run["settled"]
+        inside = t > DETECTOR_FIT_START
+        last = np.nonzero(inside & (np.abs(distance) < DETECTOR_FIT_FLOOR))[0]
+        if last.size:
+            inside &= t < t[last[0]]
+
+        # the comparator kicks the input across its settled value for a step or two at each word clock edge,
+        # so those samples are left out, but no more than a fifth of the window
+        kept = inside & (np.sign(distance) == np.sign(distance[inside][0] if inside.any() else 0))
+        if inside.sum() < 5 or kept.sum() < 0.8 * inside.sum():
+            raise RuntimeError(f"duty_det's input does not relax towards its settled {run['settled'] * 1e3:+.1f} mV "
+                               f"after {DETECTOR_FIT_START * 1e9:.1f} ns")
+        slope = np.polyfit(t[kept], np.log(np.abs(distance[kept])), 1)[0]
+        if not slope < 0:
+            raise RuntimeError("duty_det's input does not relax towards its settled value")
+        return -1 / slope
 
 
 # the model at this corner
@@ -114,6 +169,11 @@ class CornerModel:
         # sampling instant of the noiseless eye with h1 met exactly
         self.phase = self.nominal_phase()
 
+    def detector(self):
+        if self.clock.detector is None:
+            raise RuntimeError("the clock-path runs carry no duty_det response")
+        return self.clock.detector
+
     def noise_terms(self):
         return [stateye.Sampled("supply, die ground through the channel", self.supply_noise),
                 stateye.Gaussian("slicer input noise (estimate)", SLICER_NOISE_RMS)]
@@ -145,8 +205,9 @@ class CornerModel:
             vddq=vddq, mid=self.mid, cursors=tuple(cursors), cursor_slopes=tuple(slopes), crosstalk=tuple(crosstalk),
             noise_rms=float(np.std(self.supply_noise)), slicer_noise_rms=SLICER_NOISE_RMS, slicers=self.slicers,
             ladder_tau=self.blocks["ladder"]["tau"], duty_error_ps=self.clock.error(0) * 1e12, duty_step_ps=self.clock.step * 1e12,
-            # until duty_det exists, up is the sign of the duty error
-            detector_gain=1.0, detector_offset=0.0, detector_noise_rms=0.0, detector_tau=1e-12,
+            # duty_det's comparator offset is not measured here, and ngspice is noiseless, so its noise is an estimate
+            detector_gain=self.detector().gain, detector_offset=0.0, detector_noise_rms=SLICER_NOISE_RMS,
+            detector_tau=self.detector().tau, detector_shift_ps=self.detector().shift_ps,
             pipeline_words=2, ui=UI)
 
     def trained_eye(self, pins):
@@ -211,6 +272,10 @@ def print_model(model, trained, found, residuals):
         print(f"clock path at duty {code:+d}: phase spacing " + " ".join(f"{value * 1e12:.2f}" for value in spacing)
               + f" ps, duty error {lane.duty_error(spacing) * 1e12:+.2f} ps")
     print(f"duty model: {model.clock.error(0) * 1e12:+.2f} ps at code 0, {model.clock.step * 1e12:.3f} ps a step")
+    detector = model.detector()
+    print(f"duty_det at chop 0: {detector.gain * 1e3:.2f} mV/ps, averages settle with {detector.tau * 1e9:.2f} ns, "
+          f"systematic input {detector.systematic * 1e3:+.2f} mV, read as {detector.shift_ps:+.2f} ps of duty error "
+          f"in the model; its comparator offset is not measured here and the model takes it as zero")
     settling = model.blocks["ladder"]
     print(f"ladder: VREFP settles with {settling['rise_tau'] * 1e9:.2f} ns up and {settling['fall_tau'] * 1e9:.2f} ns "
           f"down after a {ladder.STEP_CODES}-code step; the model paces on the larger")
@@ -250,21 +315,38 @@ def save_plots_data(folder, model, found):
              fitted=model.fit.paths["victim"].response(model.transfers.frequency))
 
 
-def lane_bench(corner, folder, model, blocks, trained, modelled, words):
+def measure_segments(corner, folder, runs, starts, launch):
+    """Each of the lane's time segments measured on its own, in order as their runs end."""
+    segments, draws = [], None
+    for k, (run, first) in enumerate(zip(runs, starts)):
+        sent_words, data, draws = run.result()
+        result = lane.measure_lane(corner, sent_words, data, launch, first)
+        result.update(first_word=first, cpu_s=cpu_seconds(folder / f"lane{k + 1}"), transistors=len(draws))
+        segments.append(result)
+    return segments, draws
+
+
+def lane_bench(corner, folder, model, blocks, trained, modelled, workers, started):
     pins = dict(trained["pins"])
     launch = blocks["launch"]
     duty = sign_magnitude(pins["duty"], 5)
     edges = model.clock.phases(duty)
     wck_rise = T0 + ((launch["centre"] - T0 - float(np.mean(edges))) % UI)
 
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        run = pool.submit(lane.run_lane, corner, folder / "lane", pins, wck_rise, launch, words)
-        lines = [ladder_volts(pins["code_p"] if side == "p" else pins["code_n"], corner.vddq) for _, side in SLICERS]
-        measured = slicers.residuals(corner, folder / "residuals", lines, pins["trim"])
-        sent_words, data, draws = run.result()
-    result = lane.measure_lane(corner, sent_words, data, launch)
+    # segments first, so two workers run them side by side
+    starts = lane.segment_starts()
+    lines = [ladder_volts(pins["code_p"] if side == "p" else pins["code_n"], corner.vddq) for _, side in SLICERS]
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        runs = [pool.submit(lane.run_lane, corner, folder / f"lane{k + 1}", pins, wck_rise, launch, first)
+                for k, first in enumerate(starts)]
+        residual_run = pool.submit(slicers.residuals, corner, folder / "residuals", lines, pins["trim"])
+        in_band_run = pool.submit(dfe_run.run, corner, folder / "dfe_in_band")
+        segments, draws = measure_segments(corner, folder, runs, starts, launch)
+        measured = residual_run.result()
+        in_band = in_band_run.result()
+    result = lane.join_segments(segments)
 
-    sent = prbs.unpack_words(sent_words, 16)
+    sent = prbs.unpack_words(lane.tx_words(segments[-1]["first_word"] + lane.SEGMENT_WORDS), 16)
     deterministic = model.deterministic_eye(launch, result["eye_samples"], sent)
     model_mv = deterministic["height"] * 1e3
     error_pct = 100 * abs(model_mv - result["inner_eye_mv"]) / result["inner_eye_mv"]
@@ -280,6 +362,15 @@ def lane_bench(corner, folder, model, blocks, trained, modelled, words):
           f", duty {pins['duty']:05b}, code_p {pins['code_p']:07b}, code_n {pins['code_n']:07b}, "
           f"force {pins['force']:02b}, cal {pins['cal']}, odt_en {pins['odt_en']}")
     print(f"wck_delay_ps = {(wck_rise - T0) * 1e12:.2f}")
+    for k, segment in enumerate(segments):
+        print(f"segment {k + 1}: words {segment['first_word']} to {segment['first_word'] + lane.SEGMENT_WORDS - 1} "
+              f"of the sequence, {segment['simulated_ui']:.1f} UI simulated, {segment['transistors']} transistors, "
+              f"{segment['prbs_bits']} bits compared after {lane.SETTLE / UI:.0f} UI of settling, "
+              f"{segment['prbs_errors']} errors, latency {segment['latency_bits']} bits "
+              f"({segment['latency_ps']:.1f} ps), "
+              f"rotation {segment['rotation']}, inner eye {segment['inner_eye_mv']:.1f} mV, phase spacing "
+              + " ".join(f"{value * 1e12:.2f}" for value in segment["spacing"]) +
+              f" ps, {segment['cpu_s']:.0f} CPU s, {segment['cpu_s'] / segment['simulated_ui']:.2f} CPU s a bit")
     for k, spacing in enumerate(result["spacing"]):
         print(f"phase_spacing_{PHASES[k]}_ps = {spacing * 1e12:.2f}")
     print(f"quadrature_error_ps = {max(abs(value - UI) for value in result['spacing']) * 1e12:.2f}")
@@ -290,28 +381,42 @@ def lane_bench(corner, folder, model, blocks, trained, modelled, words):
         print(f"slicer {k}{side}: trim pins {pins['trim'][s]:06b}, residual {residual:+.2f} mV on transistors, "
               f"{modelled[s] * 1e3:+.2f} mV in the model")
     print(f"worst_residual_mv = {worst:.2f}")
-    print(f"latency_ps = {result['latency_ps']:.1f}")
-    print(f"latency_bits = {result['latency_bits']}")
-    print(f"rotation = {result['rotation']}")
+    print(f"latency_ps = {segments[0]['latency_ps']:.1f}")
+    print(f"latency_bits = {segments[0]['latency_bits']}")
+    print(f"rotation = {segments[0]['rotation']}")
     print(f"inner_eye_mv = {result['inner_eye_mv']:.1f}")
     print(f"model_inner_eye_mv = {model_mv:.1f}")
     print(f"model_error_pct = {error_pct:.2f}")
+    print(f"energy over {result['energy_bits']} UI, one PRBS7 period after settling in each segment:")
     for branch, joules in result["energy_table"].items():
-        print(f"power {branch} {joules / (254 * UI) * 1e3:.3f} mW")
+        print(f"power {branch} {joules / (result['energy_bits'] * UI) * 1e3:.3f} mW")
     print(f"energy_pj_bit = {result['energy_pj_bit']:.4f}")
+    print(f"in-band DFE run of the lane's rx_dfe and rx_des4to16: {in_band['words']} words, "
+          f"{in_band['band_samples']} in-band samples, {in_band['word_errors']} word errors "
+          f"({in_band['bit_errors']} bits), latency {in_band['latency_bits']} bits, rotation {in_band['rotation']}")
+    print(f"lane bit errors {result['prbs_errors']}, in-band word errors {in_band['word_errors']}")
     print(f"prbs_bits = {result['prbs_bits']}")
-    print(f"prbs_errors = {result['prbs_errors']}")
+    print(f"prbs_errors = {result['prbs_errors'] + in_band['word_errors']}")
+    cpu = sum(segment["cpu_s"] for segment in segments)
+    print(f"lane decks: {result['simulated_ui']:.1f} UI simulated in {len(segments)} segments, {cpu:.0f} CPU s")
+    print(f"transistors = {len(draws)}")
+    print(f"simulated_ui = {result['simulated_ui']:.1f}")
+    print(f"cpu_s_per_bit = {cpu / result['simulated_ui']:.3f}")
+    print(f"wall_time_min = {(time.monotonic() - started) / 60:.1f}")
 
 
 def main():
     parser = argparse.ArgumentParser(description="model bench and lane bench of the slice")
     parser.add_argument("bench", choices=["model", "lane"])
-    parser.add_argument("--words", type=int, default=lane.LANE_WORDS, help="16-bit words sent in the lane run")
+    parser.add_argument("--workers", type=int, default=8, help="simulations run side by side")
     options = parser.parse_args()
+    if options.workers < 1:
+        parser.error("--workers must be at least 1")
+    started = time.monotonic()
     corner = Corner()
     folder = corner.folder
 
-    with ThreadPoolExecutor(max_workers=8) as pool:
+    with ThreadPoolExecutor(max_workers=options.workers) as pool:
         blocks = measure_blocks(corner, folder, pool, with_launch=options.bench == "lane")
     model = CornerModel(corner, blocks)
     trained = bringup.run(model.parameters(), folder / "bringup", width=16)
@@ -322,7 +427,7 @@ def main():
     if options.bench == "lane":
         if not trained["trained"]:
             raise RuntimeError("the logic did not train on this corner's model, so the lane has no codes to apply")
-        lane_bench(corner, folder, model, blocks, trained, residuals, options.words)
+        lane_bench(corner, folder, model, blocks, trained, residuals, options.workers, started)
 
 
 if __name__ == "__main__":

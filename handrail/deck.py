@@ -1,4 +1,5 @@
 import os
+import re
 import subprocess
 from pathlib import Path
 
@@ -8,6 +9,7 @@ UI = 62.5e-12
 QUARTER = 4 * UI
 WORD = 16 * UI
 EDGE = 10e-12
+CPU_LINE = "CPU time of ngspice (seconds, user and system)"
 
 
 class Corner:
@@ -71,7 +73,7 @@ def library():
     return "\n".join((root / name).read_text() for name in files)
 
 
-def simulate(corner, deck, folder, stop, step=3e-12, save=(), seed_name="lane", initial=None):
+def simulate(corner, deck, folder, stop, step=3e-12, save=(), seed_name="lane", initial=None, options=()):
     """Flatten, add the seeded mismatch, run ngspice and return the saved vectors.
 
     With stop None the run is an operating point, and every node voltage comes back.
@@ -85,6 +87,7 @@ def simulate(corner, deck, folder, stop, step=3e-12, save=(), seed_name="lane", 
 
     # switched-off trim units float on subthreshold leakage, which is too small for an operating point when cold
     body = [line for line in flat if line.strip().lower() != ".end"] + [".option rshunt=1e9"]
+    body += [f".option {option}" for option in options]
     if save and stop is not None:
         body.append(".save " + " ".join(save))
     if stop is None:
@@ -100,10 +103,17 @@ def simulate(corner, deck, folder, stop, step=3e-12, save=(), seed_name="lane", 
 
     log_path = folder / "deck.log"
     with open(log_path, "w") as log:
-        result = subprocess.run(["ngspice", "-b", "-r", "deck.raw", "deck.sp"], cwd=folder,
-                                stdout=log, stderr=subprocess.STDOUT)
-    if result.returncode != 0:
-        raise RuntimeError(f"ngspice exited {result.returncode}; see {log_path}")
+        process = subprocess.Popen(["ngspice", "-b", "-r", "deck.raw", "deck.sp"], cwd=folder,
+                                   stdout=log, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+
+    # ngspice's own analysis time follows the wall clock here, which other runs on the machine stretch,
+    # so the log also gets the CPU time that the operating system counted
+    with open(log_path, "a") as log:
+        log.write(f"{CPU_LINE} = {usage.ru_utime + usage.ru_stime:.2f}\n")
+    if process.returncode != 0:
+        raise RuntimeError(f"ngspice exited {process.returncode}; see {log_path}")
     spiceio.check_log(log_path)
     return spiceio.read_raw(folder / "deck.raw"), draws
 
@@ -112,3 +122,14 @@ def node_voltages(vectors):
     """Node voltages of an operating point, for use as initial conditions."""
     return {name[2:-1]: float(value[0]) for name, value in vectors.items()
             if name.startswith("v(") and "#" not in name}
+
+
+def cpu_seconds(folder):
+    """CPU seconds of the ngspice process of a run, user and system, as its log ends."""
+    log_path = Path(folder) / "deck.log"
+    if not log_path.is_file():
+        raise FileNotFoundError(f"no log at {log_path}")
+    found = re.findall(rf"^{re.escape(CPU_LINE)} = ([0-9.]+)$", log_path.read_text(errors="replace"), re.MULTILINE)
+    if len(found) != 1:
+        raise RuntimeError(f"{log_path} gives {len(found)} CPU times of ngspice, not one")
+    return float(found[0])

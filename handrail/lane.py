@@ -4,7 +4,6 @@ from handrail import align, energy, eye, prbs, waves
 from handrail.deck import QUARTER, UI, WORD, Deck, simulate
 
 T0 = 200e-12
-LANE_WORDS = 26
 MAX_LATENCY_BITS = 96
 SLICERS = [(k, side) for k in range(4) for side in "pn"]
 PHASES = ["ck0", "ck90", "ck180", "ck270"]
@@ -80,14 +79,14 @@ def code_pins(code, bits):
     return magnitude | ((1 << (bits - 1)) if code < 0 else 0)
 
 
-def bench_pins(duty, code_p, code_n, trim, cal=0, force=0):
+def bench_pins(duty, code_p, code_n, trim, cal=0, force=0, chop=0):
     return {"trim": [code_pins(code, 6) for code in trim], "duty": code_pins(duty, 5), "code_p": code_p,
-            "code_n": code_n, "force": force, "cal": cal, "odt_en": 1}
+            "code_n": code_n, "force": force, "cal": cal, "odt_en": 1, "chop": chop}
 
 
 def rx_codes(pins):
     """Level of every code pin of dq_rx, each bit taken as is from the pin values."""
-    codes = {"odt_en": pins["odt_en"] & 1, "cal": pins["cal"] & 1}
+    codes = {"odt_en": pins["odt_en"] & 1, "cal": pins["cal"] & 1, "chop": pins.get("chop", 0) & 1}
     for b in range(5):
         codes[f"duty{b}"] = (pins["duty"] >> b) & 1
     for b in range(7):
@@ -100,23 +99,27 @@ def rx_codes(pins):
     return codes
 
 
-def add_rx(deck, corner, pins, wck_rise):
-    vdd, vddq = corner.vdd, corner.vddq
+def add_wck(deck, corner, wck_rise):
+    """WCK pair from the bench source, driven as dq and carried by its own traces to wck_far and wckb_far."""
     pad = f"{180e-15 * corner.cap_scale:.6g}"
-    for name, node, volts in [("rxcore", "vdd_rx", vdd), ("rxclk", "vdd_clk", vdd), ("term", "vddq_term", vddq),
-                              ("wckterm", "vddq_wck", vddq), ("ladder", "vddq_ref", vddq),
-                              ("wckpre", "vdd_wckpre", vdd), ("wckdrv", "vddq_wckdrv", vddq)]:
-        deck.supply(name, node, volts)
-
-    # wck pair, driven and ended as dq
-    deck.clock("wck", "wck_in", vdd, 2 * UI, wck_rise)
-    deck.clock("wckb", "wckb_in", vdd, 2 * UI, wck_rise + UI)
+    deck.clock("wck", "wck_in", corner.vdd, 2 * UI, wck_rise)
+    deck.clock("wckb", "wckb_in", corner.vdd, 2 * UI, wck_rise + UI)
     for name in ["wck", "wckb"]:
         deck.add(f"xpre{name} {name}_in {name}_pun {name}_pd vdd_wckpre 0 tx_predriver",
                  f"xdrv{name} {name}_pun {name}_pd {name}_near vddq_wckdrv 0 pod_driver",
                  f"cpad{name}n {name}_near 0 {pad}",
                  f"xtr{name} {name}_near {name}_far 0 wck_trace",
                  f"cpad{name}f {name}_far 0 {pad}")
+
+
+def add_rx(deck, corner, pins, wck_rise):
+    vdd, vddq = corner.vdd, corner.vddq
+    for name, node, volts in [("rxcore", "vdd_rx", vdd), ("rxclk", "vdd_clk", vdd), ("term", "vddq_term", vddq),
+                              ("wckterm", "vddq_wck", vddq), ("ladder", "vddq_ref", vddq),
+                              ("wckpre", "vdd_wckpre", vdd), ("wckdrv", "vddq_wckdrv", vddq)]:
+        deck.supply(name, node, volts)
+
+    add_wck(deck, corner, wck_rise)
 
     codes = rx_codes(pins)
     for name, level in codes.items():
@@ -126,16 +129,26 @@ def add_rx(deck, corner, pins, wck_rise):
     ports = ("dq_far wck_far wckb_far odt_en duty0 duty1 duty2 duty3 duty4 cal " + trims + " " +
              " ".join(f"code_p{b}" for b in range(7)) + " " + " ".join(f"code_n{b}" for b in range(7)) +
              " force0 force1 " + " ".join(f"rw{b}" for b in range(16)) +
-             " rx_word_clk vdd_rx vdd_clk vddq_term vddq_wck vddq_ref 0")
+             " rx_word_clk chop up vdd_rx vdd_clk vddq_term vddq_wck vddq_ref 0")
     deck.add(f"xrx {ports} dq_rx")
     for b in range(16):
         deck.add(f"cload{b} rw{b} 0 {2e-15 * corner.cap_scale:.6g}")
+    deck.add(f"cloadup up 0 {2e-15 * corner.cap_scale:.6g}")
 
 
 def rx_initial(corner, pins):
-    """Start values of the reference lines, whose 1 pF would take tens of ns to charge."""
-    return {"xrx.vrefp": ladder_volts(pins["code_p"], corner.vddq),
-            "xrx.vrefn": ladder_volts(pins["code_n"], corner.vddq)}
+    """Start values of the reference lines, whose 1 pF would take tens of ns to charge, and of duty_det's averages."""
+    initial = {"xrx.vrefp": ladder_volts(pins["code_p"], corner.vddq),
+               "xrx.vrefn": ladder_volts(pins["code_n"], corner.vddq)}
+    initial.update(detector_initial(corner, "xrx.xduty"))
+    return initial
+
+
+def detector_initial(corner, path):
+    """Half the supply on each node of duty_det's averages, where they settle at zero duty error."""
+    nodes = [f"{path}.{side}average" for side in ("pulse", "gap")]
+    nodes += [f"{path}.xaverage{side}.{node}" for side in ("pulse", "gap") for node in ("first", "second")]
+    return {node: corner.vdd / 2 for node in nodes}
 
 
 def tx_initial(corner):
@@ -186,37 +199,64 @@ def run_launch(corner, folder):
             "launch_errors": align.compare(sent, received, lag, lag)["errors"]}
 
 
-CLOCK_STEP = 1e-12
 PERIOD_TOLERANCE = 2e-12
+LANE_OPTIONS = ("klu",)
+
+# a 2 ps step, because at ff a 3 ps step across a fast slicer-clock edge can make the newton iteration diverge,
+# and the kit's devices start every retry from the diverged iterate, so no smaller step recovers
+LANE_STEP = 2e-12
+
+CLOCK_SETTLE = 1.5e-9
+
+
+def checked_rises(t, wave, vdd, name, start=CLOCK_SETTLE):
+    """Rising edges of a quarter-rate phase after start, once every period from start on has been checked.
+
+    A divider that slips gives a short or long period somewhere, not necessarily in the window that is measured.
+    """
+    inside = t > start
+    if not inside.any():
+        raise RuntimeError(f"slicer clock {name}: the run ends before {start * 1e9:.2f} ns")
+    wave, times = wave[inside], t[inside]
+    rises = waves.crossings(times, wave, vdd / 2, "rise")
+    if rises.size < 2:
+        raise RuntimeError(f"slicer clock {name} does not toggle after {start * 1e9:.2f} ns")
+    periods = np.diff(rises)
+    worst = int(np.argmax(np.abs(periods - QUARTER)))
+    swing = wave.max() - wave.min()
+    if abs(periods[worst] - QUARTER) > PERIOD_TOLERANCE or swing < 0.8 * vdd:
+        raise RuntimeError(f"slicer clock {name} has a {periods[worst] * 1e12:.1f} ps period at "
+                           f"{rises[worst] * 1e9:.3f} ns and {swing:.2f} V of swing, not a quarter-rate clock")
+    return rises
 
 
 def run_clock(corner, folder, pins, bias):
-    """RX clock path: slicer clock edges against the wck source edges.
-
-    The deck runs at a 1 ps step because at ff, -40 C, a 3 ps step stops on dq_far 0.56 ns in.
-    """
+    """RX clock path: slicer clock edges against the wck source edges, at the lane's step and solver."""
     deck = Deck("* clock")
     deck.supply("dqbias", "dq_bias", bias)
     deck.add("rdqbias dq_bias dq_far 40", f"cpadrx dq_far 0 {180e-15 * corner.cap_scale:.6g}")
     add_rx(deck, corner, pins, wck_rise=T0)
     stop = T0 + 3e-9
-    save = [f"v(xrx.{name})" for name in PHASES]
-    data, _ = simulate(corner, deck, folder, stop, step=CLOCK_STEP, save=save, initial=rx_initial(corner, pins))
+    save = [f"v(xrx.{name})" for name in PHASES] + [f"v(xrx.xduty.{node})" for node in DETECTOR_NODES]
+    data, _ = simulate(corner, deck, folder, stop, step=LANE_STEP, save=save, initial=rx_initial(corner, pins),
+                       options=LANE_OPTIONS)
 
     t = data["time"]
-    late = t > stop - 1e-9
     phases = {}
     for name in PHASES:
-        wave = data[f"v(xrx.{name})"][late]
-        rises = waves.crossings(t[late], wave, corner.vdd / 2, "rise")
-        if rises.size < 2:
-            raise RuntimeError(f"slicer clock {name} does not toggle")
-        periods = np.diff(rises)
-        if np.max(np.abs(periods - QUARTER)) > PERIOD_TOLERANCE or wave.max() - wave.min() < 0.8 * corner.vdd:
-            raise RuntimeError(f"slicer clock {name} runs at {np.mean(periods) * 1e12:.1f} ps with "
-                               f"{wave.max() - wave.min():.2f} V of swing, not a quarter-rate clock")
-        phases[name] = rises
-    return {"phases": phase_offsets(phases, T0), "spacing": phase_spacing(phases)}
+        rises = checked_rises(t, data[f"v(xrx.{name})"], corner.vdd, name)
+        phases[name] = rises[rises > stop - 1e-9]
+
+    # duty_det at chop 0: the input its averages settle to, from the gates over whole periods, and its input
+    # as it relaxes from the initial half supply
+    late = t > stop - 1e-9
+    pulse, gap = data["v(xrx.xduty.pulse)"], data["v(xrx.xduty.gap)"]
+    settled = float(np.trapezoid((gap - pulse)[late], t[late]) / (t[late][-1] - t[late][0]))
+    detector = {"settled": settled, "time": t, "input": data["v(xrx.xduty.inn)"] - data["v(xrx.xduty.inp)"]}
+    return {"phases": phase_offsets(phases, T0), "spacing": phase_spacing(phases), "detector": detector}
+
+
+DETECTOR_NODES = ("pulse", "gap", "inp", "inn")
 
 
 def phase_spacing(rises):
@@ -254,24 +294,60 @@ def neighbour_streams(count):
     return [prbs.prbs7(16 * count + 64, state) for state in NEIGHBOUR_STATES]
 
 
-def run_lane(corner, folder, pins, wck_rise, launch, count):
-    words = tx_words(count)
+# segments
+
+SEGMENTS = 2
+SETTLE = 100 * UI
+COMPARED_WORDS = 8
+SEGMENT_STOP = T0 + SETTLE + COMPARED_WORDS * WORD + 50e-12
+SEGMENT_WORDS = int(np.ceil(SEGMENT_STOP / WORD)) + 1
+ENERGY_BITS = align.PRBS7_PERIOD
+
+
+def segment_stimulus(first_word, count):
+    """Victim words and neighbour bits of a segment that starts first_word words into the sequence."""
+    words = tx_words(first_word + count)[first_word:]
+    neighbours = [stream[16 * first_word:] for stream in neighbour_streams(first_word + count)]
+    return words, neighbours
+
+
+def segment_starts(segments=SEGMENTS):
+    """First word of each segment, so that the compared words of one continue those of the one before."""
+    return [k * COMPARED_WORDS for k in range(segments)]
+
+
+def run_lane(corner, folder, pins, wck_rise, launch, first_word=0):
+    words, neighbours = segment_stimulus(first_word, SEGMENT_WORDS)
     deck = Deck("* lane")
     add_tx(deck, corner, words)
-    add_channel(deck, corner, neighbour_streams(count), neighbour_launch(launch))
+    add_channel(deck, corner, neighbours, neighbour_launch(launch))
     add_rx(deck, corner, pins, wck_rise)
 
-    stop = T0 + (count + 2) * WORD
+    stop = SEGMENT_STOP
     supplies = ["txcore", "sense_drv", "term", "rxcore", "rxclk", "ladder", "wckpre", "wckdrv", "wckterm"]
     save = ([f"v(rw{b})" for b in range(16)] + ["v(rx_word_clk)", "v(dq_far)", "v(xrx.vrefp)", "v(xrx.vrefn)"] +
             [f"v(xrx.{name})" for name in PHASES] + [f"i(v{name})" for name in supplies] +
             ["v(vddq_die)", "v(vddq_drv)", "v(vss_die)"])
     initial = {**tx_initial(corner), **rx_initial(corner, pins)}
-    data, draws = simulate(corner, deck, folder, stop, save=save, initial=initial)
+    data, draws = simulate(corner, deck, folder, stop, step=LANE_STEP, save=save, initial=initial,
+                           options=LANE_OPTIONS)
     return words, data, draws
 
 
-def measure_lane(corner, words, data, launch):
+def settled_words(falls, received, stop):
+    """Received bits of the compared words: the first COMPARED_WORDS whole words taken after SETTLE.
+
+    Returns the received bits up to the last compared word and the index of the first compared bit.
+    """
+    first = int(np.searchsorted(falls, T0 + SETTLE))
+    last = first + COMPARED_WORDS
+    if last > len(falls):
+        raise RuntimeError(f"the segment holds {len(falls) - first} words after settling up to "
+                           f"{stop * 1e9:.2f} ns, {COMPARED_WORDS} are compared")
+    return received[:16 * last], 16 * first
+
+
+def measure_lane(corner, words, data, launch, first_word=0):
     t = data["time"]
     vdd = corner.vdd
     result = {}
@@ -283,19 +359,26 @@ def measure_lane(corner, words, data, launch):
         received += [int(eye.sample(t, data[f"v(rw{b})"], [instant])[0] > vdd / 2) for b in range(16)]
     received = np.array(received, dtype=np.uint8)
     sent = prbs.unpack_words(words, 16)
+    received, skip = settled_words(falls, received, t[-1])
     lag = align.find_lag(sent, received, max_lag=MAX_LATENCY_BITS, skip_bits=0)
-    compared = align.compare(sent, received, lag, skip_bits=lag + 16, width=16)
+    if lag > skip:
+        raise RuntimeError(f"latency of {lag} bits reaches past the settling of {skip} bits")
+    compared = align.compare(sent, received, lag, skip_bits=skip, width=16)
+    if compared["bits"] != 16 * COMPARED_WORDS:
+        raise RuntimeError(f"{compared['bits']} bits compared, {16 * COMPARED_WORDS} expected")
     result.update(prbs_errors=compared["errors"], prbs_bits=compared["bits"], rotation=compared["rotation"])
     result["latency_bits"] = lag
     result["latency_ps"] = (falls[lag // 16] - T0) * 1e12
+    result["simulated_ui"] = (t[-1] - t[0]) / UI
 
     # inner eye at each slicer's sampling instant, against the selected threshold
     instants = []
     rises = {}
     for name in PHASES:
         edges = waves.crossings(t, data[f"v(xrx.{name})"], vdd / 2, "rise")
-        rises[name] = edges[(edges > T0 + 4 * WORD) & (edges < t[-1] - WORD)]
+        rises[name] = edges[(edges > T0 + SETTLE) & (edges < t[-1] - WORD)]
         instants += list(rises[name])
+    result["rises"] = rises
     result["spacing"] = phase_spacing(rises)
     instants = np.sort(instants)
     index = np.rint((instants - launch["first_bit_time"]) / UI).astype(int)
@@ -306,14 +389,16 @@ def measure_lane(corner, words, data, launch):
     vrefn = eye.sample(t, data["v(xrx.vrefn)"], instants)
     inner = eye.inner_eye(values, sent[index], sent[index - 1], vrefp, vrefn)
     result["inner_eye_mv"] = inner["height"] * 1e3
-    result["eye_samples"] = {"index": index, "offset": instants - launch["first_bit_time"] - index * UI,
-                             "vrefp": vrefp, "vrefn": vrefn, "bits": sent[index], "previous": sent[index - 1]}
+    result["eye_samples"] = {"index": index + 16 * first_word,
+                             "offset": instants - launch["first_bit_time"] - index * UI,
+                             "vrefp": vrefp, "vrefn": vrefn, "bits": sent[index], "previous": sent[index - 1],
+                             "values": values}
 
-    # energy over two whole prbs7 periods
-    start = T0 + 6 * WORD
-    stop = start + 254 * UI
+    # energy over one whole prbs7 period after settling
+    start = T0 + SETTLE
+    stop = start + ENERGY_BITS * UI
     if stop > t[-1]:
-        raise RuntimeError("lane too short for two whole PRBS7 periods after settling")
+        raise RuntimeError("lane segment too short for a whole PRBS7 period after settling")
     branches = {
         "tx_core": ["txcore"], "tx_driver": ["sense_drv"], "termination": ["term"], "rx_core": ["rxcore"],
         "rx_clock": ["rxclk"], "vref_ladder": ["ladder"],
@@ -324,8 +409,33 @@ def measure_lane(corner, words, data, launch):
     table["wck_share"] = sum(source_energy(corner, data, name, start, stop)
                              for name in ["wckpre", "wckdrv", "wckterm"]) / 8
     result["energy_table"] = table
-    result["energy_pj_bit"] = energy.energy_per_bit_pj(sum(table.values()), 254)
     return result
+
+
+def join_segments(results):
+    """Figures of the corner from its segments: bits and errors added, energy over every segment's period,
+    and the eye over the samples of all."""
+    if not results:
+        raise ValueError("no lane segment to join")
+    joined = {"prbs_errors": sum(result["prbs_errors"] for result in results),
+              "prbs_bits": sum(result["prbs_bits"] for result in results),
+              "simulated_ui": sum(result["simulated_ui"] for result in results)}
+
+    bits = ENERGY_BITS * len(results)
+    table = {branch: sum(result["energy_table"][branch] for result in results) for branch in results[0]["energy_table"]}
+    joined["energy_table"] = table
+    joined["energy_bits"] = bits
+    joined["energy_pj_bit"] = energy.energy_per_bit_pj(sum(table.values()), bits)
+
+    rises = {name: np.concatenate([result["rises"][name] for result in results]) for name in PHASES}
+    joined["spacing"] = phase_spacing(rises)
+
+    samples = {key: np.concatenate([result["eye_samples"][key] for result in results])
+               for key in results[0]["eye_samples"]}
+    inner = eye.inner_eye(samples["values"], samples["bits"], samples["previous"], samples["vrefp"], samples["vrefn"])
+    joined["inner_eye_mv"] = inner["height"] * 1e3
+    joined["eye_samples"] = samples
+    return joined
 
 
 CORE_SUPPLIES = ("txcore", "rxcore", "rxclk", "wckpre")

@@ -121,7 +121,8 @@ class Parameters:
 
     cursors: h0 (main), h1, h2, ... in volts; cursor_slopes: dh_k/dt in volts a ps at the sampling instant;
     crosstalk: the cursor lists of the two neighbours; noise_rms at the slicer input, slicer_noise_rms at
-    each decision; detector_gain in volts a ps of duty error, detector_tau the time constant of its average.
+    each decision; detector_gain in volts a ps of duty error, detector_tau the time constant of its average,
+    detector_shift_ps the duty error that the detector reads when the phases are in quadrature.
     """
 
     vddq: float = None
@@ -139,6 +140,7 @@ class Parameters:
     detector_offset: float = None
     detector_noise_rms: float = None
     detector_tau: float = None
+    detector_shift_ps: float = 0.0
     pipeline_words: int = 2
     ui: float = 62.5e-12
 
@@ -150,7 +152,7 @@ class Parameters:
         def put(name, value):
             object.__setattr__(self, name, value)
 
-        for name in ("mid", "duty_error_ps", "detector_offset"):
+        for name in ("mid", "duty_error_ps", "detector_offset", "detector_shift_ps"):
             put(name, _number("Parameters", name, getattr(self, name)))
         for name in ("vddq", "ladder_tau", "duty_step_ps", "detector_gain", "detector_tau", "ui"):
             put(name, _number("Parameters", name, getattr(self, name)))
@@ -314,7 +316,7 @@ class LaneModel:
     DFE: d[i] = d[i-1] ? sp[i] : sn[i]; force 11 takes sp, force 10 takes sn; d[i-1] carries across words.
 
     Ladder: each step V += (tap(code) - V)(1 - exp(-T_word / tau)); the lines start at their first codes' taps.
-    Duty detector, each up: A += (e - A)(1 - exp(-T_word / tau_det)),
+    Duty detector, each up: A += (e + shift - A)(1 - exp(-T_word / tau_det)),
         up = s (-A) gain + offset + noise > 0, s = +1 at chop 0 and -1 at chop 1.
     odt_en is taken as on: the channel above is the terminated one.
     """
@@ -514,7 +516,7 @@ class LaneModel:
         if chop not in (0, 1):
             raise ValueError(f"chop must be 0 or 1, got {chop!r}")
         params = self.params
-        error = self._duty_error_ps(self._decode(codes)[1])
+        error = self._duty_error_ps(self._decode(codes)[1]) + params.detector_shift_ps
         if self._average is None:
             self._average = error
         else:

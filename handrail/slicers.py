@@ -173,23 +173,22 @@ def start_guess(base, corner, refs, pins, cal):
             guess[f"t{name}{b}"] = guess[f"t{name}{b}_src"] = vdd * level
         for b in range(5):
             for side_name, on in (("p", levels[b] and not negative), ("n", levels[b] and negative)):
-                guess[f"{sense}.enable{side_name}{b}"] = 0.0 if on else vdd
+                guess[f"{sense}.xtrim{side_name}.enable{b}"] = 0.0 if on else vdd
                 if on:
-                    for unit in range(1 << b):
-                        guess[f"{sense}.unit{side_name}{b}_{unit}"] = vdd
+                    guess[f"{sense}.xtrim{side_name}.unit{b}"] = vdd
     return guess
 
 
-def operating_point(corner, folder, refs, pins, cal, guess=None):
+def operating_point(corner, folder, refs, pins, cal, guess=None, seed_name="lane"):
     """Node voltages of the bank at rest: clock low, every input at its line."""
     deck = slicer_deck(corner, refs, np.zeros(len(SLICERS)), pins, cal)
     if guess:
         deck.add(".nodeset " + " ".join(f"v({node})={volts:.9g}" for node, volts in guess.items()))
-    vectors, _ = simulate(corner, deck, folder, None)
+    vectors, _ = simulate(corner, deck, folder, None, seed_name=seed_name)
     return node_voltages(vectors)
 
 
-def decisions(corner, folder, refs, offsets, pins, cal, rest):
+def decisions(corner, folder, refs, offsets, pins, cal, rest, seed_name="lane"):
     """One decision of each slicer, from the operating point rest at these pins and cal with its input stepped.
 
     ngspice takes no initial condition on the devices' internal nodes, so the drains and tails start near 0 V,
@@ -205,7 +204,8 @@ def decisions(corner, folder, refs, offsets, pins, cal, rest):
     deck = slicer_deck(corner, refs, offsets, pins, cal)
     save = [f"v({node}{k}{side})" for k, side in SLICERS for node in ("q", "qb")]
     save += [f"v(xrx.xsl{k}{side}.{node})" for k, side in SLICERS for node in ("outp", "outn")]
-    data, _ = simulate(corner, deck, folder, READ_AT + STEP, step=STEP, save=save, initial=state)
+    data, _ = simulate(corner, deck, folder, READ_AT + STEP, step=STEP, save=save, initial=state,
+                       seed_name=seed_name)
 
     t = data["time"]
     out = []
@@ -223,12 +223,13 @@ def decisions(corner, folder, refs, offsets, pins, cal, rest):
 class Bank:
     """The eight slicers on transistors, each at its own line, one run folder for each decision."""
 
-    def __init__(self, corner, folder, refs):
+    def __init__(self, corner, folder, refs, seed_name="lane"):
         if len(refs) != len(SLICERS):
             raise ValueError(f"the bank needs {len(SLICERS)} reference lines, got {len(refs)}")
         self.corner = corner
         self.folder = Path(folder)
         self.refs = [float(ref) for ref in refs]
+        self.seed_name = seed_name
         self.first = None
         self.rests = {}
 
@@ -238,19 +239,20 @@ class Bank:
         if key not in self.rests:
             folder = self.folder / "rest" / (("cal" if cal else "data") + "".join(f"{value:02x}" for value in key[0]))
             guess = None if self.first is None else start_guess(self.first, self.corner, self.refs, key[0], cal)
-            self.rests[key] = operating_point(self.corner, folder, self.refs, key[0], cal, guess)
+            self.rests[key] = operating_point(self.corner, folder, self.refs, key[0], cal, guess, self.seed_name)
             if self.first is None:
                 self.first = self.rests[key]
         return self.rests[key]
 
     def data(self, name, offsets, pins):
         """Decisions with each input at its line plus its offset (1: input above the threshold)."""
-        return decisions(self.corner, self.folder / name, self.refs, offsets, pins, 0, self.rest(pins, 0))
+        return decisions(self.corner, self.folder / name, self.refs, offsets, pins, 0, self.rest(pins, 0),
+                         self.seed_name)
 
     def cal(self, name, pins):
         """Decisions with each input tied to its line (1: threshold below the line)."""
         return decisions(self.corner, self.folder / name, self.refs, np.zeros(len(SLICERS)), pins, 1,
-                         self.rest(pins, 1))
+                         self.rest(pins, 1), self.seed_name)
 
 
 def bisect_offsets(bank, name, pins, centres, span, steps):

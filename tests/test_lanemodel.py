@@ -304,6 +304,13 @@ def test_chop_cancels_the_detector_offset():
     assert alone > 0.6 and both < 0.45
 
 
+@pytest.mark.parametrize("shift, expected", [(0.0, [1, 1, 0, 0]), (2.5, [1, 0, 0, 0]), (-2.5, [1, 1, 1, 1])])
+def test_detector_shift_moves_the_null(shift, expected):
+    # e = -4.2 + duty: -3.2, -2.2, +0.8 and +1.8 ps at codes 1, 2, 5 and 6; the detector reads e + shift
+    model = LaneModel(clean(detector_offset=0.0, detector_shift_ps=shift), width=16, rotation=0, seed=1)
+    assert [settled_up(model, duty, 0) for duty in (1, 2, 5, 6)] == expected
+
+
 def test_detector_average_follows_its_time_constant():
     # from -4.2 ps to +3.8 ps with 2 ns at 1 ns a word: 3.8 - 8 exp(-1/2) < 0 < 3.8 - 8 exp(-1)
     model = LaneModel(clean(detector_offset=0.0, detector_tau=2e-9), width=16, rotation=0, seed=1)

@@ -115,6 +115,7 @@ with exactly these bits.
 | DFE force | `force[1:0]` | `0x` normal, `10` every lane takes VREF-h1, `11` every lane takes VREF+h1 | |
 | Calibration | `cal` | 1 ties each slicer's input to its own reference line | |
 | Termination | `odt_en` | 1 switches on 40 ohm to VDDQ | |
+| Duty detector | `chop` in, `up` out | `chop` swaps the two averages at `duty_det`'s comparator; `up` is held from one fall of `rx_word_clk` to the next | at `chop` 0, `up` 1 asks for a higher duty code |
 
 ## Model
 
@@ -130,7 +131,7 @@ nothing is kept between runs.
 | Termination (`rx_term`) | `channel.termination_block` | resistance at the low and high data levels |
 | Channel (`dq_trace3`, 180 fF pads) in `.ac`, 0 to 150 GHz | `channel.channel_network` | a 4-port Touchstone file, read by scikit-rf |
 | Eight drivers through the TX package | `supply.supply_block` | the TX die's ground against the board |
-| Clock path at duty codes -8 and +8 | `lane.run_clock` | each phase's edge, the four phase spacings, the duty error a code |
+| Clock path at duty codes -4 and +4, with `duty_det` | `lane.run_clock` | each phase's edge, the four phase spacings, the duty error a code; `duty_det`'s gain, averaging time constant and systematic input |
 | VREF ladder, 30-code step up and back | `ladder.ladder_block` | the settling time constant that paces the model's lines |
 | Eight slicers at five line voltages, 0.55 x VDDQ to VDDQ, `cal` and data mode | `slicers.extract` | raw offset, toggle code and trim gain on both sides at each line |
 
@@ -152,8 +153,11 @@ averaged over the four cases of current and previous bit. Every rate from the mo
 prints the noise and jitter it assumed beside its figures. Slicer input noise (0.5 mV rms) is an estimate too,
 because ngspice transient is noiseless.
 
-The bring-up of `dq_logic` (WIDTH 16, Icarus, cocotb) then runs on the corner's bit-level lane model, whose `up`
-is the sign of the duty error until `duty_det` exists, and the eye is taken at the codes it ends with. The lane
+The bring-up of `dq_logic` (WIDTH 16, Icarus, cocotb) then runs on the corner's bit-level lane model, and the eye
+is taken at the codes it ends with. The model's `up` is `duty_det` as the clock-path runs extract it: its gain in
+volts a picosecond of duty error, the time constant of its averages, and its systematic input, which turns with
+`chop` as a duty error does and so shifts the loop's null; the comparator's own offset, which the chop cancels, is
+not seen in these runs and is taken as zero. The lane
 bench applies the raw output bits of that bring-up to the transistor lane's code pins, measures each slicer's
 residual at them on its own slicer instances, and compares the deterministic inner eye of its own stimulus (same
 words, neighbour streams and codes, noise and jitter off) on transistors and in the model (`model_error_pct`).
