@@ -20,8 +20,10 @@ bench was also run once, outside the sign-off run, at the crossings that the spe
      - ``--corner ff --at res_scale=1.2 --at cap_scale=1.2`` (-40 C, 0.735 V)
 
 Each run is ``signoff sim signoff/dq_slice.toml BENCH`` with these options, on the circuits of the commit that adds
-this file (2026-12-20). The tables give what each bench printed; a bench without a row of its own is judged by its
-own checks and the limits named.
+this file (2026-12-20), except that the divider runs at the crossings were made before ``duty_det``'s delay chain
+became a leaf cell, which renamed its 16 devices and so their mismatch draws; the divider's figure at ss itself read
+4.21 ps both before and after. The tables give what each bench printed; a bench without a row of its own is judged
+by its own checks and the limits named.
 
 What failed, and what was done
 ------------------------------

@@ -75,13 +75,15 @@ its part is not built.
      - A 340 UI lane left fewer than 254 compared bits after latency and partial words.
      - high
      - At least 400 UI, latency and rotation found against the sent words, only aligned bits counted.
-     - Lane bench (416 UI of data), which logs its latency and ``prbs_bits`` (384 bits at tt).
+     - Lane bench: two segments of 232 UI, each with 100 UI of settling and latency and rotation found in it, 256
+       compared bits a corner (sign-off run of 2026-12-20 on the commit that closed the corners).
    * - R9
      - The model's 1e-12 eye was compared with a noiseless transistor eye.
      - high
      - Both sides measure the deterministic inner eye at the sampling instants against the selected threshold.
-     - The lane bench prints both deterministic inner eyes and ``model_error_pct`` at each corner: 12.7 % at tt and
-       50.2 % at ss in the sign-off run of 2026-12-20, so ``model_agreement`` is listed at ss with its cause.
+     - The lane bench prints both deterministic inner eyes and ``model_error_pct`` at each corner: 8.4 % at tt,
+       18.4 % at ss and 6.2 % at ff in the sign-off run of 2026-12-20 on the commit that closed the corners (50.2 %
+       at ss before the predriver's pull-up gate driver was sized for isolated ones).
        ``tests/test_bench_parts.py`` measures one synthetic waveform both ways and gets the same height.
    * - R10
      - Faults aimed at the lane rerun it at three corners and push CI past its time.
@@ -93,8 +95,9 @@ its part is not built.
      - medium
      - A drain-current sweep at ss settles it.
      - ``device_sweep_tb.sp``. At ss, -40 C gives less drain current than 125 C below about 0.46 V of gate drive
-       (NMOS 2.78 against 4.55 uA at 0.33 V), so the slow corner needs a cold member. That corner is a change of the
-       locked corners and waits (``cold_slow_corner``).
+       (NMOS 2.78 against 4.55 uA at 0.33 V), so the slow corner needs a cold member. The locked corners stay, and
+       each block's shortest bench ran at ss, -40 C and 0.665 V among the crossed corners (Crossed corners);
+       the ladder's case there is kept as the row ``ladder_step_cold``.
    * - R12
      - Each switched trim net's wire load outweighs several units, so binary weights are not monotonic.
      - high

@@ -28,79 +28,89 @@ divider and selector on the fast path is differential pseudo-NMOS with PMOS trio
 Figures from transistors come from ngspice on the schematic netlists (nothing analog is drawn on ASAP7), with 0.15 fF
 of wire on each local net and a fixed-seed 15 mV threshold mismatch on every transistor of the lane. ngspice
 transient is noiseless, so a lane run shows the deterministic eye over the bits it simulated and proves no error
-rate. The lane and model figures below come from the whole sign-off run in `.ci/run` on a clean clone of the commit
-of 2026-12-20 that added the model (`signoff run signoff/dq_slice.toml`, benches `lane` and `model`); the block
-figures from each bench named, at the corner given, on the commit that added the first-cut blocks. The logic
+rate. The lane, model, slicer-offset and divider figures below come from the whole sign-off run in `.ci/run` on a
+clean clone of the commit of 2026-12-20 that closed the corners (`signoff run signoff/dq_slice.toml`); the StrongARM,
+ladder and mux figures from each bench named, at the corner given, by `signoff sim` on that commit's circuits, and
+the termination figure on the commit that added the first-cut blocks. Crossed corners (slow and cold, fast and hot
+at low supply, passives against transistors) are in `doc/crossed_corners.rst`. The logic
 figures come from `make logic` on the commit of 2026-12-20 that added the logic.
 
 | Figure | Value | Source | Run |
 |---|---|---|---|
-| PRBS7 errors, 16 Gb/s, through pads and channel, 8 DQ switching | 0 of 384 bits compared at tt and at ss | transistors | lane, tt ss |
-| Latency, word in to word out | 1827 ps (34 bits, rotation 2) | transistors | lane, tt |
-| Inner eye at the sampling instants, against the DFE-selected threshold | 166.7 mV at tt, 110.6 mV at ss | transistors | lane, tt ss |
-| Same stimulus in the model, deterministic (`model_error_pct`) | 187.8 mV (12.7 %) at tt, 166.2 mV (50.2 %) at ss | model | lane, tt ss |
-| Worst slicer residual at the logic's raw trim bits | 1.38 mV at tt, 2.88 mV at ss | transistors | lane, tt ss |
-| Phase spacings at the logic's duty code, worst against 62.5 ps | 62.46, 62.02, 63.83, 61.69 ps (1.33 ps) at tt; 1.67 ps at ss | transistors | lane, tt ss |
-| Energy, victim branches and one eighth of WCK | 0.333 pJ/bit (5.33 mW) | transistors | lane, tt |
-| Inner eye height at 1e-12 after the DFE, best phase (estimate) | 157.5 mV at tt, 128.9 mV at ss, 160.0 mV at ff | model | model, tt ss ff |
-| Inner eye width at 1e-12 after the DFE, best threshold (estimate) | 0.665 UI at tt, 0.623 UI at ss, 0.666 UI at ff | model | model, tt ss ff |
-| Training from reset, dq_logic on each corner's model | 18,432 UI at tt, 18,064 at ss, 19,104 at ff | RTL on the model | model, tt ss ff |
-| StrongARM resolve, +-10 mV to full swing | 33.3 ps | transistors | `strongarm_tb.sp`, ss |
-| Ladder step (largest), monotonic, h1 range | 3.23 to 3.47 mV, 0 falling steps, 165 to 184 mV | transistors | `ladder_tb.sp`, tt ss ff |
+| PRBS7 errors, 16 Gb/s, through pads and channel, 8 DQ switching | 0 of 256 bits compared at tt, ss and ff, in two segments of 128 | transistors | lane, tt ss ff |
+| In-band DFE run on the lane's own `rx_dfe` and `rx_des4to16`, counted in `prbs_errors` | 0 word errors in 11 words (18 in-band samples) at tt, ss and ff | transistors | lane, tt ss ff |
+| Latency, word in to word out | 1961 ps (32 bits, rotation 0) at tt | transistors | lane, tt |
+| Inner eye at the sampling instants, against the DFE-selected threshold | 167.9 mV at tt, 139.4 mV at ss, 173.1 mV at ff | transistors | lane, tt ss ff |
+| Same stimulus in the model, deterministic (`model_error_pct`) | 182.0 mV (8.4 %) at tt, 165.0 mV (18.4 %) at ss, 183.8 mV (6.2 %) at ff | model | lane, tt ss ff |
+| Worst slicer residual at the logic's raw trim bits | 1.38 mV at tt, 2.88 mV at ss, 2.12 mV at ff | transistors | lane, tt ss ff |
+| Phase spacings at the logic's duty code, worst against 62.5 ps | 3.32 ps at tt, 4.44 ps at ss, 2.28 ps at ff | transistors | lane, tt ss ff |
+| Energy, victim branches and one eighth of WCK | 0.340 pJ/bit (5.44 mW) at tt | transistors | lane, tt |
+| Inner eye height at 1e-12 after the DFE, best phase (estimate) | 153.8 mV at tt, 126.7 mV at ss, 158.1 mV at ff | model | model, tt ss ff |
+| Inner eye width at 1e-12 after the DFE, best threshold (estimate) | 0.636 UI at tt, 0.585 UI at ss, 0.651 UI at ff | model | model, tt ss ff |
+| Training from reset, dq_logic on each corner's model | 18,400 UI at tt and ss, 18,752 at ff | RTL on the model | model, tt ss ff |
+| Slicer offset after trim, eight slicers of `dq_rx`, four seeds, at VREF and VREF +- 120 mV | 8.88 mV at tt, 8.62 mV at ss, 8.12 mV at ff | transistors | slicer_offset, tt ss ff |
+| Divider quadrature, 16 seeds, duty code found by the loop | 4.21 ps at ss (limit 2.5 ps, listed) | transistors | divider, ss |
+| StrongARM resolve, +-10 mV to full swing | 33.4 ps | transistors | `strongarm_tb.sp`, ss |
+| Ladder step (largest), monotonic, h1 range | 3.23 to 3.47 mV, 0 falling steps, 165.6 to 183.8 mV | transistors | `ladder_tb.sp`, tt ss ff |
 | Termination power, TX held at zeros | 6.10 mW | transistors | `term_zeros_tb.sp`, tt |
-| TX mux edge spread over the four lanes | 0.10 ps | transistors | `tx_mux4to1_tb.sp`, ss |
+| TX mux edge spread over the four lanes | 0.19 ps | transistors | `tx_mux4to1_tb.sp`, ss |
 | Channel loss at 8 GHz, Z0, delay | 6.00 dB, 40.2 ohm, 99.9 ps | SPICE channel | `tests/test_channel.py` |
 | Logic bench cases at WIDTH 16 and 8 | 20 of 22 pass; `line_dependent_offsets` misses at both widths | RTL on the lane model | `make logic` |
 | Training from reset, typical lane model | 19,200 UI at 16 bits, 15,808 UI at 8 bits | RTL on the lane model | `make logic` |
 | Output bits unknown after reset, both widths | 0 of 230 | RTL in Icarus | `make logic` |
 
 The eye estimates assume 1 ps rms of random jitter, 0.5 mV rms of slicer input noise and the supply noise that the
-model bench derives at each corner (1.87 mV rms at tt, 1.94 mV at ss, 2.05 mV at ff), and take each phase's offset
-and each slicer's residual at the logic's codes. The model is optimistic against the transistor lane, by 12.7 % at
-tt and 50.2 % at ss, so `model_agreement` misses at ss and is listed in `signoff/pending` with its cause. At ff the
-lane deck stops 0.45 ns in, before any bit is compared. That, the slicer mismatch bench, the divider bench, the
-layout flow and the faults are not closed or not built yet, and each such row is listed with its reason in
+model bench derives at each corner (1.93 mV rms at tt, 2.21 mV at ss, 1.86 mV at ff), and take each phase's offset
+and each slicer's residual at the logic's codes. The model stays within 20 % of the transistor lane at every corner;
+its optimism at ss (18.4 %) was 50.2 % until the predriver's pull-up gate driver was sized for isolated ones
+(`doc/design_failures.rst`, Transmitter). The divider row misses at ss, and the lane's phase spacings at the logic's
+duty code miss 2.5 ps at tt and ss, because `duty_det`'s own mismatch and systematic input move the duty loop's
+null; the layout flow, the faults and the datasheet are not built yet. Each is listed with its reason in
 `signoff/pending`.
 
 ![statistical eye at tt](doc/eye_tt.png)
 
 ![bathtubs at tt](doc/bathtub_tt.png)
 
-The lane's power by branch at tt, over two whole PRBS7 periods (same run):
+The lane's power by branch at tt, over one whole PRBS7 period after settling in each of the two segments (same
+run):
 
 | Branch | mW |
 |---|---|
-| TX core (16:4 stage, 4:1 mux, predriver) | 0.273 |
-| TX driver, through its own sense source | -0.020 |
-| Termination | 3.100 |
-| RX core (slicers, DFE, deserializer) | 0.695 |
-| RX clock path (WCK receiver, divider, buffers) | 0.385 |
+| TX core (16:4 stage, 4:1 mux, predriver) | 0.299 |
+| TX driver, through its own sense source | 0.118 |
+| Termination | 2.981 |
+| RX core (slicers, DFE, deserializer) | 0.707 |
+| RX clock path (WCK receiver, divider, buffers, duty detector) | 0.414 |
 | VREF ladder | 0.097 |
-| One eighth of the WCK drivers and terminations | 0.794 |
+| One eighth of the WCK drivers and terminations | 0.823 |
 
 The TX phases come from the controller's clock generator outside the slice and are not counted. The driver branch
-reads slightly negative because the pad overshoots VDDQ on long runs of ones and returns current through the
-pull-up.
+reads -0.088 mW at ff, where current returns into VDDQ through the pull-up; that was not examined further.
 
 ### Simulation cost
 
-The lane deck holds 2,500 transistors. In the last sign-off run below it simulated 448 UI in 1,883 CPU s at tt
-(4.2 CPU s a bit) and in 1,472 CPU s at ss, each beside the other benches on 8 cores; the first lane, run alone, had
-taken 3,402 CPU s for 451 UI. Static devices dominate the count: the eight slicers hold 1,064
-transistors, of which 832 are trim switches and their enable gates, and the VREF ladder's switch trees hold 506.
-The deserializer holds 304 and the 16:4 stage 236. The lane deck uses a 3 ps maximum time step, and a 5 ps step
-stopped it. The clock-path deck uses 1 ps (see `doc/design_failures.rst`, Clock path).
+The lane deck holds 2,051 transistors: eight slicers of 71 (each StrongARM 53, its trim as one switch of `2^i`
+fins a weight and side behind a three-device enable), the VREF ladder 450, the deserializer 306, the 16:4 stage
+236, the DFE 140, `duty_det` 82, the mux 62 and the WCK receiver 32. The flat deck of the commit before, with
+2,500 transistors, took 1,979 CPU s for 451 UI at tt (4.39 CPU s a bit) and 46.0 MB of peak memory
+(`/usr/bin/time -v ngspice` on its lane deck, 2026-12-20, beside other runs at a load average of 15 to 19); a
+segment deck of this lane at tt took 902 CPU s for 232 UI (3.89 CPU s a bit) and 47.5 MB, measured the same way
+the same evening at a load average of 2 to 15. That is 11 % less a bit, not half: the KLU solver saves about 23 % on the
+same deck and the same time points, but the time points rise from 45 to 56 a UI, with the 2 ps step that ff needs
+(`doc/design_failures.rst`, Lane bench) and `duty_det`'s 8 GHz gates as the likely causes, not separated. In the sign-off run below the lane's two segments of
+232 UI took 3.84 CPU s a bit at tt, 3.31 at ss and 4.05 at ff, and each corner's lane bench 38.7, 36.6 and
+39.7 minutes of wall time beside the other benches; with the three corners alone side by side
+(`signoff sim signoff/dq_slice.toml lane --corner tt,ss,ff -j 3`) they took 23.1, 20.6 and 24.2 minutes. Both
+misses are listed under `lane_cost`.
 
-The model bench took 3.9 minutes of wall time and 20.5 CPU minutes at tt (`make eye CORNER=tt`) and 3.7 and 20.5 at
-ss (`signoff sim signoff/dq_slice.toml model --corner ss`), each beside one running lane, on the commit that added
-the model. The slicer extraction at five lines takes about 16 CPU minutes of it, as five chains side by side; the
-bring-up in Icarus takes about 4 s. The lane bench runs the same block runs before its lane deck.
+The model bench runs the same block runs before its bring-up, and the lane bench before its segments: about 13
+minutes of wall time a corner in the sign-off run, most of it in the slicer extraction at five lines.
 
-The whole CI run (`.ci/run` on a clean clone with `CI=true` and an empty HOME, 8 cores) took 2,868 s of wall time
-(48 minutes) on the commit of 2026-12-20 that added the model, and 3,562 s (59 minutes) on the commit of the same
-day that recorded the model's attempts at ss, during whose first 6 minutes a `make eye` run shared the machine. Both
-ended `SIGNOFF OPEN` with every failed row listed in `signoff/pending` and the same figures. `make test` took 225 s
-and 318 s of them, most of that in the slicer extraction of `tests/test_slicer_lines.py`.
+The whole CI run (`.ci/run` on a clean clone with `CI=true` and an empty HOME, 8 cores) took 2,532 s of wall time
+(42 minutes) on the commit of 2026-12-20 that closed the corners, ending `SIGNOFF OPEN` with every failed row
+listed in `signoff/pending`; `make test` took 136 s of it. The runs before took 2,868 s and 3,562 s on the commits
+that added the model.
 
 ## Codes
 
