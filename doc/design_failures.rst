@@ -89,9 +89,14 @@ Divider row missed through the detector's own mismatch
    quantizes to about +-0.75 ps.
    *Attempts:* (1) eight StrongARM slices in parallel, withdrawn, because parallel instances of one device share
    one mismatch draw and the gain was only in the model; (2) the chopped average with an auto-zeroed inverter
-   comparator, giving the 4.21 ps above.
-   *Fix:* open, listed under ``dq_slice:spec:divider_quadrature``. Chopping at the detector's input, ahead of the
-   XOR gates, is the next attempt.
+   comparator, giving the 4.21 ps above; (3) the chop moved ahead of the XOR gates (``i`` and ``ib`` swapped by
+   transfer gates, ``q`` and ``qb`` through matching gates that stay on, the averages wired straight to the
+   comparator), so that the chop would cancel the gates' and averages' asymmetry as well: 5.10 ps over the same 16
+   seeds at ss (the divider bench on a copy of the tree, ``signoff sim signoff/dq_slice.toml divider --corner ss``,
+   2026-12-21), with the checked duty errors biased to -1.2 to -3.7 ps and 12 of 16 check runs against the
+   extraction's prediction, so it was not adopted. In every attempt the check runs also show 1 to 2 ps of
+   spacing error that the duty error does not explain, from the divider's and buffers' own mismatch.
+   *Fix:* open, listed under ``dq_slice:spec:divider_quadrature`` with these three attempts.
 
 Divider stops dividing with mismatch at duty code +4
    *Symptom:* in the divider bench at ss with passives -20 %, seed 4 stopped dividing at code +4, with ``ck8`` high
