@@ -13,6 +13,13 @@ SLICER_COUNT = 8
 DUTY_RANGE = 15
 NOISE_BLOCK = 1024
 
+# slicer pair of word bit 4j + m, as rx_des4to16 is wired; decision_count.sv holds the same map
+PAIR_OF_BIT = (2, 3, 0, 1)
+
+# ladder codes between which training puts a line; vref_lms.sv holds the same bounds
+LINE_LOW = 16
+LINE_HIGH = 112
+
 
 def _number(owner, name, value):
     if isinstance(value, bool) or not isinstance(value, (int, float, np.integer, np.floating)):
@@ -306,11 +313,11 @@ class LaneModel:
 
     Channel, for RX bit i (TX bit i - L, L = rotation + 2 WIDTH, unpushed TX bits read 0):
         v[i] = mid + sum_k h_k (2 b[i-L-k] - 1) + sum_k x_k (2 a[i-L-k] - 1) + sum_k y_k (2 c[i-L-k] - 1) + n[i]
-    with a, c the two neighbours' PRBS7 streams and n gaussian noise. Lanes 1 and 3 (i mod 4 in {1, 3}) are
-    sampled late by the duty error e = e0 + step x duty, which to first order moves each of their cursors
-    to h_k + slope_k x e.
+    with a, c the two neighbours' PRBS7 streams and n gaussian noise. Word bit j is decided by slicer pair
+    PAIR_OF_BIT[j mod 4]. Pairs 1 and 3 sample late by the duty error e = e0 + step x duty, which to first
+    order moves each of their cursors to h_k + slope_k x e.
 
-    Slicers, s = 2 lane + side, each at its own line (VREFP for p, VREFN for n):
+    Slicers, s = 2 pair + side, each at its own line (VREFP for p, VREFN for n):
         data mode  decision = v - V_line > raw(V_line) + code x gain(V_line) + slicer noise
         cal mode   decision = slicer noise > raw(V_line) + code x gain(V_line)
     DFE: d[i] = d[i-1] ? sp[i] : sn[i]; force 11 takes sp, force 10 takes sn; d[i-1] carries across words.
@@ -342,8 +349,8 @@ class LaneModel:
         # channel
         self._cursors = np.array(params.cursors)
         self._slopes = np.array(params.cursor_slopes)
-        self._late = np.array([1.0 if j % 4 in (1, 3) else 0.0 for j in range(width)])
-        self._lanes = np.arange(width) % 4
+        self._pairs = np.array([PAIR_OF_BIT[j % 4] for j in range(width)])
+        self._late = np.where(self._pairs % 2 == 1, 1.0, 0.0)
         self._reach = len(params.cursors) - 1
         self._taps = np.arange(width)[:, None] + self._reach - np.arange(len(params.cursors))[None, :]
         self._symbols = np.array([-1.0, 1.0])
@@ -401,7 +408,7 @@ class LaneModel:
         return self.params.duty_error_ps + self.params.duty_step_ps * duty_code
 
     def _bit_cursors(self, error):
-        """Cursors of each word bit: h_k, and h_k + slope_k x e on lanes 1 and 3."""
+        """Cursors of each word bit: h_k, and h_k + slope_k x e on the bits of pairs 1 and 3."""
         if error != self._cursor_error:
             self._cursor_error = error
             self._word_cursors = self._cursors + error * self._late[:, None] * self._slopes
@@ -414,7 +421,7 @@ class LaneModel:
             p = [slicers[2 * k].net_offset(trims[2 * k], self._vrefp) for k in range(4)]
             n = [slicers[2 * k + 1].net_offset(trims[2 * k + 1], self._vrefn) for k in range(4)]
             self._offset_key = key
-            self._offsets = (np.array(p)[self._lanes], np.array(n)[self._lanes])
+            self._offsets = (np.array(p)[self._pairs], np.array(n)[self._pairs])
         return self._offsets
 
     # noise in blocks
@@ -579,11 +586,11 @@ def typical_parameters():
     # estimate: main cursor just past the pulse's peak, h1 on its falling edge
     cursor_slopes = (-0.5e-3, -1.5e-3, -0.4e-3, -0.2e-3, -0.1e-3, 0.0, 0.0, 0.0, 0.0)
 
-    # slicers at five lines from 0.55 x VDDQ to VDDQ: raw offsets of about 25 mV sigma (design review, R1),
-    # drifting a few mV over the range, and a 3.3 mV trim step at mid that follows the line by +-20 %
-    # (design review, R3)
-    lines = tuple(vddq * fraction for fraction in (0.55, 0.6625, 0.775, 0.8875, 1.0))
-    span = 0.45 * vddq
+    # slicers at five lines over the ladder codes that training uses, as the bench extracts them: raw offsets
+    # of about 25 mV sigma (design review, R1), drifting a few mV over the range, and a 3.3 mV trim step at mid
+    # that follows the line by +-20 % (design review, R3)
+    lines = tuple(ladder_volts(code, vddq) for code in range(LINE_LOW, LINE_HIGH + 1, (LINE_HIGH - LINE_LOW) // 4))
+    span = lines[-1] - lines[0]
     draws = np.random.default_rng(41)
     slicers = []
     for _ in range(SLICER_COUNT):

@@ -4,8 +4,10 @@ import math
 import numpy as np
 import pytest
 
+from handrail import lanemodel
 from handrail.lane import code_pins, ladder_code, ladder_volts
-from handrail.lanemodel import Codes, LaneModel, Parameters, Slicer, sign_magnitude, typical_parameters
+from handrail.lanemodel import (LINE_HIGH, LINE_LOW, PAIR_OF_BIT, Codes, LaneModel, Parameters, Slicer, sign_magnitude,
+                                typical_parameters)
 from handrail.prbs import pack_words, prbs7, unpack_words
 
 
@@ -45,6 +47,10 @@ def duty_pins(code):
     return abs(code) | (16 if code < 0 else 0)
 
 
+def pair_bits(pair, width=16):
+    return [j for j in range(width) if PAIR_OF_BIT[j % 4] == pair]
+
+
 def decided_bits(model, codes, words):
     """Bits decided at each step, the pipeline taken out."""
     returned = []
@@ -63,14 +69,14 @@ def test_offset_calibration_finds_the_known_code(slicer, force, offset_mv, code)
     slicers = [flat_slicer()] * 8
     slicers[slicer] = flat_slicer(offset_mv, plus_mv=3.3, minus_mv=2.9)
     model = LaneModel(clean(slicers=tuple(slicers)), width=16, rotation=0, seed=1)
-    lane = slicer // 2
+    bits = pair_bits(slicer // 2)
 
     def decide(trim_code):
         trim = [0] * 8
         trim[slicer] = trim_pins(trim_code)
         for _ in range(model.params.pipeline_words + 1):
             word = model.step(pins(trim=trim, force=force, cal=1))
-        return int(sum((word >> j) & 1 for j in range(lane, 16, 4)) > 2)
+        return int(sum((word >> j) & 1 for j in bits) > 2)
 
     assert first_toggle(decide) == code
 
@@ -146,23 +152,40 @@ def test_twos_complement_trim_reads_as_another_code():
     # 3.5 - 3.3 mV stays positive at -1; 3.5 - 31 x 3.3 mV does not
     assert sign_magnitude(0b100001, 6) == -1 and sign_magnitude(0b111111, 6) == -31
     assert word(0b100001) == 0x0000
-    assert word(0b111111) == 0x1111
+    assert word(0b111111) == 0x4444
     line = ladder_volts(83, 0.7)
     assert model.residual_mv(0, -31, line) - model.residual_mv(0, -1, line) == pytest.approx(-30 * 3.3)
     assert model.residual_mv(0, -1, line) == pytest.approx(0.2)
 
 
+# pair map
+
+@pytest.mark.parametrize("pair, word, force", [(2, 0x1111, 3), (3, 0x2222, 3), (0, 0x4444, 2), (1, 0x8888, 2)])
+def test_word_bits_come_from_the_pairs_of_the_deserializer(pair, word, force):
+    # one slicer of the pair below its threshold in cal mode decides 1, every other decides 0
+    side = 0 if force == 3 else 1
+    slicers = [flat_slicer(5.0)] * 8
+    slicers[2 * pair + side] = flat_slicer(-5.0)
+    model = LaneModel(clean(slicers=tuple(slicers), pipeline_words=0), width=16, rotation=0, seed=1)
+    assert model.step(pins(force=force, cal=1)) == word
+
+
+def test_pair_map_is_the_deserializer_wiring():
+    assert PAIR_OF_BIT == (2, 3, 0, 1)
+    assert pair_bits(2) == [0, 4, 8, 12] and pair_bits(0) == [2, 6, 10, 14]
+
+
 # dfe
 
 def test_dfe_selection_in_cal_mode():
-    # p slicers of lanes 0 and 2 and n slicers of lanes 1 and 3 decide 1
+    # p slicers of pairs 0 and 2 and n slicers of pairs 1 and 3 decide 1
     slicers = tuple(flat_slicer(-5.0 if (s // 2) % 2 == s % 2 else 5.0) for s in range(8))
     model = LaneModel(clean(slicers=slicers, pipeline_words=0), width=16, rotation=0, seed=1)
-    # d starts 0: sn0 = 0, sn1 = 1, sp2 = 1, sp3 = 0, and again
+    # d starts 0: bits 4j to 4j + 3 take sn2 = 0, sn3 = 1, sp0 = 1, sp1 = 0
     assert model.step(pins(force=0, cal=1)) == 0x6666
     assert model.step(pins(force=3, cal=1)) == 0x5555
     assert model.step(pins(force=0, cal=1)) == 0x6666
-    # after a word ending in 1: sp0 = 1, sp1 = 0, sn2 = 0, sn3 = 1
+    # after a word ending in 1: sp2 = 1, sp3 = 0, sn0 = 0, sn1 = 1
     assert model.step(pins(force=2, cal=1)) == 0xAAAA
     assert model.step(pins(force=0, cal=1)) == 0x9999
 
@@ -189,15 +212,25 @@ def test_dfe_on_an_isi_pattern():
         assert np.array_equal(bits[model.latency:], expected[:bits.size - model.latency]), force
 
 
-# duty error on lanes 1 and 3
+# duty error on pairs 1 and 3
 
 @pytest.mark.parametrize("duty, expected", [(4, 0xAAAA), (-4, 0x0000), (0, 0x0000)])
-def test_duty_error_moves_the_cursors_of_lanes_1_and_3(duty, expected):
-    # all ones: 0.665 V on lanes 0 and 2, 0.665 V + 5 mV/ps x e on lanes 1 and 3, against VREFP at 0.6735 V
+def test_duty_error_moves_the_cursors_of_pairs_1_and_3(duty, expected):
+    # all ones: 0.665 V on the bits of pairs 0 and 2, 0.665 V + 5 mV/ps x e on those of pairs 3 and 1 (bits 4j + 1
+    # and 4j + 3), against VREFP at 0.6735 V
     params = clean(cursors=(0.11, 0.03), cursor_slopes=(5e-3, 0.0), duty_error_ps=0.0, duty_step_ps=1.0)
     model = LaneModel(params, width=16, rotation=0, seed=1)
     bits = decided_bits(model, pins(duty=duty_pins(duty), code_p=119, force=3), [0xFFFF] * 6)
     assert pack_words(bits[-16:], 16) == [expected]
+
+
+def test_late_bits_follow_the_pair_not_the_bit(monkeypatch):
+    # with pairs 1 and 3 moved to bits 4j and 4j + 2, those bits are the late ones
+    monkeypatch.setattr(lanemodel, "PAIR_OF_BIT", (1, 2, 3, 0))
+    params = clean(cursors=(0.11, 0.03), cursor_slopes=(5e-3, 0.0), duty_error_ps=0.0, duty_step_ps=1.0)
+    model = LaneModel(params, width=16, rotation=0, seed=1)
+    bits = decided_bits(model, pins(duty=duty_pins(4), code_p=119, force=3), [0xFFFF] * 6)
+    assert pack_words(bits[-16:], 16) == [0x5555]
 
 
 # latency and rotation
@@ -408,3 +441,11 @@ def test_typical_set_decodes_at_its_optimum_codes():
     sent = prbs7(16 * 500)
     bits = decided_bits(model, codes, pack_words(sent, 16))
     assert np.array_equal(bits[model.latency:], sent[:bits.size - model.latency])
+
+
+def test_typical_slicers_span_the_training_lines():
+    lines = typical_parameters().slicers[0].line_volts
+    assert len(lines) == 5
+    assert lines[0] == pytest.approx(ladder_volts(LINE_LOW, 0.7)) and lines[0] == pytest.approx(0.3329, abs=1e-4)
+    assert lines[-1] == pytest.approx(ladder_volts(LINE_HIGH, 0.7)) and lines[-1] == pytest.approx(0.6504, abs=1e-4)
+    assert [ladder_code(volts, 0.7) for volts in lines] == [16, 40, 64, 88, 112]

@@ -16,7 +16,7 @@ module decision_count #(
     input  logic [COUNT_BITS-1:0] word_errors,
     output logic                  acknowledge,
     output logic                  check_word,
-    output logic [19:0]           lane_ones,
+    output logic [19:0]           pair_ones,
     output logic [5:0]            level_ones,
     output logic [15:0]           check_errors
 );
@@ -24,6 +24,9 @@ module decision_count #(
     localparam logic [1:0] MODE_OFFSET = 2'd0;
     localparam logic [1:0] MODE_LEVEL  = 2'd1;
     localparam logic [1:0] MODE_CHECK  = 2'd2;
+
+    // bits [2m+1:2m] name the slicer pair that rx_des4to16 puts in word bits 4j + m
+    localparam logic [7:0] PAIR_OF_BIT = {2'd1, 2'd0, 2'd3, 2'd2};
 
     // a level takes 16 samples, or with whole 32, every one of its pattern in a PRBS7 period
     localparam int SAMPLES      = 16;
@@ -36,6 +39,7 @@ module decision_count #(
     logic [1:0]         active_pattern;
     logic [15:0]        words_left;
     logic [5:0]         remaining;
+    logic               flush_left;
     logic [5:0]         remaining_after;
     logic [WIDTH-1:0]   wanted;
     logic [WIDTH-1:0]   preceding;
@@ -43,17 +47,19 @@ module decision_count #(
     logic [WIDTH-1:0]   taken;
     logic [4:0]         taken_ones;
     logic [4:0]         taken_count;
-    logic [19:0]        lane_sum;
+    logic [19:0]        pair_sum;
     logic [16:0]        error_sum;
     logic               last_word;
     logic               finishing;
 
-    // per lane: bits j with j mod 4 equal to the lane, straight from the slice
+    // per pair: the bits 4j + m whose m the deserializer fills from that pair, straight from the slice
     always_comb
         for (int k = 0; k < 4; k++) begin
-            lane_sum[5*k +: 5] = lane_ones[5*k +: 5];
-            for (int j = 0; j < WIDTH / 4; j++)
-                lane_sum[5*k +: 5] = lane_sum[5*k +: 5] + 5'(raw_word[4*j + k]);
+            pair_sum[5*k +: 5] = pair_ones[5*k +: 5];
+            for (int m = 0; m < 4; m++)
+                if (PAIR_OF_BIT[2*m +: 2] == 2'(k))
+                    for (int j = 0; j < WIDTH / 4; j++)
+                        pair_sum[5*k +: 5] = pair_sum[5*k +: 5] + 5'(raw_word[4*j + m]);
         end
 
     // per level: the first wanted bits whose predicted previous bit and bit match the pattern
@@ -93,7 +99,8 @@ module decision_count #(
     assign check_word  = state == COUNT && active_mode == MODE_CHECK && words_left != '0;
 
     // the slice's pipeline from a code pin to rx_word is under three words and the request takes at
-    // least two to cross, so one word is dropped for raw bits and one more for the aligned window
+    // least two to cross, so raw bits, which come from the falling-edge capture, are counted from the
+    // first word; the aligned window is retimed one word later and spans two words, so two are dropped
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
             state          <= IDLE;
@@ -101,7 +108,8 @@ module decision_count #(
             active_pattern <= '0;
             words_left     <= '0;
             remaining      <= '0;
-            lane_ones      <= '0;
+            flush_left     <= 1'b0;
+            pair_ones      <= '0;
             level_ones     <= '0;
             check_errors   <= '0;
         end else begin
@@ -112,9 +120,10 @@ module decision_count #(
                         active_pattern <= pattern;
                         words_left     <= mode == MODE_OFFSET ? 16'(OFFSET_WORDS) : words;
                         remaining      <= whole ? 6'(2 * SAMPLES) : 6'(SAMPLES);
-                        lane_ones      <= '0;
+                        pair_ones      <= '0;
                         level_ones     <= '0;
                         check_errors   <= '0;
+                        flush_left     <= 1'b1;
                         if (mode == MODE_OFFSET)
                             state <= COUNT;
                         else
@@ -122,14 +131,17 @@ module decision_count #(
                     end
 
                 FLUSH:
-                    state <= COUNT;
+                    if (flush_left)
+                        flush_left <= 1'b0;
+                    else
+                        state <= COUNT;
 
                 COUNT: begin
                     if (words_left != '0)
                         words_left <= words_left - 16'd1;
                     case (active_mode)
                         MODE_OFFSET:
-                            lane_ones <= lane_sum;
+                            pair_ones <= pair_sum;
                         MODE_LEVEL: begin
                             remaining  <= remaining_after;
                             level_ones <= level_ones + 6'(taken_ones);

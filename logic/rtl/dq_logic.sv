@@ -155,11 +155,11 @@ module dq_logic #(
     logic [47:0] trim_codes;
     logic [1:0]  offset_force;
     logic        offset_request;
-    logic [19:0] lane_ones;
+    logic [19:0] pair_ones;
 
     offset_cal offset_loop (
         .clk(clk), .rst_n(clk_rst_n), .restart(loops_restart), .start(offset_start), .enable(offset_enable),
-        .busy(measure_busy), .measured(measured), .lane_ones(lane_ones),
+        .busy(measure_busy), .measured(measured), .pair_ones(pair_ones),
         .trims_next(trim_codes), .force_next(offset_force), .request(offset_request),
         .finished(offset_finished), .failed(offset_failed)
     );
@@ -249,12 +249,30 @@ module dq_logic #(
     synchronizer count_sync (.clk(rx_word_clk), .rst_n(rx_rst_n), .d(count_enable), .q(count_enable_rx));
     synchronizer prbs31_sync (.clk(rx_word_clk), .rst_n(rx_rst_n), .d(prbs31), .q(prbs31_rx));
 
+    // rx_des4to16 changes rx_word from about 30 ps to 110 ps after the rising edge, so the word is
+    // taken on the falling edge and retimed on the next rising edge; the offset counts, four-bit sums
+    // a pair, read the falling-edge word over the half cycle, so offset calibration waits no longer
+    logic [WIDTH-1:0] word_fall;
+    logic [WIDTH-1:0] word_rise;
+
+    always_ff @(negedge rx_word_clk or negedge rx_rst_n)
+        if (!rx_rst_n)
+            word_fall <= '0;
+        else
+            word_fall <= rx_word;
+
+    always_ff @(posedge rx_word_clk or negedge rx_rst_n)
+        if (!rx_rst_n)
+            word_rise <= '0;
+        else
+            word_rise <= word_fall;
+
     logic             aligned_rx;
     logic [3:0]       rotation;
     logic [WIDTH-1:0] aligned_word;
 
     word_align #(.WIDTH(WIDTH)) aligner (
-        .clk(rx_word_clk), .rst_n(rx_rst_n), .enable(align_enable_rx), .word(rx_word),
+        .clk(rx_word_clk), .rst_n(rx_rst_n), .enable(align_enable_rx), .word(word_rise),
         .aligned(aligned_rx), .rotation(rotation), .aligned_word(aligned_word),
         .rx_data(rx_data), .rx_valid(rx_valid)
     );
@@ -288,10 +306,10 @@ module dq_logic #(
     decision_count #(.WIDTH(WIDTH)) counter (
         .clk(rx_word_clk), .rst_n(rx_rst_n), .strobe(measure_strobe),
         .mode(command_mode), .pattern(command_pattern), .whole(command_whole), .words(command_words),
-        .raw_word(rx_word), .aligned_word(aligned_word), .predicted(predicted),
+        .raw_word(word_fall), .aligned_word(aligned_word), .predicted(predicted),
         .predicted_before(predicted_before), .word_errors(word_errors),
         .acknowledge(measure_acknowledge), .check_word(check_word),
-        .lane_ones(lane_ones), .level_ones(level_ones), .check_errors(check_errors)
+        .pair_ones(pair_ones), .level_ones(level_ones), .check_errors(check_errors)
     );
 
     // status back to clk

@@ -6,7 +6,7 @@ module offset_cal (
     input  logic        enable,
     input  logic        busy,
     input  logic        measured,
-    input  logic [19:0] lane_ones,
+    input  logic [19:0] pair_ones,
     output logic [47:0] trims_next,
     output logic [1:0]  force_next,
     output logic        request,
@@ -40,7 +40,7 @@ module offset_cal (
     logic        following_group;
     logic        group_next;
 
-    // one step for the four slicers of the measured group, s = 2 lane + group; where the decision
+    // one step for the four slicers of the measured group, s = 2 pair + group; where the decision
     // turns, the code of the two whose 16 decisions split more evenly is nearer zero offset and is
     // kept, and on equal splits the code before the turn, so the second pass keeps the first pass's
     // code unless its decisions say otherwise
@@ -59,7 +59,7 @@ module offset_cal (
             logic [3:0]        distance;
             logic signed [5:0] code;
             s        = 2 * k + int'(group);
-            ones     = lane_ones[5*k +: 5];
+            ones     = pair_ones[5*k +: 5];
             decision = ones > HALF;
             raise    = decided[s] ? direction[s] : decision;
             distance = 4'(decision ? ones - HALF : HALF - ones);

@@ -32,29 +32,36 @@ module vref_lms (
     localparam logic [1:0] FORCE_N     = 2'b10;
     localparam logic [5:0] HALF        = 6'd16;
 
-    // first pass: the first level of a line starts a typical main cursor (32 codes, 106 mV) outside
-    // the start code and moves in 8-code steps, the second starts twice the start h1 inside the
-    // first and moves in 4-code steps; after the sign turns each update halves the step, and the
-    // update that halves it to one code ends the level
+    // training keeps every line between these codes, below the top of the ladder where a slicer's
+    // raw offset outgrows its trim range; a level held at either bound fails as a ladder clamp
+    localparam logic [6:0] LINE_LOW  = 7'd16;
+    localparam logic [6:0] LINE_HIGH = 7'd112;
+
+    // first pass: L00 starts a typical main cursor (32 codes, 106 mV) below the start of VREFN, and
+    // L01 the same cursor less twice the start h1 above the start of VREFP, both in 8-code steps; L10
+    // starts twice the start h1 above L00 in 4-code steps; after the sign turns each update halves
+    // the step, and the update that halves it to one code ends the level
     localparam logic [6:0] FIRST_OFFSET = 7'd32;
     localparam logic [4:0] FIRST_STEP   = 5'd8;
     localparam logic [4:0] SECOND_STEP  = 5'd4;
 
     // second pass: 1-code steps; from the first turn of the sign the level is the mean of the
-    // samples either side of it, two for the first level of a line and four for the second,
-    // because L01 and L10 weigh more in the trained codes
-    localparam logic [2:0] SAMPLES_FIRST  = 3'd2;
-    localparam logic [2:0] SAMPLES_SECOND = 3'd4;
+    // samples either side of it, four for L01 and L10 and two for L00, which keeps VREFN, the line
+    // with two levels, short
+    localparam logic [2:0] SAMPLES_FEW  = 3'd2;
+    localparam logic [2:0] SAMPLES_MANY = 3'd4;
 
     // samples are kept in eighths of a code, levels in 1/32 codes
     localparam int EIGHTHS  = 10;
     localparam int FRACTION = 5;
     localparam int SUM_BITS = 7 + FRACTION;
+    localparam int WIDE     = SUM_BITS + 3;
 
     typedef enum logic [1:0] {IDLE, SELECT, WAIT, FINISH} state_t;
     typedef enum logic [1:0] {COARSE, HALVE, FINE} phase_t;
 
-    // line 0 is VREFP (force 11: L11 then L01), line 1 is VREFN (force 10: L00 then L10)
+    // line 0 is VREFP (force 11: L01), line 1 is VREFN (force 10: L00 then L10); L11 lies within
+    // tens of mV of VDDQ on a POD line, so no slicer is put there and L11 = L01 + L10 - L00
     state_t      state;
     phase_t      phase [2];
     logic [6:0]  code [2];
@@ -64,11 +71,10 @@ module vref_lms (
     logic [5:0]  previous_ones [2];
     logic [2:0]  count [2];
     logic [EIGHTHS+1:0] sum [2];
-    logic [SUM_BITS-1:0] sum11;
     logic [SUM_BITS-1:0] sum01;
     logic [SUM_BITS-1:0] sum10;
     logic [SUM_BITS-1:0] sum00;
-    logic [1:0]  second_level;
+    logic        measuring_l10;
     logic [1:0]  direction;
     logic [1:0]  first;
     logic [1:0]  done;
@@ -106,22 +112,28 @@ module vref_lms (
     logic [2:0]  count_next;
     logic        level_done;
     logic [SUM_BITS-1:0] level_sum;
+    logic        line_last;
     logic        last_level;
     logic [17:0] jump_settle;
     logic [7:0]  start_h1;
     logic [6:0]  first_level;
     logic [6:0]  second_start;
 
-    logic signed [SUM_BITS+2:0] vref_n_sum;
+    logic signed [WIDE-1:0] sum11;
+    logic signed [WIDE-1:0] code_p_sum;
+    logic signed [WIDE-1:0] code_n_sum;
+    logic signed [WIDE-1:0] code_p_wide;
+    logic signed [WIDE-1:0] code_n_wide;
     logic [6:0]  trained_p;
     logic [6:0]  trained_n;
+    logic        trained_outside;
     logic        opening_small;
 
     assign code_p = code[0];
     assign code_n = code[1];
 
-    assign line_pattern[0] = second_level[0] ? 2'b01 : 2'b11;
-    assign line_pattern[1] = second_level[1] ? 2'b10 : 2'b00;
+    assign line_pattern[0] = 2'b01;
+    assign line_pattern[1] = measuring_l10 ? 2'b10 : 2'b00;
 
     // a line is measured once its ladder line has settled; the other line goes first when both can
     assign ready[0] = !done[0] && wait_left[0] == '0;
@@ -175,11 +187,11 @@ module vref_lms (
 
     always_comb
         if (raise)
-            moved = code[line] > CODE_MAX - 7'(next_step) ? CODE_MAX : code[line] + 7'(next_step);
+            moved = code[line] > LINE_HIGH - 7'(next_step) ? LINE_HIGH : code[line] + 7'(next_step);
         else
-            moved = code[line] < 7'(next_step) ? 7'd0 : code[line] - 7'(next_step);
+            moved = code[line] < LINE_LOW + 7'(next_step) ? LINE_LOW : code[line] - 7'(next_step);
 
-    assign clamp   = !hold && (raise ? code[line] == CODE_MAX : code[line] == '0);
+    assign clamp   = !hold && (raise ? code[line] == LINE_HIGH : code[line] == LINE_LOW);
     assign failing = clamp && !level_done;
 
     // a sample of the level: the code plus half a code, the slope of a typical level, for every
@@ -211,6 +223,9 @@ module vref_lms (
                                           : sum[line] + (EIGHTHS+2)'(sample);
     assign count_next = count[line] == '0 ? 3'd2 : count[line] + 3'd1;
 
+    // L01 is the only level of VREFP, L10 the second of VREFN
+    assign line_last = !line || measuring_l10;
+
     // a first-pass level is the mean of the last two samples when they lie either side of it, else
     // the last sample
     always_comb begin
@@ -222,11 +237,11 @@ module vref_lms (
             HALVE:
                 level_done = next_step == 5'd1;
             default:
-                if (second_level[line]) begin
-                    level_done = averaging && count_next == SAMPLES_SECOND;
+                if (line_last) begin
+                    level_done = averaging && count_next == SAMPLES_MANY;
                     level_sum  = SUM_BITS'(sum_next);
                 end else begin
-                    level_done = averaging && count_next == SAMPLES_FIRST;
+                    level_done = averaging && count_next == SAMPLES_FEW;
                     level_sum  = SUM_BITS'({sum_next, 1'b0});
                 end
         endcase
@@ -236,33 +251,44 @@ module vref_lms (
         return 7'(((SUM_BITS+1)'(value) + (SUM_BITS+1)'(1 << (FRACTION - 1))) >> FRACTION);
     endfunction
 
-    assign level11 = rounded(sum11);
+    function automatic logic [6:0] bounded(input logic signed [WIDE-1:0] value);
+        if (int'(value) < int'(LINE_LOW))
+            return LINE_LOW;
+        if (int'(value) > int'(LINE_HIGH))
+            return LINE_HIGH;
+        return 7'(value);
+    endfunction
+
+    assign sum11   = WIDE'(sum01) + WIDE'(sum10) - WIDE'(sum00);
+    assign level11 = sum11 < 0 ? 7'd0
+                   : int'(sum11) >= int'(CODE_MAX) << FRACTION ? CODE_MAX
+                   : rounded(SUM_BITS'(sum11));
     assign level01 = rounded(sum01);
     assign level10 = rounded(sum10);
     assign level00 = rounded(sum00);
 
-    assign last_level = level_done && second_level[line];
+    assign last_level = level_done && line_last;
 
-    // a level starts after a jump of 18 to 34 codes, and the line settles longer: two settling
+    // a level starts after a jump of up to 34 codes, and the line settles longer: two settling
     // times in the first pass, five in the second, which averages from its first measurement
     assign jump_settle  = second ? {settle, 2'b00} + 18'(settle) : 18'({settle, 1'b0});
     assign start_h1     = start_p > start_n ? 8'(start_p) - 8'(start_n) : 8'd0;
     assign first_level  = rounded(level_sum);
-    assign second_start = second ? (line ? level10 : level01)
-                        : line ? (8'(first_level) + start_h1 > 8'(CODE_MAX) ? CODE_MAX : first_level + 7'(start_h1))
-                        : (8'(first_level) < start_h1 ? 7'd0 : first_level - 7'(start_h1));
+    assign second_start = second ? bounded(WIDE'(level10)) : bounded(WIDE'(first_level) + WIDE'(start_h1));
 
-    // VREF + h1 = (L10 + L11) / 2 and VREF - h1 = (L10 + 2 L01 - L11) / 2, rounded to nearest
-    assign vref_n_sum = (SUM_BITS+3)'(sum10) + (SUM_BITS+3)'({sum01, 1'b0}) - (SUM_BITS+3)'(sum11)
-                      + (SUM_BITS+3)'(1 << FRACTION);
-    assign trained_p  = 7'(((SUM_BITS+1)'(sum10) + (SUM_BITS+1)'(sum11) + (SUM_BITS+1)'(1 << FRACTION))
-                           >> (FRACTION + 1));
-    assign trained_n  = vref_n_sum < 0 ? 7'd0
-                      : vref_n_sum[SUM_BITS+1] ? CODE_MAX
-                      : 7'(vref_n_sum >>> (FRACTION + 1));
+    // VREF + h1 = (L10 + L11) / 2 = L10 + (L01 - L00) / 2 and VREF - h1 = (L01 + L00) / 2, rounded
+    // to nearest; a trained line beyond the bounds is held at the bound and fails
+    assign code_p_sum  = WIDE'({sum10, 1'b0}) + WIDE'(sum01) - WIDE'(sum00) + WIDE'(1 << FRACTION);
+    assign code_n_sum  = WIDE'(sum01) + WIDE'(sum00) + WIDE'(1 << FRACTION);
+    assign code_p_wide = code_p_sum >>> (FRACTION + 1);
+    assign code_n_wide = code_n_sum >>> (FRACTION + 1);
+    assign trained_p   = bounded(code_p_wide);
+    assign trained_n   = bounded(code_n_wide);
+    assign trained_outside = code_p_wide != WIDE'(trained_p) || code_n_wide != WIDE'(trained_n);
 
-    assign opening_small = (SUM_BITS+1)'(sum11)
-                         < (SUM_BITS+1)'(sum10) + (SUM_BITS+1)'({OPENING_MIN, FRACTION'(0)});
+    // the opening L11 - L10 equals L01 - L00
+    assign opening_small = (SUM_BITS+1)'(sum01)
+                         < (SUM_BITS+1)'(sum00) + (SUM_BITS+1)'({OPENING_MIN, FRACTION'(0)});
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
@@ -283,7 +309,7 @@ module vref_lms (
             count[1]         <= '0;
             sum[0]           <= '0;
             sum[1]           <= '0;
-            second_level     <= '0;
+            measuring_l10    <= 1'b0;
             direction        <= '0;
             first            <= '1;
             done             <= '0;
@@ -291,7 +317,6 @@ module vref_lms (
             last_line        <= 1'b1;
             force_code       <= FORCE_P;
             whole            <= 1'b0;
-            sum11            <= '0;
             sum01            <= '0;
             sum10            <= '0;
             sum00            <= '0;
@@ -308,16 +333,16 @@ module vref_lms (
 
             if (restart) begin
                 state        <= IDLE;
-                code[0]      <= start_p;
-                code[1]      <= start_n;
+                code[0]      <= bounded(WIDE'(start_p));
+                code[1]      <= bounded(WIDE'(start_n));
                 wait_left[0] <= '0;
                 wait_left[1] <= '0;
             end else if (start) begin
-                state        <= SELECT;
-                second_level <= '0;
-                first        <= '1;
-                done         <= '0;
-                last_line    <= 1'b1;
+                state         <= SELECT;
+                measuring_l10 <= 1'b0;
+                first         <= '1;
+                done          <= '0;
+                last_line     <= 1'b1;
                 for (int l = 0; l < 2; l++) begin
                     if (second)
                         phase[l] <= FINE;
@@ -329,11 +354,11 @@ module vref_lms (
                     wait_left[l] <= jump_settle;
                 end
                 if (second) begin
-                    code[0] <= level11;
-                    code[1] <= level00;
+                    code[0] <= bounded(WIDE'(level01));
+                    code[1] <= bounded(WIDE'(level00));
                 end else begin
-                    code[0] <= code[0] > CODE_MAX - FIRST_OFFSET ? CODE_MAX : code[0] + FIRST_OFFSET;
-                    code[1] <= code[1] < FIRST_OFFSET ? 7'd0 : code[1] - FIRST_OFFSET;
+                    code[0] <= bounded(WIDE'(code[0]) + WIDE'(FIRST_OFFSET) - WIDE'(start_h1));
+                    code[1] <= bounded(WIDE'(code[1]) - WIDE'(FIRST_OFFSET));
                 end
             end else if (!enable) begin
                 state <= IDLE;
@@ -384,10 +409,9 @@ module vref_lms (
                                     phase[line] <= FINE;
                                 else
                                     phase[line] <= COARSE;
-                                if (!second_level[line]) begin
-                                    second_level[line] <= 1'b1;
-                                    if (line) sum00 <= level_sum;
-                                    else      sum11 <= level_sum;
+                                if (!line_last) begin
+                                    measuring_l10   <= 1'b1;
+                                    sum00           <= level_sum;
                                     code[line]      <= second_start;
                                     wait_left[line] <= jump_settle;
                                 end else begin
@@ -409,6 +433,8 @@ module vref_lms (
                         code[1] <= trained_n;
                         if (opening_small)
                             failed_opening <= 1'b1;
+                        else if (trained_outside)
+                            failed_clamp <= 1'b1;
                         else
                             finished <= 1'b1;
                     end

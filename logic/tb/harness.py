@@ -4,16 +4,23 @@ import os
 import cocotb
 from cocotb.clock import Clock
 from cocotb.triggers import ClockCycles, FallingEdge, RisingEdge, Timer
+from cocotb.types import LogicArray
 
 from handrail.bringup import CAUSE_NAMES, LEVEL_NAMES, STEP_NAMES, UI_PS
-from handrail.lanemodel import Codes, LaneModel
+from handrail.lanemodel import LINE_HIGH, LINE_LOW, Codes, LaneModel
 
+CTRL = 0x00
 STATUS = 0x01
 ERRORS = 0x02
 BITS = 0x03
 TRAIN_CYCLES = 0x06
 LEVELS = dict(zip(LEVEL_NAMES, (0x14, 0x15, 0x16, 0x17)))
 BRING_UP_LIMIT = 40000
+
+# rx_des4to16 starts changing rx_word 30 ps after rx_word_clk rises and its last bits settle by 110 ps at
+# ss; the word is driven unknown in between, so a capture inside that window takes unknown bits
+WORD_CHANGE_PS = 30
+WORD_SETTLE_PS = 110
 
 
 def signed(value, bits):
@@ -35,6 +42,7 @@ class Lane:
         self.dut = dut
         self.width = len(dut.tx_word)
         self.period_ps = round(self.width * UI_PS)
+        self.unsettled = LogicArray("X" * self.width)
         self.model = LaneModel(params, width=self.width, rotation=rotation, seed=seed)
         self.phase_ps = phase_ps
         self.tx_transform = tx_transform or (lambda word: word)
@@ -42,6 +50,8 @@ class Lane:
         self.step_started = {}
         self.step = 0
         self.encoding_faults = []
+        self.line_faults = []
+        self.override = False
         self.trace = []
         self.sent = []
         self.delivered = []
@@ -111,8 +121,12 @@ class Lane:
     async def _rx_side(self):
         dut = self.dut
         while True:
-            await FallingEdge(dut.rx_word_clk)
-            dut.rx_word.value = self.model.step(self.codes())
+            await RisingEdge(dut.rx_word_clk)
+            await Timer(WORD_CHANGE_PS, unit="ps")
+            word = self.model.step(self.codes())
+            dut.rx_word.value = self.unsettled
+            await Timer(WORD_SETTLE_PS - WORD_CHANGE_PS, unit="ps")
+            dut.rx_word.value = word
             if unsigned(dut.rx_valid):
                 self.delivered.append(unsigned(dut.rx_data))
 
@@ -129,12 +143,22 @@ class Lane:
                 self.step = step
         trims = [signed(value, 6) for value in codes.trim]
         duty = signed(codes.duty, 5)
+
+        # negative zeros
         for slicer, value in enumerate(codes.trim):
             if value == 0b100000:
                 self.encoding_faults.append(f"cycle {self.cycle}: slicer {slicer} trim pins 100000 (negative zero)")
         if codes.duty == 0b10000:
             self.encoding_faults.append(f"cycle {self.cycle}: duty pins 10000 (negative zero)")
-        if self.trace:
+
+        # lines within the training bounds
+        if not self.override:
+            for name, code in (("code_p", codes.code_p), ("code_n", codes.code_n)):
+                if not LINE_LOW <= code <= LINE_HIGH:
+                    self.line_faults.append(f"cycle {self.cycle}: {name} {code} outside {LINE_LOW} to {LINE_HIGH}")
+
+        # one code a step; override values are the writer's, so only the loops' own moves are checked
+        if self.trace and not self.override and not self.trace[-1]["override"]:
             last = self.trace[-1]
             if self.step in (2, 6):
                 for slicer, (before, after) in enumerate(zip(last["trims"], trims)):
@@ -143,8 +167,9 @@ class Lane:
                             f"cycle {self.cycle}: slicer {slicer} trim jumped from {before} to {after}")
             if self.step == 1 and abs(duty - last["duty"]) > 1:
                 self.encoding_faults.append(f"cycle {self.cycle}: duty jumped from {last['duty']} to {duty}")
+
         self.trace.append({"cycle": self.cycle, "step": self.step, "code_p": codes.code_p, "code_n": codes.code_n,
-                           "duty": duty, "trims": trims})
+                           "duty": duty, "trims": trims, "override": self.override})
 
     # registers
 
@@ -164,6 +189,10 @@ class Lane:
     async def write(self, address, value):
         dut = self.dut
         self.watch_status = False
+        # the pins carry the override values from the second edge after the write, and the trained
+        # codes again from the second edge after it is cleared
+        if address == CTRL and value & 0x8:
+            self.override = True
         await FallingEdge(dut.clk)
         dut.reg_addr.value = address
         dut.reg_wdata.value = value
@@ -172,7 +201,13 @@ class Lane:
         dut.reg_write.value = 0
         dut.reg_addr.value = STATUS
         await RisingEdge(dut.clk)
+        if address == CTRL and not value & 0x8:
+            self.override = False
         self.watch_status = True
+
+    def pin_faults(self):
+        """Negative zeros, jumps in calibration and lines outside the training bounds, so far."""
+        return self.encoding_faults + self.line_faults
 
     async def bring_up(self, limit_cycles):
         """Wait for trained or failed; returns the status fields."""

@@ -9,6 +9,7 @@ module reset_tb;
     localparam int RESET_CYCLES    = 8;
     localparam int CHECKED_CYCLES  = 64;
     localparam int SEED            = 20241;
+    localparam int WORD_CHANGE     = 30;
 
     localparam int OUTPUT_BITS = 16 + WIDTH + WIDTH + 1 + 1 + 48 + 5 + 7 + 7 + 2 + 1 + 1 + 1 + 1;
 
@@ -57,8 +58,9 @@ module reset_tb;
     // inputs
     integer seed = SEED;
 
-    always @(negedge rx_word_clk)
-        rx_word <= WIDTH'($random(seed));
+    // the word changes after the rising edge, as rx_des4to16 drives it
+    always @(posedge rx_word_clk)
+        rx_word <= #(WORD_CHANGE) WIDTH'($random(seed));
 
     always @(negedge clk) begin
         tx_data  <= WIDTH'($random(seed));

@@ -6,7 +6,7 @@ import random
 import cocotb
 from cocotb.triggers import ClockCycles, FallingEdge
 
-from handrail.lanemodel import typical_parameters
+from handrail.lanemodel import LINE_HIGH, typical_parameters
 from harness import BRING_UP_LIMIT, Lane, out_folder, signed
 
 SEED = 7
@@ -15,6 +15,20 @@ TRAINING_BUDGET_UI = 17800
 TRAINING_LIMIT_UI = 20000
 MISSION_WORDS = 64
 LADDER_STEP = 0.6 * 0.7 / 127
+
+# registers and CTRL bits
+CTRL = 0x00
+ERRORS = 0x02
+BITS = 0x03
+TRIM_FIRST = 0x08
+DUTY = 0x10
+CODE_P = 0x11
+CODE_N = 0x12
+MODE = 0x13
+START = 0x1
+PRBS31 = 0x2
+USER = 0x4
+OVERRIDE = 0x8
 
 # time-outs of bringup_seq in clk cycles at WIDTH 16; WIDTH 8 doubles each
 TIMEOUTS_16 = {"duty": 512, "offset": 1024, "align": 256, "lock": 256, "lms": 2048, "offset2": 1024, "lms2": 1024,
@@ -58,6 +72,10 @@ def within_one(found, optimum):
     return all(abs(a - b) <= 1 for a, b in zip(found, optimum))
 
 
+def pin_faults(*lanes):
+    return [fault for lane in lanes for fault in lane.pin_faults()]
+
+
 # normal operation
 
 @cocotb.test()
@@ -72,8 +90,8 @@ async def normal(dut):
     best_trims = lane.model.optimum_trim(codes.code_p, codes.code_n)
     best_duty = lane.model.optimum_duty()
     best_p, best_n = lane.model.optimum_ladder()
-    errors = await lane.read(0x02)
-    bits = await lane.read(0x03)
+    errors = await lane.read(ERRORS)
+    bits = await lane.read(BITS)
     delivered = await delivered_ok(lane)
     if width == 16:
         lane.write_trace(os.path.join(out_folder(), "training_trace.csv"))
@@ -86,13 +104,13 @@ async def normal(dut):
         "code_n within one step": abs(codes.code_n - best_n) <= 1,
         "check error-free": errors == 0 and bits >= CHECK_BITS,
         "delivered words equal sent words": delivered,
-        "pin encoding": not lane.encoding_faults,
+        "pins": not lane.pin_faults(),
     }
     record("normal", all(checks.values()), outcome=lane.failure_text(status) if status["failed"] else "trained",
            training_ui=status["ui"], budget_ui=TRAINING_BUDGET_UI,
            limit_ui=TRAINING_LIMIT_UI, trims=trims, optimum_trims=best_trims, duty=duty, optimum_duty=best_duty,
            code_p=codes.code_p, code_n=codes.code_n, optimum_ladder=[best_p, best_n], errors=errors, bits=bits,
-           missed=[name for name, ok in checks.items() if not ok], encoding_faults=lane.encoding_faults[:5])
+           missed=[name for name, ok in checks.items() if not ok], pin_faults=lane.pin_faults()[:5])
     assert all(checks.values()), f"normal bring-up: {[name for name, ok in checks.items() if not ok]}"
 
 
@@ -103,8 +121,10 @@ async def closed_eye(dut):
     """Main cursor buried in noise: bring-up fails with its cause."""
     params = with_cursors(typical_parameters(), (0.004, 0.002), noise_rms=0.030)
     lane, status = await normal_bring_up(dut, params, 3, 137)
-    passed = status["failed"] == 1 and status["trained"] == 0 and status["cause"] != 0
-    record("closed_eye", passed, outcome=lane.failure_text(status) if status["failed"] else "trained")
+    faults = pin_faults(lane)
+    passed = status["failed"] == 1 and status["trained"] == 0 and status["cause"] != 0 and not faults
+    record("closed_eye", passed, outcome=lane.failure_text(status) if status["failed"] else "trained",
+           training_ui=status["ui"], pin_faults=faults[:5])
     assert passed, f"closed eye ended {status}"
 
 
@@ -117,6 +137,7 @@ async def rare_isi(dut):
     """
     outcomes = {}
     passed = True
+    lanes = []
     for strength in (1.0, 0.9):
         params = with_cursors(
             typical_parameters(),
@@ -126,12 +147,15 @@ async def rare_isi(dut):
         lane, status = await normal_bring_up(dut, params, 5, 411)
         levels = await lane.levels()
         outcomes[strength] = {"outcome": lane.failure_text(status) if status["failed"] else "trained",
-                              "levels": levels}
+                              "levels": levels, "training_ui": status["ui"]}
         passed &= status["failed"] == 1 and status["trained"] == 0
         if strength < 1.0:
             passed &= status["step"] == 8 and status["cause"] == 6
         lane.close()
-    record("rare_isi", passed, outcomes=outcomes)
+        lanes.append(lane)
+    faults = pin_faults(*lanes)
+    passed &= not faults
+    record("rare_isi", passed, outcomes=outcomes, pin_faults=faults[:5])
     assert passed, outcomes
 
 
@@ -144,10 +168,12 @@ async def post_cursors(dut):
     codes = lane.codes()
     h1_codes = (codes.code_p - codes.code_n) / 2
     true_h1 = 0.030 / LADDER_STEP
-    passed = status["trained"] == 1 and abs(h1_codes - true_h1) <= 1
+    faults = pin_faults(lane)
+    passed = status["trained"] == 1 and abs(h1_codes - true_h1) <= 1 and not faults
     record("post_cursors", passed, h1_codes=h1_codes, true_h1_codes=round(true_h1, 2), code_p=codes.code_p,
            code_n=codes.code_n, levels=levels,
-           outcome="trained" if status["trained"] else lane.failure_text(status))
+           outcome="trained" if status["trained"] else lane.failure_text(status), training_ui=status["ui"],
+           pin_faults=faults[:5])
     assert passed, f"trained h1 {h1_codes} codes against {true_h1:.2f}"
 
 
@@ -157,13 +183,18 @@ async def stuck_patterns(dut):
     width = len(dut.tx_word)
     mask = (1 << width) - 1
     outcomes = {}
+    training_ui = {}
+    lanes = []
     for name, transform in [("zeros", lambda word: 0), ("ones", lambda word: mask),
                             ("inverted", lambda word: ~word & mask)]:
         lane, status = await normal_bring_up(dut, typical_parameters(), 2, 300, tx_transform=transform)
         outcomes[name] = lane.failure_text(status) if status["failed"] else "trained"
+        training_ui[name] = status["ui"]
         lane.close()
-    passed = all(text.startswith("failed") for text in outcomes.values())
-    record("stuck_patterns", passed, outcomes=outcomes)
+        lanes.append(lane)
+    faults = pin_faults(*lanes)
+    passed = all(text.startswith("failed") for text in outcomes.values()) and not faults
+    record("stuck_patterns", passed, outcomes=outcomes, training_ui=training_ui, pin_faults=faults[:5])
     assert passed, outcomes
 
 
@@ -173,14 +204,20 @@ async def rotations(dut):
     rng = random.Random(SEED + 1)
     width = len(dut.tx_word)
     missed = []
+    training_ui = []
+    lanes = []
     for rotation in range(width):
         lane, status = await normal_bring_up(dut, typical_parameters(), rotation, phase_for(dut, rng),
                                              seed=SEED + rotation)
+        training_ui.append(status["ui"])
         if not (status["trained"] and await delivered_ok(lane)):
             missed.append({"rotation": rotation, "status": status})
         lane.close()
-    record("rotations", not missed, rotations=width, missed=missed)
-    assert not missed, missed
+        lanes.append(lane)
+    faults = pin_faults(*lanes)
+    record("rotations", not missed and not faults, rotations=width, missed=missed, training_ui=training_ui,
+           pin_faults=faults[:5])
+    assert not missed and not faults, (missed, faults[:5])
 
 
 # clock domains
@@ -198,9 +235,11 @@ async def stopped_word_clock(dut):
     status = await lane.bring_up(BRING_UP_LIMIT)
     expected = TIMEOUTS_16["offset"] * 16 // width
     taken = lane.failed_cycle - lane.step_started[2] if lane.failed_cycle is not None else None
-    passed = status["failed"] == 1 and status["step"] == 2 and status["cause"] == 1 and taken == expected
+    faults = pin_faults(lane)
+    passed = (status["failed"] == 1 and status["step"] == 2 and status["cause"] == 1 and taken == expected
+              and not faults)
     record("stopped_word_clock", passed, outcome=lane.failure_text(status), expected_cycles=expected,
-           cycles_to_failure=taken)
+           cycles_to_failure=taken, training_ui=status["ui"], pin_faults=faults[:5])
     assert passed, f"{lane.failure_text(status)} after {taken} cycles, expected {expected}"
 
 
@@ -210,14 +249,20 @@ async def word_clock_phases(dut):
     period = round(len(dut.tx_word) * 62.5)
     phases = [0, 1, period // 2, period - 1, 13, period // 3]
     missed = []
+    training_ui = []
+    lanes = []
     for index, phase in enumerate(phases):
         lane, status = await normal_bring_up(dut, typical_parameters(), index % len(dut.tx_word), phase,
                                              seed=SEED + 100 + index)
+        training_ui.append(status["ui"])
         if not (status["trained"] and await delivered_ok(lane)):
             missed.append({"phase_ps": phase, "status": status})
         lane.close()
-    record("word_clock_phases", not missed, phases_ps=phases, missed=missed)
-    assert not missed, missed
+        lanes.append(lane)
+    faults = pin_faults(*lanes)
+    record("word_clock_phases", not missed and not faults, phases_ps=phases, missed=missed, training_ui=training_ui,
+           pin_faults=faults[:5])
+    assert not missed and not faults, (missed, faults[:5])
 
 
 # calibration limits
@@ -231,9 +276,26 @@ async def trim_out_of_range(dut):
     params = dataclasses.replace(params, slicers=tuple(slicers))
     lane, status = await normal_bring_up(dut, params, 1, 77)
     trims = [signed(value, 6) for value in lane.codes().trim]
-    passed = status["failed"] == 1 and status["step"] == 2 and status["cause"] == 2
-    record("trim_out_of_range", passed, outcome=lane.failure_text(status), trims=trims)
+    faults = pin_faults(lane)
+    passed = status["failed"] == 1 and status["step"] == 2 and status["cause"] == 2 and not faults
+    record("trim_out_of_range", passed, outcome=lane.failure_text(status), trims=trims, training_ui=status["ui"],
+           pin_faults=faults[:5])
     assert passed, status
+
+
+@cocotb.test()
+async def line_bounds(dut):
+    """Main cursor 180 mV puts L01 above code 112 and L00 below 16: VREFP stops at 112, a ladder clamp in lms."""
+    params = with_cursors(typical_parameters(), (0.180, 0.035, 0.007, 0.004, 0.0025))
+    lane, status = await normal_bring_up(dut, params, 4, 289)
+    codes = [(row["code_p"], row["code_n"]) for row in lane.trace if row["step"] == 5]
+    reached = [max(p for p, _ in codes), min(n for _, n in codes)] if codes else None
+    faults = pin_faults(lane)
+    passed = (status["failed"] == 1 and status["step"] == 5 and status["cause"] == 4 and reached is not None
+              and reached[0] == LINE_HIGH and not faults)
+    record("line_bounds", passed, outcome=lane.failure_text(status) if status["failed"] else "trained",
+           lms_codes_reached=reached, training_ui=status["ui"], pin_faults=faults[:5])
+    assert passed, f"{lane.failure_text(status)}, lms codes reached {reached}, {faults[:5]}"
 
 
 @cocotb.test()
@@ -261,11 +323,13 @@ async def line_dependent_offsets(dut):
     after_first = residual_steps(first) if first else None
     after_second = residual_steps(final)
     moved = first is not None and first != final
-    passed = status["trained"] == 1 and moved and max(after_second) <= 1
+    faults = pin_faults(lane)
+    passed = status["trained"] == 1 and moved and max(after_second) <= 1 and not faults
     record("line_dependent_offsets", passed, outcome="trained" if status["trained"] else lane.failure_text(status),
-           first_pass=first, second_pass=final, lines=[codes.code_p, codes.code_n],
+           first_pass=first, second_pass=final, lines=[codes.code_p, codes.code_n], levels=await lane.levels(),
+           training_ui=status["ui"],
            first_pass_residual_steps=[round(s, 2) for s in after_first] if after_first else None,
-           residual_steps=[round(s, 2) for s in after_second])
+           residual_steps=[round(s, 2) for s in after_second], pin_faults=faults[:5])
     assert passed, f"first {first}, second {final}, residual steps {after_second}"
 
 
@@ -290,8 +354,118 @@ async def line_dependent_raw_offsets(dut):
     steps = [abs(lane.model.residual_mv(s, code, line)) / step_mv(lane.model, s, code, line)
              for s, (code, line) in enumerate(zip(final, lines))]
     moved = first is not None and first != final
-    passed = status["trained"] == 1 and moved and max(steps) <= 1
+    faults = pin_faults(lane)
+    passed = status["trained"] == 1 and moved and max(steps) <= 1 and not faults
     record("line_dependent_raw_offsets", passed,
            outcome="trained" if status["trained"] else lane.failure_text(status), first_pass=first,
-           second_pass=final, lines=[codes.code_p, codes.code_n], residual_steps=[round(s, 2) for s in steps])
+           second_pass=final, lines=[codes.code_p, codes.code_n], residual_steps=[round(s, 2) for s in steps],
+           training_ui=status["ui"], pin_faults=faults[:5])
     assert passed, f"first {first}, second {final}, residual steps {steps}"
+
+
+# register modes
+
+def follows_prbs31(words, width):
+    bits = [(word >> j) & 1 for word in words for j in range(width)]
+    return all(bits[n] == bits[n - 28] ^ bits[n - 31] for n in range(31, len(bits)))
+
+
+def run_of(words, run):
+    """Offset at which run appears in words, or None."""
+    for first in range(len(words) - len(run) + 1):
+        if words[first:first + len(run)] == run:
+            return first
+    return None
+
+
+@cocotb.test()
+async def prbs31_user_data(dut):
+    """CTRL bits 1 and 2: bring-up on PRBS31, then tx_word carries tx_data and rx_data delivers it."""
+    width = len(dut.tx_word)
+    rng = random.Random(SEED + 200)
+    lane = Lane(dut, typical_parameters(), rotation=rng.randrange(width), seed=SEED + 200,
+                phase_ps=phase_for(dut, rng))
+    await lane.start()
+
+    # the registers leave reset two clk edges after rst_n
+    await ClockCycles(dut.clk, 4)
+    await lane.write(CTRL, PRBS31 | START)
+    status = await lane.bring_up(BRING_UP_LIMIT)
+    errors = await lane.read(ERRORS)
+    bits = await lane.read(BITS)
+    control = await lane.read(CTRL)
+    checked = lane.sent[-CHECK_BITS // width:]
+
+    # user words on tx_data from here on
+    user_words = []
+
+    async def drive_user_words():
+        while True:
+            await FallingEdge(dut.clk)
+            word = rng.getrandbits(width)
+            user_words.append(word)
+            dut.tx_data.value = word
+
+    driver = cocotb.start_soon(drive_user_words())
+    await lane.write(CTRL, PRBS31 | USER)
+    control_user = await lane.read(CTRL)
+    await ClockCycles(dut.clk, 16)
+    delivered = await lane.collect(MISSION_WORDS)
+    carried = lane.sent[-MISSION_WORDS:]
+    driver.cancel()
+
+    faults = pin_faults(lane)
+    checks = {
+        "trained": status["trained"] == 1,
+        "PRBS31 read back": control == PRBS31,
+        "PRBS31 sent": follows_prbs31(checked, width) and any(checked),
+        "check error-free": errors == 0 and bits >= CHECK_BITS,
+        "user data read back": control_user == PRBS31 | USER,
+        "tx_word carries tx_data": run_of(user_words, carried) is not None,
+        "rx_data delivers tx_data": len(delivered) == MISSION_WORDS and run_of(user_words, delivered) is not None,
+        "pins": not faults,
+    }
+    record("prbs31_user_data", all(checks.values()),
+           outcome=lane.failure_text(status) if status["failed"] else "trained", training_ui=status["ui"],
+           errors=errors, bits=bits, missed=[name for name, ok in checks.items() if not ok], pin_faults=faults[:5])
+    assert all(checks.values()), [name for name, ok in checks.items() if not ok]
+
+
+@cocotb.test()
+async def override(dut):
+    """CTRL bit 3: the code pins carry the written override values and read back; clearing it returns the loops'."""
+    lane = Lane(dut, typical_parameters(), rotation=3, seed=SEED + 300, phase_ps=211)
+    await lane.start()
+    await ClockCycles(dut.clk, 16)
+
+    # values no loop gives this early, the lines outside the training bounds
+    trims = [0b000101, 0b100011, 0b011111, 0b111111, 0b000000, 0b100001, 0b010000, 0b101010]
+    values = {DUTY: 0b10110, CODE_P: 120, CODE_N: 9, MODE: 0b0110}
+    for slicer, value in enumerate(trims):
+        await lane.write(TRIM_FIRST + slicer, value)
+    for address, value in values.items():
+        await lane.write(address, value)
+    await lane.write(CTRL, OVERRIDE)
+    await ClockCycles(dut.clk, 2)
+    codes = lane.codes()
+    read_back = {address: await lane.read(address) for address in [CTRL, *values]}
+    read_trims = [await lane.read(TRIM_FIRST + slicer) for slicer in range(8)]
+
+    # the loops still sit at their start codes with the termination on
+    await lane.write(CTRL, 0)
+    await ClockCycles(dut.clk, 2)
+    after = lane.codes()
+
+    faults = pin_faults(lane)
+    checks = {
+        "trim pins": list(codes.trim) == trims,
+        "duty pins": codes.duty == values[DUTY],
+        "code pins": (codes.code_p, codes.code_n) == (values[CODE_P], values[CODE_N]),
+        "mode pins": (codes.force, codes.cal, codes.odt_en) == (0b10, 1, 0),
+        "read back": read_trims == trims and read_back == {CTRL: OVERRIDE, **values},
+        "loops' pins after": (after.code_p, after.code_n, after.odt_en) == (83, 65, 1),
+        "pins": not faults,
+    }
+    record("override", all(checks.values()), read_back={hex(address): value for address, value in read_back.items()},
+           read_trims=read_trims, missed=[name for name, ok in checks.items() if not ok], pin_faults=faults[:5])
+    assert all(checks.values()), [name for name, ok in checks.items() if not ok]
