@@ -1,10 +1,11 @@
 CORNER ?= tt
+SEED ?= 1
 CONFIG := signoff/dq_slice.toml
 
 .PHONY: lane blocks test signoff wireload eye logic rtl datasheet
 
 lane:
-	signoff sim $(CONFIG) lane --corner $(CORNER)
+	HANDRAIL_SEED=$(SEED) signoff sim $(CONFIG) lane --corner $(CORNER)
 
 BLOCK_BENCHES := strongarm ladder term_zeros driver tx_mux4to1 clock_path trim_sweep slicer_cal slicer_offset divider rx_dfe ladder_settle device_sweep
 

@@ -356,7 +356,7 @@ def lane_bench(corner, folder, model, blocks, trained, modelled, workers, starte
     for block, count in sorted(blocks_count.items()):
         print(f"  {block:16s} {count:5d} transistors")
     for (p, b), volts in sorted(launch["levels"].items()):
-        print(f"level L{b}{p} (bit {b} after {p}) {volts * 1e3:.1f} mV")
+        print(f"launch run, level L{p}{b} (bit {b} after {p}) {volts * 1e3:.1f} mV")
     print(f"far-pad bits of the launch run against the sent stream: {launch['launch_errors']} errors")
     print(f"applied pins, raw from the logic: trim " + " ".join(f"{value:06b}" for value in pins["trim"]) +
           f", duty {pins['duty']:05b}, code_p {pins['code_p']:07b}, code_n {pins['code_n']:07b}, "
@@ -381,6 +381,11 @@ def lane_bench(corner, folder, model, blocks, trained, modelled, workers, starte
         print(f"slicer {k}{side}: trim pins {pins['trim'][s]:06b}, residual {residual:+.2f} mV on transistors, "
               f"{modelled[s] * 1e3:+.2f} mV in the model")
     print(f"worst_residual_mv = {worst:.2f}")
+    derivation = lane.l11_derivation(result["eye_samples"], corner.vddq)
+    print("level medians of dq_far at the sampling instants, both segments: " +
+          ", ".join(f"L{p}{b} {derivation['levels'][p, b] * 1e3:.1f} mV" for p, b in lane.LEVELS) +
+          f"; L11 derived as L01 + L10 - L00 {derivation['derived_l11'] * 1e3:.1f} mV")
+    print(f"l11_derivation_codes = {derivation['codes']:+.2f}")
     print(f"latency_ps = {segments[0]['latency_ps']:.1f}")
     print(f"latency_bits = {segments[0]['latency_bits']}")
     print(f"rotation = {segments[0]['rotation']}")
@@ -415,6 +420,7 @@ def main():
     started = time.monotonic()
     corner = Corner()
     folder = corner.folder
+    print(f"mismatch draws of this bench: seed {corner.seed}")
 
     with ThreadPoolExecutor(max_workers=options.workers) as pool:
         blocks = measure_blocks(corner, folder, pool, with_launch=options.bench == "lane")

@@ -11,6 +11,10 @@ WORD = 16 * UI
 EDGE = 10e-12
 CPU_LINE = "CPU time of ngspice (seconds, user and system)"
 
+# signoff gives a command bench an empty seed on this kit, so the project names its own mismatch draw
+SEED_VARIABLE = "HANDRAIL_SEED"
+DEFAULT_SEED = "1"
+
 
 class Corner:
     """Corner settings as the sign-off tool gives them to a command bench."""
@@ -27,7 +31,15 @@ class Corner:
             self.folder = Path(environ["SIGNOFF_DIR"])
         except KeyError as missing:
             raise SystemExit(f"lane: {missing} is not set; run it through the sign-off tool") from None
-        self.seed = environ.get("SIGNOFF_SEED") or "1"
+        self.seed = environ.get("SIGNOFF_SEED") or project_seed(environ)
+
+
+def project_seed(environ):
+    """The mismatch draw named by HANDRAIL_SEED, a whole number, 1 when unset."""
+    text = environ.get(SEED_VARIABLE, DEFAULT_SEED)
+    if not re.fullmatch(r"[0-9]+", text):
+        raise ValueError(f"{SEED_VARIABLE} must be a whole number, got {text!r}")
+    return text
 
 
 class Deck:

@@ -11,8 +11,12 @@ TRIM_RANGE = 31
 NEIGHBOUR_STATES = [0x01, 0x13, 0x25, 0x37, 0x49, 0x5B, 0x6D]
 
 
+def ladder_step(vddq):
+    return 0.6 * vddq / 127
+
+
 def ladder_code(volts, vddq):
-    code = round((volts - 0.4 * vddq) / (0.6 * vddq / 127))
+    code = round((volts - 0.4 * vddq) / ladder_step(vddq))
     return int(min(max(code, 0), 127))
 
 
@@ -334,6 +338,11 @@ def run_lane(corner, folder, pins, wck_rise, launch, first_word=0):
     return words, data, draws
 
 
+# rx_des4to16 changes its word some 30 ps after rx_word_clk rises, so dq_logic captures rx_word on the fall,
+# half a word later, and the lane reads the words there too
+WORD_EDGE = "fall"
+
+
 def settled_words(falls, received, stop):
     """Received bits of the compared words: the first COMPARED_WORDS whole words taken after SETTLE.
 
@@ -352,8 +361,8 @@ def measure_lane(corner, words, data, launch, first_word=0):
     vdd = corner.vdd
     result = {}
 
-    # words at the falling edges of the word clock
-    falls = waves.crossings(t, data["v(rx_word_clk)"], vdd / 2, "fall")
+    # words at the edge where dq_logic captures them
+    falls = waves.crossings(t, data["v(rx_word_clk)"], vdd / 2, WORD_EDGE)
     received = []
     for instant in falls:
         received += [int(eye.sample(t, data[f"v(rw{b})"], [instant])[0] > vdd / 2) for b in range(16)]
@@ -451,3 +460,32 @@ def source_energy(corner, data, name, start, stop):
         power = energy.delivered_power(volts, data[f"i(v{name})"])
     return energy.energy(t, power, start, stop)
 
+
+# levels at the sampling instants
+
+LEVELS = ((1, 1), (0, 1), (1, 0), (0, 0))
+
+
+def level_medians(values, bits, previous):
+    """Median of the sampled line for each level, keyed (previous bit, bit) as LEVEL11 to LEVEL00 name them."""
+    values, bits, previous = (np.asarray(array) for array in (values, bits, previous))
+    if not values.ndim == bits.ndim == previous.ndim == 1 or not values.size == bits.size == previous.size:
+        raise ValueError(f"level samples differ in shape: {values.shape}, {bits.shape}, {previous.shape}")
+    if not np.isfinite(values).all():
+        raise ValueError("level samples hold values that are not finite")
+    if not (np.isin(bits, (0, 1)).all() and np.isin(previous, (0, 1)).all()):
+        raise ValueError("bits and previous bits must be 0 or 1")
+    medians = {}
+    for level in LEVELS:
+        chosen = values[(previous == level[0]) & (bits == level[1])]
+        if chosen.size == 0:
+            raise ValueError(f"no sample of level L{level[0]}{level[1]}")
+        medians[level] = float(np.median(chosen))
+    return medians
+
+
+def l11_derivation(samples, vddq):
+    """Level medians and the error of L11 derived as L01 + L10 - L00 against its own median, in ladder codes."""
+    medians = level_medians(samples["values"], samples["bits"], samples["previous"])
+    derived = medians[0, 1] + medians[1, 0] - medians[0, 0]
+    return {"levels": medians, "derived_l11": derived, "codes": (medians[1, 1] - derived) / ladder_step(vddq)}

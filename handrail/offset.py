@@ -2,19 +2,22 @@ import copy
 import os
 import sys
 from concurrent.futures import ProcessPoolExecutor
-from pathlib import Path
 
 import numpy as np
 
 from handrail import slicers
 from handrail.deck import Corner
-from handrail.lane import SLICERS, TRIM_RANGE, code_pins, ladder_code, ladder_volts
+from handrail.lane import SLICERS, TRIM_RANGE, code_pins, ladder_volts
+from handrail.lanemodel import LINE_HIGH, LINE_LOW
 
 SEEDS = ("1", "2", "3", "4")
 SEED_NAME = "offset"
-LINE_SHIFTS = (-0.12, 0.0, 0.12)
 WORKERS_VARIABLE = "SLICER_OFFSET_WORKERS"
 DEFAULT_WORKERS = 4
+
+# VREF between the start codes 83 and 65, the middle of the swing
+VREF_CODE = 74
+LINE_CODES = (LINE_LOW, VREF_CODE, LINE_HIGH)
 
 DECISIONS = 16
 HALF = DECISIONS // 2
@@ -25,8 +28,8 @@ RESIDUAL_STEPS = 9
 
 
 def reference_lines(vddq):
-    """Ladder taps nearest VREF - 120 mV, VREF and VREF + 120 mV, VREF at 0.75 x VDDQ."""
-    return [ladder_volts(ladder_code(0.75 * vddq + shift, vddq), vddq) for shift in LINE_SHIFTS]
+    """Ladder code and voltage of each line: the bottom and top of the training range, and VREF."""
+    return [(code, ladder_volts(code, vddq)) for code in LINE_CODES]
 
 
 # the logic's offset calibration
@@ -87,31 +90,55 @@ def calibrate(decide, count=len(SLICERS), limit=TRIM_RANGE):
 
 # one seed at one line on transistors
 
-def trim_line(corner, folder, seed, line):
-    """Raw offset, calibrated code and residual of the eight slicers at one line, with one mismatch draw."""
+def trim_line(corner, folder, seed, line_code, line):
+    """Raw offset, calibrated code and residual of the eight slicers at one line, with one mismatch draw.
+
+    A slicer whose offset the trim cannot reach fails the line, naming the seed and line, with the raw offsets.
+    """
     corner = copy.copy(corner)
     corner.seed = seed
+    where = f"{SEED_NAME}-{seed}, line {line_code} ({line:.4f} V)"
     bank = slicers.Bank(corner, folder, [line] * len(SLICERS), seed_name=SEED_NAME)
-    zero = [0] * len(SLICERS)
-    raw = slicers.bisect_offsets(bank, "raw", zero, np.zeros(len(SLICERS)), RAW_SPAN, RAW_STEPS)
-    codes, rounds = calibrate(lambda number, codes: bank.cal(f"cal/step{number}",
-                                                             [code_pins(code, 6) for code in codes]))
-    pins = [code_pins(code, 6) for code in codes]
-    residual = slicers.bisect_offsets(bank, "residual", pins, np.zeros(len(SLICERS)), RESIDUAL_SPAN,
-                                      RESIDUAL_STEPS)
-    return [{"seed": f"{SEED_NAME}-{seed}", "line": float(line), "slicer": slicers.slicer_name(s),
-             "raw": float(raw[s]), "code": int(codes[s]), "residual": float(residual[s]), "rounds": rounds}
+    raw = None
+    try:
+        raw = slicers.bisect_offsets(bank, "raw", [0] * len(SLICERS), np.zeros(len(SLICERS)), RAW_SPAN, RAW_STEPS)
+        codes, rounds = calibrate(lambda number, codes: bank.cal(f"cal/step{number}",
+                                                                 [code_pins(code, 6) for code in codes]))
+        residual = slicers.bisect_offsets(bank, "residual", [code_pins(code, 6) for code in codes],
+                                          np.zeros(len(SLICERS)), RESIDUAL_SPAN, RESIDUAL_STEPS)
+    except RuntimeError as failure:
+        known = "" if raw is None else "; raw offsets " + ", ".join(
+            f"{slicers.slicer_name(s)} {raw[s] * 1e3:+.2f}" for s in range(len(SLICERS))) + " mV"
+        raise RuntimeError(f"{where}: {failure}{known}") from None
+    return [{"seed": f"{SEED_NAME}-{seed}", "line_code": int(line_code), "line": float(line),
+             "slicer": slicers.slicer_name(s), "raw": float(raw[s]), "code": int(codes[s]),
+             "residual": float(residual[s]), "rounds": rounds}
             for s in range(len(SLICERS))]
 
 
-def worst(records):
-    """The record of the largest residual magnitude."""
+# results
+
+def checked(records):
     if not records:
         raise ValueError("no slicer results")
     for record in records:
-        if not np.isfinite(record.get("residual", np.nan)):
-            raise ValueError(f"record without a finite residual: {record!r}")
-    return max(records, key=lambda record: abs(record["residual"]))
+        for key in ("residual", "raw"):
+            if not np.isfinite(record.get(key, np.nan)):
+                raise ValueError(f"record without a finite {key}: {record!r}")
+    return records
+
+
+def worst(records, key="residual"):
+    """The record of the largest magnitude of key, residual unless told."""
+    return max(checked(records), key=lambda record: abs(record[key]))
+
+
+def by_line(records):
+    """Records grouped by ladder code, lowest line first."""
+    groups = {}
+    for record in checked(records):
+        groups.setdefault(record["line_code"], []).append(record)
+    return dict(sorted(groups.items()))
 
 
 def worker_count(environ=os.environ):
@@ -125,25 +152,54 @@ def worker_count(environ=os.environ):
     return count
 
 
+def print_records(records):
+    """Each slicer's raw offset, code and residual, line by line, so the distance to the trim range shows."""
+    for line_code, own in by_line(records).items():
+        for record in own:
+            print(f"line {line_code} ({record['line']:.4f} V), {record['seed']}, slicer {record['slicer']}: raw "
+                  f"{record['raw'] * 1e3:+.2f} mV, code {record['code']:+d} of +-{TRIM_RANGE}, residual "
+                  f"{record['residual'] * 1e3:+.2f} mV")
+
+
+def print_summary(records):
+    for line_code, own in by_line(records).items():
+        residual, raw, code = worst(own), worst(own, "raw"), worst(own, "code")
+        print(f"line {line_code} ({own[0]['line']:.4f} V): worst residual {residual['residual'] * 1e3:+.2f} mV "
+              f"(slicer {residual['slicer']}, {residual['seed']}), largest raw offset {raw['raw'] * 1e3:+.2f} mV "
+              f"(slicer {raw['slicer']}, {raw['seed']}), largest code {code['code']:+d} of +-{TRIM_RANGE} "
+              f"(slicer {code['slicer']}, {code['seed']})")
+        print(f"offset_after_trim_mv_line{line_code} = {abs(residual['residual']) * 1e3:.2f}")
+        print(f"raw_offset_max_mv_line{line_code} = {abs(raw['raw']) * 1e3:.2f}")
+
+    found = worst(records)
+    print(f"worst: slicer {found['slicer']}, {found['seed']}, line {found['line_code']} ({found['line']:.4f} V)")
+    print(f"offset_after_trim_mv = {abs(found['residual']) * 1e3:.2f}")
+
+
 def main():
     corner = Corner()
-    lines = reference_lines(corner.vddq)
-    jobs = [(seed, index, line) for seed in SEEDS for index, line in enumerate(lines)]
+    jobs = [(seed, code, line) for code, line in reference_lines(corner.vddq) for seed in SEEDS]
+    records, failures = [], []
     with ProcessPoolExecutor(max_workers=worker_count()) as pool:
-        futures = [pool.submit(trim_line, corner, corner.folder / f"seed{seed}" / f"line{index}", seed, line)
-                   for seed, index, line in jobs]
+        futures = [pool.submit(trim_line, corner, corner.folder / f"seed{seed}" / f"line{code}", seed, code, line)
+                   for seed, code, line in jobs]
         try:
-            records = [record for future in futures for record in future.result()]
+            for future in futures:
+                try:
+                    records += future.result()
+                except RuntimeError as failure:
+                    failures.append(str(failure))
         except BaseException:
             pool.shutdown(cancel_futures=True)
             raise
 
-    for record in records:
-        print(f"{record['seed']}, line {record['line']:.4f} V, slicer {record['slicer']}: raw "
-              f"{record['raw'] * 1e3:+.2f} mV, code {record['code']:+d}, residual {record['residual'] * 1e3:+.2f} mV")
-    found = worst(records)
-    print(f"worst: slicer {found['slicer']}, {found['seed']}, line {found['line']:.4f} V")
-    print(f"offset_after_trim_mv = {abs(found['residual']) * 1e3:.2f}")
+    if records:
+        print_records(records)
+
+    # no figure after a failed run, because the worst would rest on the other runs alone
+    if failures:
+        raise RuntimeError(f"{len(failures)} of {len(jobs)} runs of a seed at a line failed:\n" + "\n".join(failures))
+    print_summary(records)
 
 
 if __name__ == "__main__":

@@ -6,10 +6,10 @@ import numpy as np
 
 from handrail import eye
 from handrail.deck import QUARTER, Deck, node_voltages, simulate
-from handrail.lane import SLICERS, TRIM_RANGE, code_pins, ladder_code, ladder_volts
-from handrail.lanemodel import Slicer, sign_magnitude
+from handrail.lane import SLICERS, TRIM_RANGE, code_pins, ladder_volts
+from handrail.lanemodel import LINE_HIGH, LINE_LOW, Slicer, sign_magnitude
 
-LINE_FRACTIONS = (0.55, 0.6625, 0.775, 0.8875, 1.0)
+EXTRACTION_LINES = 5
 SAMPLE_EDGE = 100e-12
 READ_AT = SAMPLE_EDGE + 80e-12
 STEP = 1e-12
@@ -26,9 +26,14 @@ RESIDUAL_SPAN = 0.032
 RESIDUAL_STEPS = 8
 
 
+def extraction_codes():
+    """Ladder codes evenly spread over the lines training uses, LINE_LOW to LINE_HIGH."""
+    return [round(LINE_LOW + k * (LINE_HIGH - LINE_LOW) / (EXTRACTION_LINES - 1)) for k in range(EXTRACTION_LINES)]
+
+
 def extraction_lines(vddq):
-    """Ladder taps nearest 0.55, 0.6625, 0.775, 0.8875 and 1.0 x VDDQ."""
-    return [ladder_volts(ladder_code(fraction * vddq, vddq), vddq) for fraction in LINE_FRACTIONS]
+    """Ladder taps of the extraction codes, so the model never holds a slicer where training does not put it."""
+    return [ladder_volts(code, vddq) for code in extraction_codes()]
 
 
 def slicer_name(index):

@@ -1,9 +1,14 @@
+import os
+import shutil
+import subprocess
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from handrail import lane, supply
 from handrail.bench import ClockModel
-from handrail.deck import QUARTER, UI
+from handrail.deck import QUARTER, SEED_VARIABLE, UI, Corner
 
 NAMES = lane.PHASES
 
@@ -244,7 +249,6 @@ def test_model_without_a_block_run_fails():
 
 def model_blocks(tmp_path, network, pull_up_ohm):
     from handrail.bench import BLOCKS
-    from handrail.deck import Corner
     blocks = {name: {} for name in BLOCKS}
     blocks["driver"] = {"pull_up_ohm": pull_up_ohm, "pull_down_chord_ohm": 40.0, "rise": 7e-12, "fall": 11e-12}
     blocks["termination"] = {"low_chord_ohm": 40.0, "high_ohm": 40.0}
@@ -273,3 +277,37 @@ def test_model_on_a_nan_driver_figure_fails(tmp_path):
     corner, blocks = model_blocks(tmp_path, path, float("nan"))
     with pytest.raises(ValueError, match="driver_ohm"):
         CornerModel(corner, blocks)
+
+
+# the mismatch draw
+
+def corner_environ(tmp_path, **extra):
+    return {"SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "0.7", "SIGNOFF_VDDQ": "0.7", "SIGNOFF_RES_SCALE": "1",
+            "SIGNOFF_CAP_SCALE": "1", "SIGNOFF_HEADER": __file__, "SIGNOFF_NETLIST": __file__,
+            "SIGNOFF_DIR": str(tmp_path), **extra}
+
+
+def test_seed_from_signoff_then_the_project_then_one(tmp_path):
+    assert Corner(corner_environ(tmp_path)).seed == "1"
+    assert Corner(corner_environ(tmp_path, SIGNOFF_SEED="")).seed == "1"
+    assert Corner(corner_environ(tmp_path, SIGNOFF_SEED="", **{SEED_VARIABLE: "7"})).seed == "7"
+    assert Corner(corner_environ(tmp_path, **{SEED_VARIABLE: "12"})).seed == "12"
+    assert Corner(corner_environ(tmp_path, SIGNOFF_SEED="3", **{SEED_VARIABLE: "7"})).seed == "3"
+
+
+@pytest.mark.parametrize("text", ["", "two", "-1", "1.5", " 2"])
+def test_a_garbled_seed_fails(tmp_path, text):
+    with pytest.raises(ValueError, match=SEED_VARIABLE):
+        Corner(corner_environ(tmp_path, SIGNOFF_SEED="", **{SEED_VARIABLE: text}))
+
+
+def test_make_lane_passes_its_seed_to_the_bench():
+    assert shutil.which("make"), "make is not on the path"
+    root = Path(__file__).resolve().parent.parent
+    environ = {name: value for name, value in os.environ.items() if name not in ("SEED", "CORNER", "MAKEFLAGS")}
+
+    def dry_run(*settings):
+        return subprocess.run(["make", "-n", "lane", *settings], cwd=root, env=environ, capture_output=True,
+                              text=True, check=True, timeout=30).stdout.strip()
+    assert dry_run() == f"{SEED_VARIABLE}=1 signoff sim signoff/dq_slice.toml lane --corner tt"
+    assert dry_run("SEED=5", "CORNER=ss") == f"{SEED_VARIABLE}=5 signoff sim signoff/dq_slice.toml lane --corner ss"

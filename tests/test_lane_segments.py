@@ -23,8 +23,11 @@ def square(t, first_fall, period):
     return np.where(((t - first_fall) % period) >= period / 2, VDD, 0.0)
 
 
-def segment_data(first_word, flip=(), term_ma=10.0, swing=SWING, shift=0.0):
-    """A segment's saved vectors with a known latency, known bit errors, eye and termination current."""
+def segment_data(first_word, flip=(), term_ma=10.0, swing=SWING, shift=0.0, kink=0.0):
+    """A segment's saved vectors with a known latency, known bit errors, eye and termination current.
+
+    The line sits kink higher on a 1 after a 1 than a linear channel would put it.
+    """
     words, _ = lane.segment_stimulus(first_word, lane.SEGMENT_WORDS)
     sent = prbs.unpack_words(words, 16)
     t = np.arange(0, lane.SEGMENT_STOP, 1e-12)
@@ -37,7 +40,7 @@ def segment_data(first_word, flip=(), term_ma=10.0, swing=SWING, shift=0.0):
         data[f"v(rw{b})"] = VDD * received[np.minimum(16 * word + b, received.size - 1)]
 
     bit = np.clip(np.floor((t - FIRST_BIT + UI / 2) / UI).astype(int), 0, sent.size - 1)
-    data["v(dq_far)"] = MID + shift + swing * (2.0 * sent[bit] - 1)
+    data["v(dq_far)"] = MID + shift + swing * (2.0 * sent[bit] - 1) + kink * sent[bit] * sent[np.maximum(bit - 1, 0)]
     data["v(xrx.vrefp)"] = np.full(t.size, MID + 0.03)
     data["v(xrx.vrefn)"] = np.full(t.size, MID - 0.03)
     for k, name in enumerate(lane.PHASES):
@@ -163,6 +166,93 @@ def test_join_takes_each_margin_from_the_segment_where_it_is_least(shift):
 def test_join_of_nothing_fails():
     with pytest.raises(ValueError):
         lane.join_segments([])
+
+
+# levels and the derived L11
+
+STEP_07 = 0.6 * 0.7 / 127
+
+
+def level_samples(levels, count=40, seed=5):
+    """Samples of each level (keyed previous bit, bit) spread evenly around it, in a shuffled order."""
+    rng = np.random.default_rng(seed)
+    spread = np.linspace(-4e-3, 4e-3, count)
+    values, bits, previous = [], [], []
+    for (p, b), volts in levels.items():
+        values += list(volts + spread)
+        bits += [b] * count
+        previous += [p] * count
+    order = rng.permutation(len(values))
+    return {"values": np.array(values)[order], "bits": np.array(bits)[order], "previous": np.array(previous)[order]}
+
+
+KNOWN_LEVELS = {(1, 1): 0.682, (0, 1): 0.541, (1, 0): 0.505, (0, 0): 0.371}
+
+
+def test_derivation_error_is_a_known_number_of_codes():
+    found = lane.l11_derivation(level_samples(KNOWN_LEVELS), 0.7)
+    assert found["levels"] == pytest.approx(KNOWN_LEVELS, abs=1e-12)
+    assert found["derived_l11"] == pytest.approx(0.675, abs=1e-12)
+    assert found["codes"] == pytest.approx(7e-3 / STEP_07, abs=1e-9)
+    assert found["codes"] == pytest.approx(2.117, abs=1e-3)
+
+
+def test_derivation_error_keeps_its_sign():
+    low = {**KNOWN_LEVELS, (1, 1): 0.668}
+    assert lane.l11_derivation(level_samples(low), 0.7)["codes"] == pytest.approx(-7e-3 / STEP_07, abs=1e-9)
+
+
+def test_levels_are_named_previous_bit_first():
+    samples = level_samples(KNOWN_LEVELS)
+    medians = lane.level_medians(samples["values"], samples["bits"], samples["previous"])
+    assert medians[0, 1] == pytest.approx(0.541, abs=1e-12)
+    assert medians[1, 0] == pytest.approx(0.505, abs=1e-12)
+    swapped = lane.level_medians(samples["values"], samples["previous"], samples["bits"])
+    assert swapped[0, 1] == pytest.approx(0.505, abs=1e-12)
+
+
+def test_a_level_is_its_median_not_its_mean():
+    samples = level_samples(KNOWN_LEVELS)
+    outlier = np.flatnonzero((samples["previous"] == 0) & (samples["bits"] == 0))[0]
+    samples["values"][outlier] = 0.1
+    assert lane.l11_derivation(samples, 0.7)["levels"][0, 0] == pytest.approx(0.371, abs=0.3e-3)
+
+
+def test_derivation_follows_the_supply():
+    assert lane.l11_derivation(level_samples(KNOWN_LEVELS), 0.665)["codes"] == pytest.approx(
+        7e-3 / (0.6 * 0.665 / 127), abs=1e-9)
+
+
+@pytest.mark.parametrize("level", [(1, 1), (0, 1), (1, 0), (0, 0)])
+def test_a_missing_level_fails(level):
+    samples = level_samples(KNOWN_LEVELS)
+    kept = ~((samples["previous"] == level[0]) & (samples["bits"] == level[1]))
+    samples = {key: values[kept] for key, values in samples.items()}
+    with pytest.raises(ValueError, match=f"L{level[0]}{level[1]}"):
+        lane.l11_derivation(samples, 0.7)
+
+
+def test_garbled_level_samples_fail():
+    samples = level_samples(KNOWN_LEVELS)
+    with pytest.raises(ValueError, match="not finite"):
+        lane.level_medians(np.where(np.arange(samples["values"].size) == 3, np.nan, samples["values"]),
+                           samples["bits"], samples["previous"])
+    with pytest.raises(ValueError, match="shape"):
+        lane.level_medians(samples["values"][:-1], samples["bits"], samples["previous"])
+    with pytest.raises(ValueError, match="0 or 1"):
+        lane.level_medians(samples["values"], samples["bits"] * 2, samples["previous"])
+
+
+@pytest.mark.parametrize("kink", [0.0, 6.6e-3, -3.3e-3])
+def test_derivation_over_the_joined_segments(kink):
+    results = []
+    for first in lane.segment_starts():
+        words, data = segment_data(first, kink=kink)
+        results.append(lane.measure_lane(Corner(), words, data, LAUNCH, first))
+    found = lane.l11_derivation(lane.join_segments(results)["eye_samples"], VDD)
+    assert found["levels"][0, 0] == pytest.approx(MID - SWING, abs=1e-9)
+    assert found["levels"][1, 1] == pytest.approx(MID + SWING + kink, abs=1e-9)
+    assert found["codes"] == pytest.approx(kink / STEP_07, abs=1e-6)
 
 
 # cpu time from the log

@@ -1,11 +1,13 @@
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 import pytest
 
 from handrail import offset
+from handrail.lanemodel import LINE_HIGH, LINE_LOW
 
 MV = 1e-3
 GAIN = 3 * MV
@@ -20,8 +22,9 @@ def known_decide(offsets, probes=None):
     return decide
 
 
-def record(residual, slicer="0p"):
-    return {"seed": "offset-1", "line": 0.525, "slicer": slicer, "raw": 0.0, "code": 0, "residual": residual}
+def record(residual, slicer="0p", line_code=74, raw=0.0, seed="offset-1"):
+    return {"seed": seed, "line_code": line_code, "line": 0.4 * 0.7 + line_code * 0.6 * 0.7 / 127, "slicer": slicer,
+            "raw": raw, "code": 0, "residual": residual}
 
 
 def test_calibration_keeps_the_code_before_the_turn():
@@ -82,6 +85,13 @@ def test_worst_is_the_largest_magnitude_in_either_order():
     assert offset.worst([record(-2 * MV), record(4 * MV, "1p")])["slicer"] == "1p"
 
 
+def test_largest_raw_offset_in_either_order():
+    small, large = record(9 * MV, "0p", raw=-40 * MV), record(1 * MV, "2n", raw=61 * MV)
+    assert offset.worst([small, large], "raw") is large
+    assert offset.worst([large, small], "raw") is large
+    assert offset.worst([small, large]) is small
+
+
 def test_missing_or_garbled_results_fail():
     with pytest.raises(ValueError, match="no slicer results"):
         offset.worst([])
@@ -89,13 +99,27 @@ def test_missing_or_garbled_results_fail():
         offset.worst([record(1 * MV), {"slicer": "2p"}])
     with pytest.raises(ValueError, match="finite residual"):
         offset.worst([record(np.nan)])
+    with pytest.raises(ValueError, match="finite raw"):
+        offset.worst([record(1 * MV, raw=np.nan)], "raw")
+    with pytest.raises(ValueError, match="no slicer results"):
+        offset.by_line([])
 
 
-def test_lines_sit_on_ladder_taps_around_vref():
+def test_records_grouped_by_line_lowest_first():
+    records = [record(1 * MV, line_code=112), record(2 * MV, line_code=16), record(-7 * MV, "1n", line_code=112),
+               record(3 * MV, line_code=74)]
+    groups = offset.by_line(records)
+    assert list(groups) == [16, 74, 112]
+    assert [item["residual"] for item in groups[112]] == [1 * MV, -7 * MV]
+    assert offset.worst(groups[112])["slicer"] == "1n"
+
+
+def test_lines_span_the_training_range_through_vref():
     lines = offset.reference_lines(0.7)
-    assert lines[1] == pytest.approx(0.525, abs=2 * MV)
-    assert lines[0] == pytest.approx(0.405, abs=2 * MV)
-    assert lines[2] == pytest.approx(0.645, abs=2 * MV)
+    assert [code for code, _ in lines] == [16, 74, 112]
+    assert lines[0][0] == LINE_LOW and lines[-1][0] == LINE_HIGH
+    assert [volts for _, volts in lines] == pytest.approx([0.3329, 0.5247, 0.6504], abs=0.1 * MV)
+    assert lines[-1][1] == pytest.approx(0.929 * 0.7, abs=0.5 * MV)
 
 
 def test_worker_count():
@@ -112,3 +136,102 @@ def test_bench_outside_the_signoff_tool_fails():
                             cwd=Path(__file__).resolve().parent.parent)
     assert result.returncode != 0
     assert "SIGNOFF" in result.stderr
+
+
+# the bench on known slicers
+
+class KnownBank:
+    """Slicers whose data-mode threshold is offset + 3 mV a code at every line."""
+
+    def __init__(self, offsets):
+        self.offsets = np.asarray(offsets)
+
+    def thresholds(self, pins):
+        return self.offsets + GAIN * np.array([-(value & 31) if value & 32 else value & 31 for value in pins])
+
+    def data(self, name, levels, pins):
+        return (np.asarray(levels) > self.thresholds(pins)).astype(int)
+
+    def cal(self, name, pins):
+        return (self.thresholds(pins) < 0).astype(int)
+
+
+def known_banks(monkeypatch, offsets):
+    """The bench's banks replaced by known slicers, whose offsets follow the seed and line voltage."""
+    def bank(corner, folder, refs, seed_name):
+        assert seed_name == offset.SEED_NAME
+        return KnownBank(offsets(corner.seed, refs[0]))
+    monkeypatch.setattr(offset.slicers, "Bank", bank)
+
+
+class FakeCorner:
+    seed = "1"
+    vddq = 0.7
+
+
+SPREAD = np.array([-10, 7, 0.5, -1, 20, -44, 1.6, -2]) * MV
+SPREAD_CODES = [3, -2, 0, 0, -6, 14, 0, 0]
+
+
+def test_a_line_gives_each_slicers_code_and_residual(monkeypatch, tmp_path):
+    known_banks(monkeypatch, lambda seed, line: SPREAD)
+    found = offset.trim_line(FakeCorner(), tmp_path, "2", 74, 0.5247)
+    assert [item["code"] for item in found] == SPREAD_CODES
+    assert [item["raw"] for item in found] == pytest.approx(SPREAD, abs=0.13 * MV)
+    assert [item["residual"] for item in found] == pytest.approx(SPREAD + GAIN * np.array(SPREAD_CODES), abs=0.13 * MV)
+    assert {item["seed"] for item in found} == {"offset-2"}
+    assert {item["line_code"] for item in found} == {74}
+
+
+@pytest.mark.parametrize("raw, reason", [(110 * MV, "trim range"), (150 * MV, "bisection span")])
+def test_a_slicer_beyond_the_trim_range_fails_with_its_seed_and_line(monkeypatch, tmp_path, raw, reason):
+    known_banks(monkeypatch, lambda seed, line: np.array([0, 0, raw, 0, 0, 0, 0, 0]))
+    with pytest.raises(RuntimeError, match=f"offset-3, line 112 .*slicer 1p.*{reason}") as failed:
+        offset.trim_line(FakeCorner(), tmp_path, "3", 112, 0.6504)
+    if raw < offset.RAW_SPAN:
+        listed = str(failed.value).split("raw offsets ")[1]
+        assert float(listed.split("1p ")[1].split(",")[0]) == pytest.approx(110, abs=0.25)
+
+
+def bench_environment(monkeypatch, tmp_path):
+    monkeypatch.setattr(offset, "ProcessPoolExecutor", ThreadPoolExecutor)
+    for name, value in {"SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "0.7", "SIGNOFF_VDDQ": "0.7", "SIGNOFF_RES_SCALE": "1",
+                        "SIGNOFF_CAP_SCALE": "1", "SIGNOFF_HEADER": __file__, "SIGNOFF_NETLIST": __file__,
+                        "SIGNOFF_DIR": str(tmp_path)}.items():
+        monkeypatch.setenv(name, value)
+    monkeypatch.setenv(offset.WORKERS_VARIABLE, "2")
+
+
+def growing_offsets(seed, line):
+    """Offsets that double from the bottom line to the top one and rise 0.4 mV a seed."""
+    return SPREAD * (1 + (line - 0.3329) / (0.6504 - 0.3329)) + int(seed) * 0.4 * MV
+
+
+def test_the_bench_prints_every_line_and_the_worst(monkeypatch, tmp_path, capsys):
+    bench_environment(monkeypatch, tmp_path)
+    known_banks(monkeypatch, growing_offsets)
+    offset.main()
+    out = capsys.readouterr().out
+    for code in (16, 74, 112):
+        assert sum(line.startswith(f"line {code} (") for line in out.splitlines()) == 8 * len(offset.SEEDS) + 1
+    figures = {name: float(value) for name, value in (line.split(" = ") for line in out.splitlines() if " = " in line)}
+    assert figures["raw_offset_max_mv_line112"] == pytest.approx(88 - 0.4, abs=0.2)
+    assert figures["raw_offset_max_mv_line16"] == pytest.approx(44 - 0.4, abs=0.2)
+    assert figures["offset_after_trim_mv"] == max(figures[f"offset_after_trim_mv_line{code}"] for code in (16, 74, 112))
+    assert figures["offset_after_trim_mv"] > 0
+
+
+def test_the_bench_fails_without_a_figure_when_a_line_fails(monkeypatch, tmp_path, capsys):
+    bench_environment(monkeypatch, tmp_path)
+
+    def offsets(seed, line):
+        found = growing_offsets(seed, line)
+        if seed == "3" and line > 0.6:
+            found[5] = 115 * MV
+        return found
+    known_banks(monkeypatch, offsets)
+    with pytest.raises(RuntimeError, match=r"1 of 12 runs(.|\n)*offset-3, line 112 .*slicer 2n.*trim range"):
+        offset.main()
+    out = capsys.readouterr().out
+    assert "offset_after_trim_mv" not in out
+    assert "line 112 (0.6504 V), offset-4, slicer 2n" in out

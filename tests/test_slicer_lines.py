@@ -14,8 +14,8 @@ MODELS = PDK_ROOT / "asap7/models/ngspice/7nm_TT.pm"
 OSDI = PDK_ROOT / "asap7/models/osdi/bsimcmg.osdi"
 VDDQ = 0.7
 
-# between the second and third of the five extraction taps, where the lane's lines sit at tt
-MIDDLE_CODE = 67
+# halfway between the third and fourth of the five extraction taps, near VREF at tt
+MIDDLE_CODE = 76
 
 
 def lane_cells():
@@ -50,7 +50,7 @@ def test_model_between_extraction_lines_matches_the_transistors(tmp_path, monkey
     corner = tt_corner(tmp_path)
     lines = slicers.extraction_lines(VDDQ)
     middle = ladder_volts(MIDDLE_CODE, VDDQ)
-    assert lines[1] < middle < lines[2]
+    assert lines[2] < middle < lines[3]
     with ThreadPoolExecutor(max_workers=6) as pool:
         records, _ = slicers.extract(corner, tmp_path / "extraction", [*lines, middle], pool)
 

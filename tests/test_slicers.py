@@ -6,7 +6,7 @@ import pytest
 
 from handrail import slicers
 from handrail.lane import code_pins
-from handrail.lanemodel import sign_magnitude
+from handrail.lanemodel import LINE_HIGH, LINE_LOW, sign_magnitude
 
 MV = 1e-3
 TT = SimpleNamespace(name="tt", vdd=0.7, vddq=0.7, res_scale=1.0, cap_scale=1.0)
@@ -110,10 +110,15 @@ def test_residuals_refuse_garbled_pins(tmp_path):
     assert not any(tmp_path.iterdir())
 
 
-def test_extraction_lines_are_ladder_taps():
+def test_extraction_lines_span_the_training_range():
+    assert slicers.extraction_codes() == [16, 40, 64, 88, 112]
+    assert slicers.extraction_codes()[0] == LINE_LOW and slicers.extraction_codes()[-1] == LINE_HIGH
     lines = slicers.extraction_lines(0.7)
-    taps = [0.4 * 0.7 + code * 0.6 * 0.7 / 127 for code in (32, 56, 79, 103, 127)]
+    taps = [0.4 * 0.7 + code * 0.6 * 0.7 / 127 for code in (16, 40, 64, 88, 112)]
     assert lines == pytest.approx(taps, abs=1e-12)
+    assert lines[0] == pytest.approx(0.476 * 0.7, abs=0.5e-3)
+    assert lines[-1] == pytest.approx(0.929 * 0.7, abs=0.5e-3)
+    assert slicers.extraction_lines(0.665)[-1] == pytest.approx(0.929 * 0.665, abs=0.5e-3)
 
 
 # searches
