@@ -7,7 +7,7 @@ CONFIG := signoff/dq_slice.toml
 lane:
 	HANDRAIL_SEED=$(SEED) signoff sim $(CONFIG) lane --corner $(CORNER)
 
-BLOCK_BENCHES := strongarm ladder term_zeros driver tx_mux4to1 clock_path trim_sweep slicer_cal slicer_offset divider rx_dfe ladder_settle device_sweep
+BLOCK_BENCHES := strongarm ladder term_zeros driver tx_mux4to1 clock_path trim_sweep slicer_cal slicer_offset divider rx_dfe ladder_settle device_sweep tx_window pair_map
 
 blocks:
 	for bench in $(BLOCK_BENCHES); do signoff sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; done

@@ -429,7 +429,16 @@ Slicer offset at L11 puts VREFP above the ladder
    the first LMS pass and bring-up fails with a ladder clamp, at WIDTH 16 and 8.
    *Cause:* the p slicers are trimmed at the start line (0.555 V). At L11 (0.680 V) the trim gain is 1.6 times its
    value there, so the net offset is -19 to -34 mV and the line would settle near 0.705 V, above VDDQ.
-   *Fix:* open. Measuring each line's two levels through its own slicers (L11 and L10 on VREFP, L01 and L00 on
-   VREFN), which cancels the offset to first order about the threshold, was tried and did not help, because L11 is
-   still the first level VREFP must reach. Two fixes not yet tried: a first trim at lines near the expected
-   thresholds before LMS, and taking a clamped first level as a bound. The case stays a listed miss.
+   *Attempts:* (1) the sequence as built, VREFP finding L11 and then L01: the clamp above. (2) Each line's two
+   levels measured through its own slicers (L11 and L10 on VREFP, L01 and L00 on VREFN), which cancels the offset
+   to first order about the threshold: no better, because L11 is still the first level VREFP must reach.
+   (3) No slicer is put on L11. VREFP finds L01, VREFN finds L00 and then L10, L11 is derived as
+   L01 + L10 - L00, and every line stays within ladder codes 16 to 112.
+   *Fix:* the third attempt. The case trains at both widths with an error-free check: levels L01, L10 and L00 at
+   77, 66 and 36 codes at WIDTH 16 (76, 66, 35 at WIDTH 8), derived L11 107 (106), code_p 87 and code_n 56
+   (86 and 56), every residual within 0.80 of a trim step after the second calibration against 4.80 after the
+   first, in 23,632 UI (19,336 UI at WIDTH 8) (logic bench, ``python3 logic/tb/run.py``, 2026-12-21). The
+   derivation is not exact here. The case's true levels are 121.0, 78.6, 69.5 and 27.2 codes, and its n slicers
+   read L00 about 9 codes high, some 20 codes below the line where they were trimmed with a trim gain that
+   follows the line by 5 % per 10 mV. So the derived L11 lies 14 codes low and code_p about 8 codes (27 mV)
+   below the middle of L11 and L10. The lane prints the derivation's error on transistors at every corner.

@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before design by readers who had only the specification, the plan and the locked limits. Each
 finding below was worked as a concrete failing case, and the plan was changed where it held. A second reading of the
-plan added the cases S1 to S4, and a reading of the plan as revised after the first lane added R16 to R20. The last
+plan added the cases S1 to S4, a reading of the plan as revised after the first lane added R16 to R20, and a
+reading of the netlists, RTL and model side by side after the corners added R21 to R26. The last
 column names the test or run that covers each finding, or the row of ``signoff/pending`` under which it waits while
 its part is not built.
 
@@ -39,9 +40,10 @@ its part is not built.
      - Each slicer is calibrated at its own reference line, and resolves from 0.55 x VDDQ to VDDQ.
      - ``strongarm_tb.sp`` at ss over trim -31, 0, +31 and both common-mode ends. The lane extracts every slicer at
        its own reference. The slicer-offset bench (``python3 -m handrail.offset``, row ``slicer_offset``) trims all
-       eight slicers of ``dq_rx`` over four fixed seeds in cal mode by the offset-calibration algorithm at VREF and
-       at VREF +- 120 mV, and reads each residual in data mode: worst 8.88 mV at tt, 8.62 mV at ss and 8.12 mV at ff
-       (``signoff sim signoff/dq_slice.toml slicer_offset``, 2026-12-20).
+       eight slicers of ``dq_rx`` over four fixed seeds in cal mode by the offset-calibration algorithm at ladder
+       codes 16, 74 (VREF) and 112, the bottom, middle and top of the lines training uses, and reads each residual
+       in data mode: worst 7.38 mV at tt, 7.38 mV at ss and 6.38 mV at ff (``signoff sim signoff/dq_slice.toml
+       slicer_offset``, one corner at a time, on the commit of 2026-12-21 that moved its lines).
    * - R4
      - One logic clock for two word clocks crosses an untimed boundary, and a stopped WCK freezes every time-out.
      - high
@@ -163,14 +165,14 @@ its part is not built.
      - The model held one raw offset and trim gain per slicer, taken at the reset lines, so the calibration at the
        trained thresholds would return the first codes while h1 moved the lines by about 40 mV, leaving 9 to 15 mV.
      - high
-     - Each slicer's raw offset and trim gain are tables in line voltage (about five points from 0.55 x VDDQ to
-       VDDQ), interpolated by the model.
-     - ``tests/test_lanemodel.py`` (interpolation between table points) and logic bench case
-       ``line_dependent_raw_offsets`` (the second calibration moves the codes and leaves every residual within one
-       step). The case ``line_dependent_offsets``, with R3's trim-gain slope, 50 mV offsets and h1 of 70 mV, misses
-       with a ladder clamp and is listed (``dq_slice:spec:logic_bench``). The lane and model benches extract every
-       slicer at five line voltages on the transistors, by a search over trim codes in ``cal`` mode, and
-       ``tests/test_slicer_lines.py`` holds the model to the transistors within 1 mV between extraction points.
+     - Each slicer's raw offset and trim gain are tables in line voltage (five points over the lines training
+       uses, ladder codes 16 to 112), interpolated by the model.
+     - ``tests/test_lanemodel.py`` (interpolation between table points) and logic bench cases
+       ``line_dependent_raw_offsets`` and ``line_dependent_offsets`` (the second calibration moves the codes and
+       leaves every residual within one step; the second case, with R3's trim-gain slope, 50 mV offsets and h1 of
+       70 mV, trains since L11 is derived, see R23). The lane and model benches extract every slicer at five line
+       voltages on the transistors, by a search over trim codes in ``cal`` mode, and ``tests/test_slicer_lines.py``
+       holds the model to the transistors within 1 mV between extraction points.
    * - R17
      - A fault in a block the model reads, run alone in a copy, leaves the eye unchanged when the model bench reads
        block results made elsewhere.
@@ -201,3 +203,63 @@ its part is not built.
      - The divider bench extracts each seed's duty error and ``up`` at two codes, runs the duty-calibration
        algorithm on the extraction and checks its code with one more run, seeds side by side; 13.5 minutes on six
        workers at ss on a loaded machine (2026-12-20). The README records its time in the sign-off run.
+   * - R21
+     - ``rx_des4to16`` puts pair 2 in word bit 0, while the RTL's decision counts and the lane model took pair k
+       from bits 4j + k. Offset calibration then steps each trim on another pair's decisions and fails with cause 2
+       on a good eye, and the model hides it because it shares the logic's map.
+     - high
+     - One stated constant, ``PAIR_OF_BIT``, gives the pair of word bits 4j + m as (m + 2) mod 4. The RTL's
+       per-pair sums (``decision_count``) and the lane model take it.
+     - ``tests/test_pair_map.py`` traces each ``w`` pin of ``rx_des4to16`` through ``rx_dfe`` and ``dq_rx`` to
+       both slicers of its pair and compares the result with the RTL's constant and the model's; it reports the
+       bits that differ on copies with two deserializer inputs swapped, two n slicers' outputs crossed, two
+       deserializer latches swapped and a DFE selector swapped. The ``pair_map`` bench runs ``dq_rx`` at tt in
+       ``cal`` mode with ``force`` 11 and 10, trims coding each pair's index, and reads 0 of 32 word bits off the
+       map (row ``pair_map``). The logic fault ``pair_map_bits`` (counting pair k from bits 4j + k) fails 18 of 28
+       logic bench cases.
+   * - R22
+     - The word ports had no defined timing. ``dq_logic`` captured ``rx_word`` on the edge at which
+       ``rx_des4to16`` changes it, and the lane drove both ports ideally.
+     - high
+     - ``rx_word`` is captured on the falling edge of ``rx_word_clk`` and retimed on the next rise. ``tx_word``
+       leaves a flop on the rising edge of ``clk`` at a stated phase to ``word_clk``. Both windows are measured
+       on transistors at ss and ff.
+     - ``rx_dfe_tb.sp`` (deserializer output window against the measured ``rx_word_clk`` rise) and
+       ``tx_window_tb.sp`` (the serializer's capture window, by bisection of the word's change) at ss and ff,
+       given in the README's interface timing table. The lane reads the received words at the falling edge. The
+       layout flow's setup and hold slack with these windows waits (``flow``).
+   * - R23
+     - On a POD line L11 lies within tens of mV of VDDQ, the ladder's top, so a p slicer with a positive net
+       offset there needs VREFP above code 127 and bring-up fails with a ladder clamp on a good eye.
+     - medium
+     - No slicer is put on L11. VREFP finds L01, VREFN finds L00 and then L10, and L11 is derived as
+       L01 + L10 - L00, which is exact only on a linear line.
+     - Logic bench case ``line_dependent_offsets`` (listed before, third attempt in ``doc/design_failures.rst``,
+       Logic) now trains at both widths. The lane prints ``l11_derivation_codes``, the median L11 less
+       L01 + L10 - L00 from ``dq_far`` at each slicer's sampling instant, in ladder codes, at every corner.
+   * - R24
+     - The model returns ``up`` for the chop state of the same ``clk`` cycle, while ``duty_det`` decides once a
+       word and crosses a synchronizer, so ``duty_cal``'s first decision after a chop change may belong to the
+       other chop state.
+     - medium
+     - The clock-path run measures the latency from ``chop`` to ``up``, the model adds it, and the logic waits a
+       cycle longer than the worst.
+     - Not built yet, listed as ``model_detector_latency`` in ``signoff/pending``.
+   * - R25
+     - The model's pulse ends 24 UI after the main cursor and misses about 0.05 of the main cursor's area, some
+       6 mV at the slicer in a long run of equal bits.
+     - low
+     - The pulse runs until less than 0.005 of the main cursor is left, or the rest is carried as a bounded term.
+     - Not built yet, listed as ``model_pulse_tail`` in ``signoff/pending``.
+   * - R26
+     - The StrongARM's raw offset grows steeply toward VDDQ. On another mismatch draw at tt one slicer passed the
+       trim range at 0.70 V and the lane bench stopped in its extraction, while ``slicer_offset`` ran lines only
+       up to VREF + 120 mV.
+     - high
+     - Training keeps every line within ladder codes 16 to 112 (0.476 to 0.929 x VDDQ), a level held at either
+       bound fails as a ladder clamp, and the model extracts its slicers over the same range.
+     - Logic bench: every ``clk`` cycle of every case holds ``code_p`` and ``code_n`` within 16 to 112 outside
+       override, and case ``line_bounds`` (a 180 mV main cursor) fails with a ladder clamp. ``slicer_offset``
+       runs codes 16, 74 and 112 over its four seeds (see R3), where the largest raw offset at code 112 is
+       82.1 mV at tt, 73.4 mV at ss and 87.9 mV at ff, trimmed with at most 15 of 31 codes. The lane at tt on
+       two more draws is recorded in the README.

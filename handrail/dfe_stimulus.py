@@ -111,7 +111,7 @@ while edge <= nfalls
       echo "error: w$&i not read at $&tf"
       quit 1
     end
-    let got[16*nwords+i] = level_bit > half
+    let got[16*nwords+i] = level_bit gt half
     let i = i + 1
   end
   let nwords = nwords + 1
@@ -292,42 +292,7 @@ end
 let lane_out_min_ps = lane_min*1e12
 let lane_out_max_ps = lane_max*1e12
 
-* word changes around each rx_word_clk rising edge; a bit must move where the words differ
-let settle = 0
-let earliest = 1
-let m = 1
-while m < nwords
-  let tr = falls[m] - 500p
-  let tfrom = tr - 200p
-  let tto = tr + 900p
-  let i = 0
-  while i < 16
-    let moves = abs(got[16*m+i] - got[16*(m-1)+i])
-    let crossing = -1
-    meas tran crossing when v(w$&i)=half cross=last from=$&tfrom to=$&tto
-    if crossing > 0
-      if crossing - tr > settle
-        let settle = crossing - tr
-      end
-    else
-      if moves > 0.5
-        echo "error: w$&i did not change before word $&m"
-        quit 1
-      end
-    end
-    let crossing = -1
-    meas tran crossing when v(w$&i)=half cross=1 from=$&tfrom to=$&tto
-    if crossing > 0
-      if crossing - tr < earliest
-        let earliest = crossing - tr
-      end
-    end
-    let i = i + 1
-  end
-  let m = m + 1
-end
-let word_settle_ps = settle*1e12
-let word_hold_ps = earliest*1e12
+@WORD_WINDOW@
 
 * deserializer windows, closing after ck0 rises
 let close_min = 1
@@ -393,6 +358,8 @@ echo "capture_setup_ps = $&capture_setup_ps"
 echo "capture_hold_ps = $&capture_hold_ps"
 echo "word_settle_ps = $&word_settle_ps"
 echo "word_hold_ps = $&word_hold_ps"
+echo "word_fall_ps = $&word_fall_ps"
+echo "word_fall_latest_ps = $&word_fall_latest_ps"
 echo "word_clock_delay_ps = $&word_clock_delay_ps"
 echo "dfe_power_mw = $&dfe_power_mw"
 echo "des_power_mw = $&des_power_mw"
@@ -400,6 +367,68 @@ echo "des_power_mw = $&des_power_mw"
 
 .end
 """
+
+
+# word window, shared with its test
+WORD_WINDOW = """* word changes against each rx_word_clk rise; a bit must move where the words differ
+let settle = 0
+let earliest = 1
+let fall_earliest = 1
+let fall_latest = 0
+let changes = 0
+let m = 1
+while m < nwords
+  let tfrom = falls[m] - 750p
+  let tto = falls[m]
+  let tr = -1
+  meas tran tr when v(rx_word_clk)=half rise=1 from=$&tfrom to=$&tto
+  if tr < 0
+    echo "error: rx_word_clk does not rise before its fall at $&tto"
+    quit 1
+  end
+  if falls[m] - tr < fall_earliest
+    let fall_earliest = falls[m] - tr
+  end
+  if falls[m] - tr > fall_latest
+    let fall_latest = falls[m] - tr
+  end
+  let tfrom = tr - 200p
+  let tto = tr + 900p
+  let i = 0
+  while i < 16
+    let moves = abs(got[16*m+i] - got[16*(m-1)+i])
+    let crossing = -1
+    meas tran crossing when v(w$&i)=half cross=last from=$&tfrom to=$&tto
+    if crossing > 0
+      let changes = changes + 1
+      if crossing - tr > settle
+        let settle = crossing - tr
+      end
+    else
+      if moves > 0.5
+        echo "error: w$&i did not change before word $&m"
+        quit 1
+      end
+    end
+    let crossing = -1
+    meas tran crossing when v(w$&i)=half cross=1 from=$&tfrom to=$&tto
+    if crossing > 0
+      if crossing - tr < earliest
+        let earliest = crossing - tr
+      end
+    end
+    let i = i + 1
+  end
+  let m = m + 1
+end
+if changes < 1
+  echo "error: no word bit changed"
+  quit 1
+end
+let word_settle_ps = settle*1e12
+let word_hold_ps = earliest*1e12
+let word_fall_ps = fall_earliest*1e12
+let word_fall_latest_ps = fall_latest*1e12"""
 
 
 def classes(count, rng, run_chance=0.35, shortest_run=3, longest_run=5):
@@ -542,7 +571,8 @@ def bench_deck(seed=SEED):
 
     patterns = vector("expect", bits) + vector("mode", modes) + vector("care", care)
     fills = {"@SOURCES@": "\n".join(sources), "@STOP@": f"{stop * 1e12:g}p", "@NBITS@": str(total),
-             "@PATTERNS@": "\n".join(patterns), "@FALLS@": str(int((stop - T0) / WORD) - 1)}
+             "@PATTERNS@": "\n".join(patterns), "@FALLS@": str(int((stop - T0) / WORD) - 1),
+             "@WORD_WINDOW@": WORD_WINDOW}
     text = TEMPLATE
     for key, value in fills.items():
         text = text.replace(key, value)

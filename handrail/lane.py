@@ -4,6 +4,10 @@ from handrail import align, energy, eye, prbs, waves
 from handrail.deck import QUARTER, UI, WORD, Deck, simulate
 
 T0 = 200e-12
+
+# clk leads word_clk by a quarter word and dq_logic launches tx_word on the clk rise, which centres the change
+# in the serializer's capture window at ss and ff (tx_window_tb.sp)
+TX_LAUNCH_LEAD = WORD / 4
 MAX_LATENCY_BITS = 96
 SLICERS = [(k, side) for k in range(4) for side in "pn"]
 PHASES = ["ck0", "ck90", "ck180", "ck270"]
@@ -38,7 +42,7 @@ def add_tx(deck, corner, words):
 
     bits = np.array([prbs.unpack_words([w], 16) for w in words])
     for i in range(16):
-        deck.bits(f"d{i}", f"d{i}", vdd, bits[:, i], T0 - WORD / 2, WORD)
+        deck.bits(f"d{i}", f"d{i}", vdd, bits[:, i], T0 - TX_LAUNCH_LEAD, WORD)
 
     deck.supply("txcore", "vdd_tx", vdd)
     deck.supply("pkg", "vddq_board", corner.vddq)

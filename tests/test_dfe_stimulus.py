@@ -1,3 +1,7 @@
+import re
+import shutil
+import subprocess
+
 import numpy as np
 import pytest
 
@@ -67,3 +71,82 @@ def test_garbled_modes_raise():
         stimulus.expected([1, 0], [1, 1], [NORMAL, 3])
     with pytest.raises(ValueError, match="one length"):
         stimulus.expected([1, 0], [1, 1], [NORMAL])
+
+
+def test_no_let_line_holds_a_redirection():
+    # ngspice reads > and < in a let line as file redirection, so a comparison there must be gt or lt
+    lets = [line for line in stimulus.bench_deck().splitlines() if line.strip().startswith("let ")]
+    assert lets and not [line for line in lets if re.search(r"[<>]", line)]
+
+
+WINDOW_PATTERN = [1, 0, 0, 1, 1, 1, 0, 1, 0, 0, 0, 1, 0, 1, 1, 0]
+
+
+def ramp_points(changes, start_level, edge=10e-12):
+    points = [(0.0, start_level)]
+    level = start_level
+    for instant in changes:
+        points += [(instant - edge / 2, level), (instant + edge / 2, 1 - level)]
+        level = 1 - level
+    return " ".join(f"{t * 1e12:g}p {0.7 * v:g}" for t, v in points)
+
+
+def run_window(folder, rises, highs, firsts, stuck_bit=None, missing_word=None):
+    """Run the bench's word window code on ideal sources.
+
+    rx_word_clk rises at rises[m] and falls highs[m] later, and bit i of word m changes firsts[m] + i x 4 ps
+    after its rise; words alternate between a pattern and its complement. The clock leaves out the pulse of
+    missing_word, whose fall the code is still given. Returns ngspice's exit code and output.
+    """
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    falls = [rise + high for rise, high in zip(rises, highs)]
+    pulses = [m for m in range(len(rises)) if m != missing_word]
+    clock = sorted([rises[m] for m in pulses] + [falls[m] for m in pulses])
+    lines = ["word window test", f"Vclk rx_word_clk 0 PWL({ramp_points(clock, 0)})"]
+    for i, bit in enumerate(WINDOW_PATTERN):
+        changes = [] if i == stuck_bit else [rises[m] + firsts[m] + i * 4e-12 for m in range(1, len(rises))]
+        lines.append(f"Vw{i} w{i} 0 PWL({ramp_points(changes, bit)})")
+    lines += [f".tran 1p {falls[-1] + 300e-12:g}", ".control", "run", "let half = 0.35",
+              f"let nwords = {len(rises)}", f"let falls = vector({len(rises)})",
+              f"let got = vector({16 * len(rises)})"]
+    for m, fall in enumerate(falls):
+        lines.append(f"let falls[{m}] = {fall:g}")
+        for i, bit in enumerate(WINDOW_PATTERN):
+            lines.append(f"let got[{16 * m + i}] = {bit ^ (m % 2)}")
+    lines += stimulus.WORD_WINDOW.splitlines()
+    lines += [f'echo "{name} = $&{name}"' for name in ("word_settle_ps", "word_hold_ps", "word_fall_ps",
+                                                       "word_fall_latest_ps")]
+    lines += [".endc", ".end"]
+    (folder / "window.sp").write_text("\n".join(lines) + "\n")
+    done = subprocess.run(["ngspice", "-b", "window.sp"], cwd=folder, capture_output=True, text=True, timeout=120)
+    return done.returncode, done.stdout + done.stderr
+
+
+RISES = [300e-12 + m * 1e-9 for m in range(4)]
+
+
+@pytest.mark.parametrize("firsts, highs, settle, hold, fall, fall_latest", [
+    ([0, 30e-12, 35e-12, 30e-12], [450e-12, 450e-12, 455e-12, 450e-12], 95, 30, 450, 455),
+    ([0, 30e-12, 25e-12, 30e-12], [450e-12, 450e-12, 445e-12, 450e-12], 90, 25, 445, 450),
+])
+def test_word_window_against_each_rise(tmp_path, firsts, highs, settle, hold, fall, fall_latest):
+    code, output = run_window(tmp_path, RISES, highs, firsts)
+    assert code == 0, output[-2000:]
+    figures = {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", output, re.M)}
+    assert figures["word_settle_ps"] == pytest.approx(settle, abs=0.2)
+    assert figures["word_hold_ps"] == pytest.approx(hold, abs=0.2)
+    assert figures["word_fall_ps"] == pytest.approx(fall, abs=0.2)
+    assert figures["word_fall_latest_ps"] == pytest.approx(fall_latest, abs=0.2)
+
+
+def test_word_window_fails_without_a_rise(tmp_path):
+    code, output = run_window(tmp_path, RISES, [450e-12] * 4, [0, 30e-12, 30e-12, 30e-12], missing_word=2)
+    assert code != 0
+    assert "error: rx_word_clk does not rise" in output
+
+
+def test_word_window_fails_on_a_stuck_bit(tmp_path):
+    code, output = run_window(tmp_path, RISES, [450e-12] * 4, [0, 30e-12, 30e-12, 30e-12], stuck_bit=3)
+    assert code != 0
+    assert "error: w3 did not change before word 1" in output

@@ -33,7 +33,7 @@ clean clone of the commit of 2026-12-20 that closed the corners (`signoff run si
 ladder and mux figures from each bench named, at the corner given, by `signoff sim` on that commit's circuits, and
 the termination figure on the commit that added the first-cut blocks. Crossed corners (slow and cold, fast and hot
 at low supply, passives against transistors) are in `doc/crossed_corners.rst`. The logic
-figures come from `make logic` on the commit of 2026-12-20 that added the logic.
+figures come from `make logic` on the commit of 2026-12-21 that mended the interfaces.
 
 | Figure | Value | Source | Run |
 |---|---|---|---|
@@ -55,8 +55,8 @@ figures come from `make logic` on the commit of 2026-12-20 that added the logic.
 | Termination power, TX held at zeros | 6.10 mW | transistors | `term_zeros_tb.sp`, tt |
 | TX mux edge spread over the four lanes | 0.19 ps | transistors | `tx_mux4to1_tb.sp`, ss |
 | Channel loss at 8 GHz, Z0, delay | 6.00 dB, 40.2 ohm, 99.9 ps | SPICE channel | `tests/test_channel.py` |
-| Logic bench cases at WIDTH 16 and 8 | 20 of 22 pass; `line_dependent_offsets` misses at both widths | RTL on the lane model | `make logic` |
-| Training from reset, typical lane model | 19,200 UI at 16 bits, 15,808 UI at 8 bits | RTL on the lane model | `make logic` |
+| Logic bench cases at WIDTH 16 and 8 | 28 of 28 pass | RTL on the lane model | `make logic` |
+| Training from reset, typical lane model | 19,088 UI at 16 bits, 16,304 UI at 8 bits | RTL on the lane model | `make logic` |
 | Output bits unknown after reset, both widths | 0 of 230 | RTL in Icarus | `make logic` |
 
 The eye estimates assume 1 ps rms of random jitter, 0.5 mV rms of slicer input noise and the supply noise that the
@@ -143,7 +143,7 @@ nothing is kept between runs.
 | Eight drivers through the TX package | `supply.supply_block` | the TX die's ground against the board |
 | Clock path at duty codes -4 and +4, with `duty_det` | `lane.run_clock` | each phase's edge, the four phase spacings, the duty error a code; `duty_det`'s gain, averaging time constant and systematic input |
 | VREF ladder, 30-code step up and back | `ladder.ladder_block` | the settling time constant that paces the model's lines |
-| Eight slicers at five line voltages, 0.55 x VDDQ to VDDQ, `cal` and data mode | `slicers.extract` | raw offset, toggle code and trim gain on both sides at each line |
+| Eight slicers at five line voltages, ladder codes 16 to 112 (0.476 to 0.929 x VDDQ, the lines training uses), `cal` and data mode | `slicers.extract` | raw offset, toggle code and trim gain on both sides at each line |
 
 The channel network is renormalised to the driver's and the termination's resistances, and each path (victim,
 and the two coupled neighbours to the victim's far pad) is fitted by scikit-rf's `VectorFitting` with its delay
@@ -198,7 +198,7 @@ synchronously in each domain. Both clocks run at one word a cycle (1 GHz at 16 b
 | `tx_data` | in | WIDTH | `clk` | user word, sent after training when `CTRL.user` is set |
 | `tx_word` | out | WIDTH | `clk` | word to `tx_ser16to4`, bit 0 first on the wire |
 | `rx_word_clk` | in | 1 | | word clock from `rx_des4to16` |
-| `rx_word` | in | WIDTH | `rx_word_clk` | word from `rx_des4to16`; bit j from slicer pair j mod 4 |
+| `rx_word` | in | WIDTH | `rx_word_clk`, falling edge | word from `rx_des4to16`; bits 4j + m from slicer pair (m + 2) mod 4 (`PAIR_OF_BIT`) |
 | `rx_data` | out | WIDTH | `rx_word_clk` | received word after alignment |
 | `rx_valid` | out | 1 | `rx_word_clk` | `rx_data` is aligned |
 | `up` | in | 1 | none | `duty_det` decision, synchronized inside |
@@ -230,10 +230,10 @@ Registers are 16 bits wide, and unused bits read 0.
 | 0x07 | ROTATION | ro | 0 | bits 3:0 word rotation found |
 | 0x08 to 0x0F | TRIM0P to TRIM3N | rw | 0 | read: bits 5:0 the slicer's trim pins; write: override value |
 | 0x10 | DUTY | rw | 0 | read: bits 4:0 the duty pins; write: override value |
-| 0x11 | CODE_P | rw | 83 | read: bits 6:0 the pins; write: override value and the start of VREFP |
-| 0x12 | CODE_N | rw | 65 | read: bits 6:0 the pins; write: override value and the start of VREFN |
+| 0x11 | CODE_P | rw | 83 | read: bits 6:0 the pins; write: override value and the start of VREFP, held within 16 to 112 in training |
+| 0x12 | CODE_N | rw | 65 | read: bits 6:0 the pins; write: override value and the start of VREFN, held within 16 to 112 in training |
 | 0x13 | MODE | rw | 0 | read: bits 1:0 `dfe_force`, bit 2 `cal`, bit 3 `odt_en` pins; write: override values |
-| 0x14 to 0x17 | LEVEL11, LEVEL01, LEVEL10, LEVEL00 | ro | 0 | bits 6:0 ladder code of each level, named by the previous bit and the bit |
+| 0x14 to 0x17 | LEVEL11, LEVEL01, LEVEL10, LEVEL00 | ro | 0 | bits 6:0 ladder code of each level, named by the previous bit and the bit; LEVEL11 reads L01 + L10 - L00 |
 
 The start codes 83 and 65 set VREF to code 74 (0.525 V, the middle of the 350 mV swing below VDDQ) and h1 to
 about 30 mV.
@@ -250,9 +250,9 @@ keeps the step and the cause.
 | 2 | offset | `cal` on, lines at their start codes; each slicer steps its trim one code per majority of 16 decisions until the decision turns and keeps the code of the two with the more even split, groups p (`dfe_force` 11) and n (10) interleaved | 1024 | 2048 |
 | 3 | align | TX sends 0x00FF (0x0F at 8 bits); RX accepts the rotation that matches on four words in a row | 256 | 512 |
 | 4 | lock | TX sends PRBS; the checker loads its state and must predict 254 bits without error, with a nonzero state and the expected density of ones | 256 | 512 |
-| 5 | lms | sign-sign LMS with `dfe_force` and the checker's free-running prediction as the bit reference: VREFP finds L11 then L01, VREFN finds L00 then L10, the two lines interleaved; each first level is searched from 32 codes outside the start in 8-code steps, halving the step at each turn; updates paced by SETTLE | 2048 | 4096 |
+| 5 | lms | sign-sign LMS with `dfe_force` and the checker's free-running prediction as the bit reference: VREFP finds L01, VREFN finds L00 and then L10, the two lines interleaved; L01 is searched from 32 codes above the start of VREFP less twice the start h1, L00 from 32 codes below the start of VREFN, both in 8-code steps, and L10 from twice the start h1 above L00 in 4-code steps, each halving the step at each turn; every line stays within codes 16 to 112; updates paced by SETTLE | 2048 | 4096 |
 | 6 | offset2 | offset calibration again at the trained lines, from the present codes | 1024 | 2048 |
-| 7 | lms2 | 1-code LMS from the first-pass levels, each level the mean of its last updates; then code_p = (L10 + L11) / 2 and code_n = (L10 + 2 L01 - L11) / 2 | 1024 | 2048 |
+| 7 | lms2 | 1-code LMS from the first-pass levels, each level the mean of its last updates (four for L01 and L10, two for L00); then code_p = L10 + (L01 - L00) / 2 and code_n = (L01 + L00) / 2 | 1024 | 2048 |
 | 8 | check | PRBS check over CHECK_BITS bits with normal DFE decisions; any error fails | 1024 | 2048 |
 | 9 | done | `trained`; TX sends PRBS or `tx_data`, errors keep counting | | |
 
@@ -261,12 +261,24 @@ keeps the step and the cause.
 | 1 | time-out of the step in STATUS (also alignment or lock that never succeeded) |
 | 2 | a trim code reached +-31 and its decision had not turned |
 | 3 | the duty code held at +-15 |
-| 4 | a ladder code held at 0 or 127 |
-| 5 | opening L11 - L10 under 8 codes |
+| 4 | a line held at code 16 or 112, or a trained code beyond them |
+| 5 | opening L01 - L00 (equal to L11 - L10) under 8 codes |
 | 6 | PRBS errors in the check |
+
+No slicer is put on L11. On a POD line a 1 after a 1 lies within tens of millivolts of VDDQ, where a StrongARM's
+raw offset can outgrow its trim range, so L11 is derived as L01 + L10 - L00, and the trained thresholds are
+VREFP = (L11 + L10) / 2 and VREFN = (L01 + L00) / 2. The derivation is exact only on a linear line, and the lane
+prints its error on transistors (`l11_derivation_codes`). Every line that training uses stays within ladder codes
+16 to 112 (0.476 to 0.929 x VDDQ), the range over which the slicer-offset bench holds every slicer within its trim
+range. Override mode is not bounded.
 
 Levels are kept to 1/32 of a code, and each update reads the fraction of decisions off even as a part of a code.
 Near a level an update takes 32 samples of its pattern, which is every occurrence of it in a PRBS7 period.
+
+`rx_word` is captured on the falling edge of `rx_word_clk`, half a word away from the edge after which
+`rx_des4to16` changes it, and retimed on the next rise, so the rest of the receive domain runs on the rising edge
+as before. The per-pair counts of offset calibration read the falling-edge register directly, a half-cycle path,
+because one more word of latency in every calibration step cost about 1,000 UI of training at WIDTH 16.
 
 ### Verification
 
@@ -274,8 +286,11 @@ Near a level an update takes 32 samples of its pattern, which is every occurrenc
 lane model (`handrail/lanemodel.py`) in its loops, then the reset test, and draws the training trace. The model
 runs on a typical parameter set typed in from the first lane at tt, `ladder_settle_tb.sp` at ss and the design
 review's figures, with 2 mV rms of noise at the slicer input. The bench reads the code pins on every `clk` cycle
-of every case and fails a case on a negative zero or on a calibration step of more than one code. The table gives
-the cases of the run of 2026-12-20 (`make logic`, no transistor corner).
+of every case and fails a case on a negative zero, on a calibration step of more than one code, or on a line
+outside codes 16 to 112 outside override. The harness changes `rx_word` 30 ps after the rise of `rx_word_clk` and
+holds it unknown until 110 ps, as the deserializer's outputs settle. At zero delay a capture on the rising edge
+would still read the old word, so the bench does not show the capture edge; the layout flow times it. The table
+gives the cases of the run of 2026-12-21 (`make logic`, no transistor corner).
 
 | Case | Checks | WIDTH 16 | WIDTH 8 |
 |---|---|---|---|
@@ -289,21 +304,25 @@ the cases of the run of 2026-12-20 (`make logic`, no transistor corner).
 | `word_clock_phases` | six start phases of `rx_word_clk` against `clk`: trained and delivered | pass | pass |
 | `trim_out_of_range` | one slicer 150 mV off: failed in offset calibration at the end of the range | pass | pass |
 | `line_dependent_raw_offsets` | raw offsets that follow the line by 0.2 mV a mV: the second calibration moves the codes, every residual within one step | pass | pass |
-| `line_dependent_offsets` | h1 70 mV, raw offsets near 50 mV, trim gain following the line by 5 % per 10 mV: as above | miss (ladder clamp in step lms) | miss |
+| `line_dependent_offsets` | h1 70 mV, raw offsets near 50 mV, trim gain following the line by 5 % per 10 mV: as above | pass (0.80 of a step) | pass (0.80) |
+| `line_bounds` | main cursor 180 mV, L01 above code 112: failed with a ladder clamp in step lms | pass | pass |
+| `prbs31_user_data` | trained on PRBS31, sent words follow the PRBS31 recurrence, 4096 checked bits error-free; then `tx_data` on `tx_word` and delivered on `rx_data` | pass | pass |
+| `override` | every code pin carries its written override value, including lines outside 16 to 112, and reads back | pass | pass |
 
-The miss is a limit of the design, listed in `signoff/pending` and described in `doc/design_failures.rst`: with
-first-pass trims, a p slicer's net offset at L11 (0.68 V) is -19 to -34 mV, so its line would settle above the
-top of the ladder. Training from reset takes 19,200 UI at WIDTH 16 and 15,808 UI at WIDTH 8 on the typical
-model, against the architecture's budget of 17,800 UI and the stretch limit of 20,000 UI. The check and the offset
-calibration take 8,700 UI of it at WIDTH 16. `doc/training_trace.png` shows the codes of the normal case at
+`line_dependent_offsets` missed with a ladder clamp while VREFP measured L11, and trains since L11 is derived
+(`doc/design_failures.rst`, Logic). Its derived L11 is 14 codes below the case's true level, because its n
+slicers read L00 about 9 codes high some 20 codes below the line where they were trimmed. Training from reset takes
+19,088 UI at WIDTH 16 and 16,304 UI at WIDTH 8 on the typical model, against the architecture's budget of
+17,800 UI and the stretch limit of 20,000 UI. Trained cases other than `normal` take up to 23,632 UI at WIDTH 16
+(`line_dependent_offsets`), which no check judges. `doc/training_trace.png` shows the codes of the normal case at
 WIDTH 16.
 
 ![training trace](doc/training_trace.png)
 
 The reset test (`logic/tb/reset_test.py`) releases reset with both clocks running at unequal phases and every
 input driven, and reads every output bit for 64 cycles in each domain: 230 bits over both widths, none unknown.
-Yosys (`logic/synth.ys`, `read_slang`, `synth -top dq_logic`, WIDTH 16) maps the logic to 7,022 cells, 934 of
-them flip-flops, and the script fails on any inferred latch; none is inferred. Verilator `--lint-only -Wall` passes
+Yosys (`logic/synth.ys`, `read_slang`, `synth -top dq_logic`, WIDTH 16) maps the logic to 6,947 cells, 958 of
+them flip-flops (16 on the falling edge), and the script fails on any inferred latch; none is inferred. Verilator `--lint-only -Wall` passes
 at both widths, with one waiver beside its line (an unused acknowledge of the snapshot handshake). The word clock
 paths from `rx_word` through the barrel shift, checker and ones counts are not yet timed; the layout flow will time
 them.
@@ -313,6 +332,10 @@ them.
 Run the lane at the typical corner on a fresh clone (it installs the Python packages it needs):
 
     python3 -m pip install -r requirements.txt && make lane CORNER=tt
+
+Run it on another mismatch draw (the default draw, 1, is the one the sign-off run uses; the bench prints the draw):
+
+    make lane CORNER=tt SEED=2
 
 Run the model bench at a corner and draw the channel, eye and bathtub plots into `doc/`:
 
