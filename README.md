@@ -214,6 +214,29 @@ synchronously in each domain. Both clocks run at one word a cycle (1 GHz at 16 b
 The code outputs carry the pin encodings of the code table above, so the slice takes the raw output bits. Every
 output except `reg_rdata` comes from a flip-flop with a reset value.
 
+### Interface timing
+
+`clk` and `word_clk` come from one source, with `clk` a quarter word (250 ps at 16 bits) ahead of `word_clk`.
+`dq_logic` launches `tx_word` on the rising edge of `clk`, so the word changes 250 ps before the `word_clk` rise
+that loads it into `tx_ser16to4`, and the lane bench drives its words at that instant. `tx_ser16to4` loads bits 0
+to 7 from the `word_clk` rise and bits 8 to 15 about 300 to 420 ps after it, through transparent latches, so a word
+may arrive after the rise but must stay until the second load closes. `rx_des4to16` changes `rx_word` shortly
+after `rx_word_clk` rises, and `dq_logic` captures it on the falling edge. The windows are measured on transistors
+against the clock pin's 50 % point, and the margins leave out the logic's own clock-to-output delay and clock
+insertion, which the layout flow times.
+
+| Port | Clock | Edge in `dq_logic` | Window at ss | Window at ff | Margin | Run |
+|---|---|---|---|---|---|---|
+| `tx_word` | `word_clk` rise | `clk` rise, 250 ps ahead | valid from 152 ps after the rise until 407 ps after it | from 141 ps until 394 ps | setup 402 ps at ss and 391 ps at ff, hold 343 ps at ss and 356 ps at ff | `tx_window`, ss ff |
+| `rx_word` | `rx_word_clk` rise | `rx_word_clk` fall, 501.3 ps at ss and 500.7 to 501.0 ps at ff | changes from 46.3 ps, settled by 86.9 ps | changes from 25.5 ps, settled by 74.8 ps | setup 414.3 ps at ss, hold 524.5 ps at ff | `rx_dfe`, ss ff |
+
+`tx_window` (`benches/tx_window_tb.sp`, written by `python3 -m handrail.tx_window`) drives `tx_ser16to4` with its
+mux and predriver load from bench phases, and finds by bisection to 1 ps the latest and earliest change of the
+word, against the rise that loads it, at which every bit of three complementary words still leaves the mux in
+order. `rx_dfe` reads every `w` bit's first and last crossing around each measured `rx_word_clk` rise. Both ran
+by `signoff sim signoff/dq_slice.toml BENCH --corner ss` and `--corner ff` on the commit of 2026-12-21 that added
+`tx_window`. Neither bench runs in the sign-off run yet.
+
 ### Registers
 
 Registers are 16 bits wide, and unused bits read 0.
