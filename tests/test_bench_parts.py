@@ -304,10 +304,10 @@ def test_a_garbled_seed_fails(tmp_path, text):
 def test_make_lane_passes_its_seed_to_the_bench():
     assert shutil.which("make"), "make is not on the path"
     root = Path(__file__).resolve().parent.parent
-    environ = {name: value for name, value in os.environ.items() if name not in ("SEED", "CORNER", "MAKEFLAGS")}
+    environ = {name: value for name, value in os.environ.items() if name not in ("SEED", "CORNER", "MAKEFLAGS", "MAKELEVEL", "MFLAGS")}
 
     def dry_run(*settings):
-        return subprocess.run(["make", "-n", "lane", *settings], cwd=root, env=environ, capture_output=True,
+        return subprocess.run(["make", "-n", "--no-print-directory", "lane", *settings], cwd=root, env=environ, capture_output=True,
                               text=True, check=True, timeout=30).stdout.strip()
     assert dry_run() == f"{SEED_VARIABLE}=1 signoff sim signoff/dq_slice.toml lane --corner tt"
     assert dry_run("SEED=5", "CORNER=ss") == f"{SEED_VARIABLE}=5 signoff sim signoff/dq_slice.toml lane --corner ss"
