@@ -256,6 +256,13 @@ Latency search defeated by a swapped selector
    *Fix:* the in-band run carries PRBS7 with sparse runs of exactly three in-band samples, so the lag stays clear and
    the swapped selector shows as word errors (4 of 11 words at tt).
 
+Word bits compared as voltages in the DFE bench
+   *Symptom:* a run of ``rx_dfe_tb.sp`` left a file named ``half`` in its run folder.
+   *Cause:* ngspice reads ``>`` in a ``let`` line as output redirection, so ``let got[n] = level_bit > half`` kept
+   the voltage and wrote a file. The word checks passed only because a high bit reads above 0.5 V at every corner.
+   *Fix:* the generator writes ``gt``, and a pytest fails on ``<`` or ``>`` in any ``let`` line of the deck. Every
+   figure at tt other than the window figures is unchanged.
+
 References
 ----------
 
@@ -422,6 +429,25 @@ Training over the stretch limit
    *Fix:* the code pins and the request leave on the same edge, each first level is searched from 32 codes out in
    8-code steps that halve at each turn, and the duty loop takes 4 decisions per chop state. Training now takes
    19,200 UI at WIDTH 16 and 15,808 UI at WIDTH 8 (logic bench, ``make logic``, 2026-12-20).
+
+Decision counts from another pair's word bits
+   *Symptom:* none in any bench. Reading ``rx_des4to16`` beside ``decision_count`` showed that word bit 0 carries
+   slicer pair 2's decision while the RTL counted pair k from bits 4j + k, and the lane model did the same.
+   *Cause:* the deserializer retimes lane 2 on the falling edge first and places it in bit 0, and the RTL and the
+   model were written from the plan's first map. Because the model shared the logic's map, every bring-up on it
+   looked right; on the transistors each trim would have stepped on another pair's decisions.
+   *Fix:* one constant, ``PAIR_OF_BIT``, in ``decision_count`` and in the lane model, a pytest that traces the
+   netlists against both, and the ``pair_map`` bench on ``dq_rx``. With the old counting applied to a copy
+   (``tests/faults/pair_map_bits.patch``) offset calibration runs four trims to -31 and three to +31 and fails in
+   18 of 28 logic bench cases.
+
+Receive word captured on its changing edge
+   *Symptom:* none at zero delay. ``rx_des4to16`` changes ``rx_word`` 25.5 to 86.9 ps after ``rx_word_clk`` rises
+   (``rx_dfe_tb.sp`` at ff and ss), and ``dq_logic`` captured it on that rise, so any clock insertion over about
+   25 ps in the laid-out logic would take the next word.
+   *Fix:* the first rank captures on the falling edge and the word is retimed on the next rise. A plain retime of
+   every use cost one word in each offset-calibration step and took training from 19,088 to 20,064 UI, over the
+   stretch limit, so the per-pair counts read the falling-edge register over a half cycle.
 
 Slicer offset at L11 puts VREFP above the ladder
    *Symptom:* in the logic bench case ``line_dependent_offsets`` (h0 85 mV, h1 70 mV, raw offsets near 50 mV,

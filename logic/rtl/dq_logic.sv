@@ -249,7 +249,7 @@ module dq_logic #(
     synchronizer count_sync (.clk(rx_word_clk), .rst_n(rx_rst_n), .d(count_enable), .q(count_enable_rx));
     synchronizer prbs31_sync (.clk(rx_word_clk), .rst_n(rx_rst_n), .d(prbs31), .q(prbs31_rx));
 
-    // rx_des4to16 changes rx_word from about 30 ps to 110 ps after the rising edge, so the word is
+    // rx_des4to16 changes rx_word from about 25 ps to 90 ps after the rising edge, so the word is
     // taken on the falling edge and retimed on the next rising edge; the offset counts, four-bit sums
     // a pair, read the falling-edge word over the half cycle, so offset calibration waits no longer
     logic [WIDTH-1:0] word_fall;

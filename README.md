@@ -28,10 +28,10 @@ divider and selector on the fast path is differential pseudo-NMOS with PMOS trio
 Figures from transistors come from ngspice on the schematic netlists (nothing analog is drawn on ASAP7), with 0.15 fF
 of wire on each local net and a fixed-seed 15 mV threshold mismatch on every transistor of the lane. ngspice
 transient is noiseless, so a lane run shows the deterministic eye over the bits it simulated and proves no error
-rate. The lane, model, slicer-offset and divider figures below come from the whole sign-off run in `.ci/run` on a
-clean clone of the commit of 2026-12-20 that closed the corners (`signoff run signoff/dq_slice.toml`); the StrongARM,
-ladder and mux figures from each bench named, at the corner given, by `signoff sim` on that commit's circuits, and
-the termination figure on the commit that added the first-cut blocks. Crossed corners (slow and cold, fast and hot
+rate. The lane, model, slicer-offset, divider, pair-map, StrongARM and ladder figures below come from the whole
+sign-off run in `.ci/run` on a clean clone of the commit of 2026-12-21 that mended the interfaces
+(`signoff run signoff/dq_slice.toml`); the mux figure from `signoff sim` on the circuits of 2026-12-20, and the
+termination figure on the commit that added the first-cut blocks. Crossed corners (slow and cold, fast and hot
 at low supply, passives against transistors) are in `doc/crossed_corners.rst`. The logic
 figures come from `make logic` on the commit of 2026-12-21 that mended the interfaces.
 
@@ -40,20 +40,23 @@ figures come from `make logic` on the commit of 2026-12-21 that mended the inter
 | PRBS7 errors, 16 Gb/s, through pads and channel, 8 DQ switching | 0 of 256 bits compared at tt, ss and ff, in two segments of 128 | transistors | lane, tt ss ff |
 | In-band DFE run on the lane's own `rx_dfe` and `rx_des4to16`, counted in `prbs_errors` | 0 word errors in 11 words (18 in-band samples) at tt, ss and ff | transistors | lane, tt ss ff |
 | Latency, word in to word out | 1961 ps (32 bits, rotation 0) at tt | transistors | lane, tt |
-| Inner eye at the sampling instants, against the DFE-selected threshold | 167.9 mV at tt, 139.4 mV at ss, 173.1 mV at ff | transistors | lane, tt ss ff |
-| Same stimulus in the model, deterministic (`model_error_pct`) | 182.0 mV (8.4 %) at tt, 165.0 mV (18.4 %) at ss, 183.8 mV (6.2 %) at ff | model | lane, tt ss ff |
-| Worst slicer residual at the logic's raw trim bits | 1.38 mV at tt, 2.88 mV at ss, 2.12 mV at ff | transistors | lane, tt ss ff |
+| Inner eye at the sampling instants, against the DFE-selected threshold | 171.2 mV at tt, 142.6 mV at ss, 180.1 mV at ff | transistors | lane, tt ss ff |
+| Same stimulus in the model, deterministic (`model_error_pct`) | 185.3 mV (8.2 %) at tt, 168.2 mV (17.9 %) at ss, 190.8 mV (5.9 %) at ff | model | lane, tt ss ff |
+| Worst slicer residual at the logic's raw trim bits | 1.38 mV at tt, 2.62 mV at ss, 2.88 mV at ff | transistors | lane, tt ss ff |
+| L11 less L01 + L10 - L00, medians of `dq_far` at the sampling instants | -1.19 codes at tt, -2.84 at ss, -1.50 at ff | transistors | lane, tt ss ff |
 | Phase spacings at the logic's duty code, worst against 62.5 ps | 3.32 ps at tt, 4.44 ps at ss, 2.28 ps at ff | transistors | lane, tt ss ff |
 | Energy, victim branches and one eighth of WCK | 0.340 pJ/bit (5.44 mW) at tt | transistors | lane, tt |
-| Inner eye height at 1e-12 after the DFE, best phase (estimate) | 153.8 mV at tt, 126.7 mV at ss, 158.1 mV at ff | model | model, tt ss ff |
-| Inner eye width at 1e-12 after the DFE, best threshold (estimate) | 0.636 UI at tt, 0.585 UI at ss, 0.651 UI at ff | model | model, tt ss ff |
-| Training from reset, dq_logic on each corner's model | 18,400 UI at tt and ss, 18,752 at ff | RTL on the model | model, tt ss ff |
-| Slicer offset after trim, eight slicers of `dq_rx`, four seeds, at VREF and VREF +- 120 mV | 8.88 mV at tt, 8.62 mV at ss, 8.12 mV at ff | transistors | slicer_offset, tt ss ff |
+| Inner eye height at 1e-12 after the DFE, best phase (estimate) | 155.3 mV at tt, 128.8 mV at ss, 159.9 mV at ff | model | model, tt ss ff |
+| Inner eye width at 1e-12 after the DFE, best threshold (estimate) | 0.638 UI at tt, 0.590 UI at ss, 0.648 UI at ff | model | model, tt ss ff |
+| Training from reset, dq_logic on each corner's model | 18,352 UI at tt, 18,288 at ss, 19,344 at ff | RTL on the model | model, tt ss ff |
+| Slicer offset after trim, eight slicers of `dq_rx`, four seeds, at ladder codes 16, 74 (VREF) and 112, the bottom, middle and top of the lines training uses | 7.38 mV at tt, 7.38 mV at ss, 6.38 mV at ff | transistors | slicer_offset, tt ss ff |
+| Largest raw slicer offset at code 112, same seeds | 82.1 mV at tt, 73.4 mV at ss, 87.9 mV at ff (at most 15 of 31 trim codes) | transistors | slicer_offset, tt ss ff |
+| Receive word bits off the pair map, `dq_rx` in `cal` mode, `force` 11 and 10 | 0 of 32 | transistors | pair_map, tt |
 | Divider quadrature, 16 seeds, duty code found by the loop | 4.21 ps at ss (limit 2.5 ps, listed) | transistors | divider, ss |
-| StrongARM resolve, +-10 mV to full swing | 33.4 ps | transistors | `strongarm_tb.sp`, ss |
-| Ladder step (largest), monotonic, h1 range | 3.23 to 3.47 mV, 0 falling steps, 165.6 to 183.8 mV | transistors | `ladder_tb.sp`, tt ss ff |
-| Termination power, TX held at zeros | 6.10 mW | transistors | `term_zeros_tb.sp`, tt |
-| TX mux edge spread over the four lanes | 0.19 ps | transistors | `tx_mux4to1_tb.sp`, ss |
+| StrongARM resolve, +-10 mV to full swing | 33.4 ps | transistors | strongarm, ss |
+| Ladder step (largest), monotonic, h1 range | 3.23 to 3.47 mV, 0 falling steps, 165.6 to 183.8 mV (3.14 mV and 166.3 mV at ss, -40 C) | transistors | ladder, tt ss ff |
+| Termination power, TX held at zeros | 6.10 mW | transistors | `term_zeros_tb.sp`, tt, run by hand on the commit that added the first-cut blocks |
+| TX mux edge spread over the four lanes | 0.19 ps | transistors | `tx_mux4to1_tb.sp`, ss, run by hand on 2026-12-20 |
 | Channel loss at 8 GHz, Z0, delay | 6.00 dB, 40.2 ohm, 99.9 ps | SPICE channel | `tests/test_channel.py` |
 | Logic bench cases at WIDTH 16 and 8 | 28 of 28 pass | RTL on the lane model | `make logic` |
 | Training from reset, typical lane model | 19,088 UI at 16 bits, 16,304 UI at 8 bits | RTL on the lane model | `make logic` |
@@ -62,11 +65,24 @@ figures come from `make logic` on the commit of 2026-12-21 that mended the inter
 The eye estimates assume 1 ps rms of random jitter, 0.5 mV rms of slicer input noise and the supply noise that the
 model bench derives at each corner (1.93 mV rms at tt, 2.21 mV at ss, 1.86 mV at ff), and take each phase's offset
 and each slicer's residual at the logic's codes. The model stays within 20 % of the transistor lane at every corner;
-its optimism at ss (18.4 %) was 50.2 % until the predriver's pull-up gate driver was sized for isolated ones
-(`doc/design_failures.rst`, Transmitter). The divider row misses at ss, and the lane's phase spacings at the logic's
-duty code miss 2.5 ps at tt and ss, because `duty_det`'s own mismatch and systematic input move the duty loop's
-null; the layout flow, the faults and the datasheet are not built yet. Each is listed with its reason in
-`signoff/pending`.
+its optimism at ss (17.9 %) was 50.2 % until the predriver's pull-up gate driver was sized for isolated ones
+(`doc/design_failures.rst`, Transmitter). The derived L11 lies 1.2 to 2.8 codes above the measured one, so the
+VREFP trained on these levels would sit 0.6 to 1.4 codes (2 to 5 mV) above the middle of L11 and L10. The divider row misses at ss, and
+the lane's phase spacings at the logic's duty code miss 2.5 ps at tt and ss, because `duty_det`'s own mismatch and
+systematic input move the duty loop's null. The layout flow, two of the four faults, the model's detector latency
+and pulse tail, and the datasheet are not built yet. Each is listed with its reason in `signoff/pending`.
+
+The lane at tt on two more mismatch draws (`make lane CORNER=tt SEED=2` and `SEED=3`, on the commit of 2026-12-21
+that moved the word launch, each beside the other) trained on its own model and carried PRBS7 without error:
+
+| Draw | Training | PRBS7 errors | Inner eye, transistors and model | Worst residual | L11 derivation | Phase spacing error | Eye at 1e-12 (estimate) |
+|---|---|---|---|---|---|---|---|
+| 1 (sign-off run) | 18,352 UI | 0 of 256 | 171.2 and 185.3 mV (8.2 %) | 1.38 mV | -1.19 codes | 3.32 ps | 155.3 mV, 0.638 UI |
+| 2 | 17,072 UI | 0 of 256 | 172.7 and 184.7 mV (7.0 %) | 3.12 mV | -0.95 codes | 3.58 ps | 150.8 mV, 0.620 UI |
+| 3 | 17,568 UI | 0 of 256 | 174.8 and 189.9 mV (8.7 %) | 2.38 mV | +0.23 codes | 1.50 ps | 158.5 mV, 0.667 UI |
+
+On draws 2 and 3 the largest raw slicer offset at the top extraction line (code 112, 650 mV) was 44.9 and 41.1 mV,
+within the trim range.
 
 ![statistical eye at tt](doc/eye_tt.png)
 
@@ -98,19 +114,28 @@ fins a weight and side behind a three-device enable), the VREF ladder 450, the d
 segment deck of this lane at tt took 902 CPU s for 232 UI (3.89 CPU s a bit) and 47.5 MB, measured the same way
 the same evening at a load average of 2 to 15. That is 11 % less a bit, not half: the KLU solver saves about 23 % on the
 same deck and the same time points, but the time points rise from 45 to 56 a UI, with the 2 ps step that ff needs
-(`doc/design_failures.rst`, Lane bench) and `duty_det`'s 8 GHz gates as the likely causes, not separated. In the sign-off run below the lane's two segments of
-232 UI took 3.84 CPU s a bit at tt, 3.31 at ss and 4.05 at ff, and each corner's lane bench 38.7, 36.6 and
-39.7 minutes of wall time beside the other benches; with the three corners alone side by side
-(`signoff sim signoff/dq_slice.toml lane --corner tt,ss,ff -j 3`) they took 23.1, 20.6 and 24.2 minutes. Both
-misses are listed under `lane_cost`.
+(`doc/design_failures.rst`, Lane bench) and `duty_det`'s 8 GHz gates as the likely causes, not separated. In the sign-off run of 2026-12-21 the lane's two segments of
+232 UI took 5.22 CPU s a bit at tt, 4.53 at ss and 5.40 at ff, and each corner's lane bench 54.6, 51.8 and 55.3
+minutes of wall time beside the other benches, against 3.84, 3.31 and 4.05 CPU s a bit and 38.7, 36.6 and
+39.7 minutes in the run of 2026-12-20. The segments started 19 minutes into the sign-off run and shared the
+cores with the slicer-offset, divider, pair-map and logic benches for most of their length, and an ngspice
+process's CPU seconds rise when every core is busy; that was not separated further. With the three corners alone
+side by side (`signoff sim signoff/dq_slice.toml lane --corner tt,ss,ff -j 3`, 2026-12-20) the lane benches took
+23.1, 20.6 and 24.2 minutes. Both misses are listed under `lane_cost`.
 
-The model bench runs the same block runs before its bring-up, and the lane bench before its segments: about 13
-minutes of wall time a corner in the sign-off run, most of it in the slicer extraction at five lines.
+The model bench runs the same block runs before its bring-up, and the lane bench before its segments: 18 minutes
+of wall time a corner in the sign-off run of 2026-12-21, most of it in the slicer extraction at five lines
+(665 CPU s a corner and bench at tt).
 
-The whole CI run (`.ci/run` on a clean clone with `CI=true` and an empty HOME, 8 cores) took 2,532 s of wall time
-(42 minutes) on the commit of 2026-12-20 that closed the corners, ending `SIGNOFF OPEN` with every failed row
-listed in `signoff/pending`; `make test` took 136 s of it. The runs before took 2,868 s and 3,562 s on the commits
-that added the model.
+In that run the slicer-offset bench took 1,527 CPU s of ngspice at tt (12 trims and residual reads over four seeds
+and three lines), the divider bench 2,154 CPU s at ss and the pair-map bench 978 CPU s at tt.
+
+The whole CI run (`.ci/run` on a clean clone with `CI=true` and an empty HOME, 8 cores) took 3,594 s of wall time
+(60 minutes) on the commit of 2026-12-21 that mended the interfaces, ending `SIGNOFF OPEN` with 21 of 25 rows met,
+every failed row listed in `signoff/pending` and the logic fault caught; `make test` took 220 s of it and the
+sign-off run 3,318 s. That is over the 45 minutes aimed at, and is listed under `ci_wall_time`. The runs before took
+2,532 s on the commit of 2026-12-20 that closed the corners, and 2,868 s and 3,562 s on the commits that added
+the model.
 
 ## Codes
 
@@ -126,6 +151,12 @@ with exactly these bits.
 | Calibration | `cal` | 1 ties each slicer's input to its own reference line | |
 | Termination | `odt_en` | 1 switches on 40 ohm to VDDQ | |
 | Duty detector | `chop` in, `up` out | `chop` swaps the two averages at `duty_det`'s comparator; `up` is held from one fall of `rx_word_clk` to the next | at `chop` 0, `up` 1 asks for a higher duty code |
+
+`rx_des4to16` retimes lane 2 on the falling edge of `ck0` first and places it in word bit 0, so word bits 4j + m
+carry slicer pair (m + 2) mod 4: bit 0 pair 2, bit 1 pair 3, bit 2 pair 0 and bit 3 pair 1. The RTL's decision
+counts (`PAIR_OF_BIT` in `decision_count`) and the lane model (`handrail.lanemodel.PAIR_OF_BIT`) take this one
+map. `tests/test_pair_map.py` traces every `w` pin through `rx_dfe` and `dq_rx` to both slicers of its pair and
+holds both constants to the netlists, and the `pair_map` bench shows the map on transistors.
 
 ## Model
 
