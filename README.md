@@ -133,7 +133,9 @@ and three lines), the divider bench 2,154 CPU s at ss and the pair-map bench 978
 The whole CI run (`.ci/run` on a clean clone with `CI=true` and an empty HOME, 8 cores) took 3,594 s of wall time
 (60 minutes) on the commit of 2026-12-21 that mended the interfaces, ending `SIGNOFF OPEN` with 21 of 25 rows met,
 every failed row listed in `signoff/pending` and the logic fault caught; `make test` took 220 s of it and the
-sign-off run 3,318 s. That is over the 45 minutes aimed at, and is listed under `ci_wall_time`. The runs before took
+sign-off run 3,318 s. A second run on the commit that entered its figures here, with the same figures, took
+3,064 s (51 minutes): 196 s of tests and 2,820 s of sign-off, the lane benches 43.7 to 47.0 minutes at 4.04 to
+4.88 CPU s a bit. Both are over the 45 minutes aimed at, which is listed under `ci_wall_time`. The runs before took
 2,532 s on the commit of 2026-12-20 that closed the corners, and 2,868 s and 3,562 s on the commits that added
 the model.
 
