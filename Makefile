@@ -2,7 +2,7 @@ CORNER ?= tt
 SEED ?= 1
 CONFIG := signoff/dq_slice.toml
 
-.PHONY: lane blocks test signoff wireload eye logic rtl datasheet
+.PHONY: lane blocks test signoff wireload eye logic rtl flow datasheet
 
 lane:
 	HANDRAIL_SEED=$(SEED) signoff sim $(CONFIG) lane --corner $(CORNER)
@@ -41,6 +41,13 @@ logic:
 	python3 logic/tb/run.py
 	python3 logic/tb/reset_test.py
 	python3 logic/tb/plot_training.py $(LOGIC_OUT)/width16/training_trace.csv doc/training_trace.png
+
+FLOW_OUT := build/flow
+
+flow:
+	sh logic/flow/run.sh $(FLOW_OUT)
+	python3 -m handrail.flow_report $(FLOW_OUT)
+	$${PYTHON_EXE:-python3} logic/flow/draw_layout.py $(FLOW_OUT) doc/logic_layout.png
 
 datasheet:
 	@echo "make datasheet: the datasheet generator is not built yet (signoff/pending: datasheet)" >&2; exit 1

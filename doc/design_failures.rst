@@ -468,3 +468,18 @@ Slicer offset at L11 puts VREFP above the ladder
    read L00 about 9 codes high, some 20 codes below the line where they were trimmed with a trim gain that
    follows the line by 5 % per 10 mV. So the derived L11 lies 14 codes low and code_p about 8 codes (27 mV)
    below the middle of L11 and L10. The lane prints the derivation's error on transistors at every corner.
+
+Logic too deep for one cycle at the slow corner
+   *Symptom:* the first run of the stock OpenROAD flow on ``dq_logic`` missed setup by 1.25 ns at the slow
+   Liberty corner (the 1 GHz clocks, 5 % derate), and by 1.43 ns before placement: the level count's
+   acknowledge, the checker's error total, the LMS loop's codes and the combinational register read.
+   *Cause:* the RTL was written for function at zero delay. The level count took its samples through a serial
+   chain, two ones counts and a subtraction in one cycle, the checker added a per-word error count after its
+   prediction in the same cycle, the LMS loop formed L11, VREF and h1 in one cycle, and the flow maps every add
+   and ordered compare onto rippling full adders of about 70 ps a bit at the slow corner.
+   *Fix:* counts as thermometer codes from sorting networks, the samples chosen a word ahead, the checker's
+   prediction and each word's error count registered, the LMS loop's outcomes prepared while a measurement runs
+   and its sums split into bytes, the offset loop's step formed for all slicers in parallel, the sequencer's
+   wait compared against its step timer, and ``reg_rdata`` registered (one cycle of read latency). Every
+   result is unchanged; the check ends one word later, so training takes 19,104 UI at WIDTH 16 (was 19,088)
+   and 16,312 UI at WIDTH 8 (was 16,304). The logic grew from 987 to 1,601 um2 of cells after synthesis.

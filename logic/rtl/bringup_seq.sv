@@ -90,7 +90,7 @@ module bringup_seq #(
     phase_t      phase;
     logic [15:0] timer;
     logic [15:0] timeout;
-    logic [17:0] settle_left;
+    logic [17:0] settle_end;
     logic        timed_out;
 
     always_comb
@@ -121,7 +121,7 @@ module bringup_seq #(
             failed        <= 1'b0;
             train_cycles  <= '0;
             timer         <= '0;
-            settle_left   <= '0;
+            settle_end    <= '0;
             duty_start    <= 1'b0;
             offset_start  <= 1'b0;
             lms_start     <= 1'b0;
@@ -166,15 +166,17 @@ module bringup_seq #(
                         odt_on     <= 1'b1;
                     end
 
+                    // the step's timer restarts with the wait, so comparing it with settle_end replaces a
+                    // down-counter whose zero test did not fit in a clk cycle
                     SETTLE:
-                        if (settle_left != '0) begin
-                            settle_left <= settle_left - 18'd1;
-                        end else if (step == STEP_OFFSET2) begin
-                            phase        <= RUN;
-                            offset_start <= 1'b1;
-                        end else if (!busy_measure) begin
-                            phase         <= RUN;
-                            check_request <= 1'b1;
+                        if (18'(timer) >= settle_end) begin
+                            if (step == STEP_OFFSET2) begin
+                                phase        <= RUN;
+                                offset_start <= 1'b1;
+                            end else if (!busy_measure) begin
+                                phase         <= RUN;
+                                check_request <= 1'b1;
+                            end
                         end
 
                     RELEASE:
@@ -243,13 +245,13 @@ module bringup_seq #(
                                     timer       <= '0;
                                     second      <= 1'b1;
                                     phase       <= SETTLE;
-                                    settle_left <= {settle, 2'b00};
+                                    settle_end  <= {settle, 2'b00};
                                 end else if (lms_finished) begin
                                     // the check needs the lines well inside the eye, not within a fraction of a code
                                     step        <= STEP_CHECK;
                                     timer       <= '0;
                                     phase       <= SETTLE;
-                                    settle_left <= 18'({settle, 1'b0});
+                                    settle_end  <= 18'({settle, 1'b0});
                                 end
 
                             STEP_CHECK:

@@ -215,17 +215,22 @@ module dq_logic #(
     assign measure_request = offset_request || lms_request || check_request;
     assign check_bits_up   = 17'(check_bits) + 17'(WIDTH - 1);
 
+    // an offset count reads neither the pattern, the 32-sample flag nor the word count, so those load
+    // only with a level or check request and stay off the offset loop's request path
     always_ff @(posedge clk or negedge clk_rst_n)
         if (!clk_rst_n) begin
             command_mode    <= MODE_OFFSET;
             command_pattern <= '0;
             command_whole   <= 1'b0;
             command_words   <= '0;
-        end else if (measure_request) begin
-            command_mode    <= lms_request ? MODE_LEVEL : check_request ? MODE_CHECK : MODE_OFFSET;
-            command_pattern <= lms_pattern;
-            command_whole   <= lms_whole;
-            command_words   <= 16'(check_bits_up >> $clog2(WIDTH));
+        end else begin
+            if (measure_request)
+                command_mode <= lms_request ? MODE_LEVEL : check_request ? MODE_CHECK : MODE_OFFSET;
+            if (lms_request || check_request) begin
+                command_pattern <= lms_pattern;
+                command_whole   <= lms_whole;
+                command_words   <= 16'(check_bits_up >> $clog2(WIDTH));
+            end
         end
 
     logic measure_strobe;
@@ -250,8 +255,8 @@ module dq_logic #(
     synchronizer prbs31_sync (.clk(rx_word_clk), .rst_n(rx_rst_n), .d(prbs31), .q(prbs31_rx));
 
     // rx_des4to16 changes rx_word from about 25 ps to 90 ps after the rising edge, so the word is
-    // taken on the falling edge and retimed on the next rising edge; the offset counts, four-bit sums
-    // a pair, read the falling-edge word over the half cycle, so offset calibration waits no longer
+    // taken on the falling edge and retimed on the next rising edge. The offset counts take their pair
+    // counts on the same falling edge, so offset calibration waits no longer.
     logic [WIDTH-1:0] word_fall;
     logic [WIDTH-1:0] word_rise;
 
@@ -273,14 +278,14 @@ module dq_logic #(
 
     word_align #(.WIDTH(WIDTH)) aligner (
         .clk(rx_word_clk), .rst_n(rx_rst_n), .enable(align_enable_rx), .word(word_rise),
-        .aligned(aligned_rx), .rotation(rotation), .aligned_word(aligned_word),
+        .next_word(word_fall), .aligned(aligned_rx), .rotation(rotation), .aligned_word(aligned_word),
         .rx_data(rx_data), .rx_valid(rx_valid)
     );
 
     logic                  locked_rx;
-    logic [WIDTH-1:0]      predicted;
-    logic                  predicted_before;
-    logic [COUNT_BITS-1:0] word_errors;
+    logic [WIDTH-1:0]      predicted_ahead;
+    logic                  predicted_ahead_before;
+    logic [COUNT_BITS-1:0] last_errors;
     logic [15:0]           error_total;
     logic [15:0]           bit_total;
     logic                  check_word;
@@ -299,15 +304,15 @@ module dq_logic #(
     prbs_chk #(.WIDTH(WIDTH)) prbs_checker (
         .clk(rx_word_clk), .rst_n(rx_rst_n), .enable(lock_enable_rx && aligned_rx), .prbs31(prbs31_rx),
         .word(aligned_word), .count(check_word || free_delay == FREE_DELAY),
-        .locked(locked_rx), .predicted(predicted), .predicted_before(predicted_before),
-        .word_errors(word_errors), .error_total(error_total), .bit_total(bit_total)
+        .locked(locked_rx), .predicted_ahead(predicted_ahead), .predicted_ahead_before(predicted_ahead_before),
+        .last_errors(last_errors), .error_total(error_total), .bit_total(bit_total)
     );
 
     decision_count #(.WIDTH(WIDTH)) counter (
         .clk(rx_word_clk), .rst_n(rx_rst_n), .strobe(measure_strobe),
         .mode(command_mode), .pattern(command_pattern), .whole(command_whole), .words(command_words),
-        .raw_word(word_fall), .aligned_word(aligned_word), .predicted(predicted),
-        .predicted_before(predicted_before), .word_errors(word_errors),
+        .rx_word(rx_word), .aligned_word(aligned_word), .predicted_ahead(predicted_ahead),
+        .predicted_ahead_before(predicted_ahead_before), .last_errors(last_errors),
         .acknowledge(measure_acknowledge), .check_word(check_word),
         .pair_ones(pair_ones), .level_ones(level_ones), .check_errors(check_errors)
     );

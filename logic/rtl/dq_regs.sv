@@ -79,6 +79,7 @@ module dq_regs #(
     logic [3:0]  rotation_found;
     logic [2:0]  trim_index;
     logic [1:0]  level_index;
+    logic [15:0] read_data;
 
     // writes
     always_ff @(posedge clk or negedge rst_n)
@@ -161,31 +162,37 @@ module dq_regs #(
             odt_en    <= trained_odt;
         end
 
-    // reads
+    // reads, registered: reg_rdata carries from each clk rise the register addressed before it
     assign trim_index  = reg_addr[2:0];
     assign level_index = reg_addr[1:0];
 
     always_comb
         case (reg_addr)
-            CTRL:         reg_rdata = {12'd0, override, user, prbs31, 1'b0};
-            STATUS:       reg_rdata = {cause, step, 3'd0, aligned, locked, failed, trained, busy};
-            ERRORS:       reg_rdata = error_count;
-            BITS:         reg_rdata = bit_count;
-            CHECK_BITS:   reg_rdata = check_bits;
-            SETTLE:       reg_rdata = settle;
-            TRAIN_CYCLES: reg_rdata = train_cycles;
-            ROTATION:     reg_rdata = {12'd0, rotation_found};
-            DUTY:         reg_rdata = {11'd0, duty};
-            CODE_P:       reg_rdata = {9'd0, code_p};
-            CODE_N:       reg_rdata = {9'd0, code_n};
-            MODE:         reg_rdata = {12'd0, odt_en, cal, dfe_force};
+            CTRL:         read_data = {12'd0, override, user, prbs31, 1'b0};
+            STATUS:       read_data = {cause, step, 3'd0, aligned, locked, failed, trained, busy};
+            ERRORS:       read_data = error_count;
+            BITS:         read_data = bit_count;
+            CHECK_BITS:   read_data = check_bits;
+            SETTLE:       read_data = settle;
+            TRAIN_CYCLES: read_data = train_cycles;
+            ROTATION:     read_data = {12'd0, rotation_found};
+            DUTY:         read_data = {11'd0, duty};
+            CODE_P:       read_data = {9'd0, code_p};
+            CODE_N:       read_data = {9'd0, code_n};
+            MODE:         read_data = {12'd0, odt_en, cal, dfe_force};
             default:
                 if (reg_addr >= TRIM_FIRST && reg_addr <= TRIM_LAST)
-                    reg_rdata = {10'd0, trim[6*trim_index +: 6]};
+                    read_data = {10'd0, trim[6*trim_index +: 6]};
                 else if (reg_addr >= LEVEL_FIRST && reg_addr <= LEVEL_LAST)
-                    reg_rdata = {9'd0, levels[7*level_index +: 7]};
+                    read_data = {9'd0, levels[7*level_index +: 7]};
                 else
-                    reg_rdata = '0;
+                    read_data = '0;
         endcase
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n)
+            reg_rdata <= '0;
+        else
+            reg_rdata <= read_data;
 
 endmodule

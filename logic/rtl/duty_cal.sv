@@ -37,11 +37,14 @@ module duty_cal #(
     logic [1:0] reversals;
 
     // up ^ chop asks for a higher code in both chop states; a split within one decision of even
-    // means the error is inside the detector's own offset and noise, so the code is kept
+    // means the error is inside the detector's own offset and noise, so the code is kept; the limits
+    // on total are tested on the stored count, one lower where the new sample is 1, to keep the adder
+    // out of the decision
     assign sample   = up ^ chop;
     assign total    = ones + 5'(sample);
-    assign raise    = total > 5'(SAMPLES + 1);
-    assign balanced = total >= 5'(SAMPLES - 1) && total <= 5'(SAMPLES + 1);
+    assign raise    = sample ? ones >= 5'(SAMPLES + 1) : ones > 5'(SAMPLES + 1);
+    assign balanced = sample ? ones >= 5'(SAMPLES - 2) && ones <= 5'(SAMPLES)
+                             : ones >= 5'(SAMPLES - 1) && ones <= 5'(SAMPLES + 1);
     assign reversal = have_direction && raise != direction;
 
     always_ff @(posedge clk or negedge rst_n)

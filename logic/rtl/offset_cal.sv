@@ -51,20 +51,20 @@ module offset_cal (
         next_settled   = settled;
         next_spread    = spread;
         range_end      = 1'b0;
-        for (int k = 0; k < 4; k++) begin
-            int                s;
+        for (int s = 0; s < 8; s++) begin
             logic [4:0]        ones;
             logic              decision;
             logic              raise;
             logic [3:0]        distance;
             logic signed [5:0] code;
-            s        = 2 * k + int'(group);
-            ones     = pair_ones[5*k +: 5];
+            ones     = pair_ones[5*(s/2) +: 5];
             decision = ones > HALF;
             raise    = decided[s] ? direction[s] : decision;
             distance = 4'(decision ? ones - HALF : HALF - ones);
             code     = trims[6*s +: 6];
-            if (!settled[s]) begin
+            // each slicer has step logic of its own that its group enables, because shared logic
+            // steered by the group register does not fit in a clk cycle
+            if (group == 1'(s % 2) && !settled[s]) begin
                 next_decided[s]       = 1'b1;
                 next_direction[s]     = raise;
                 next_spread[4*s +: 4] = distance;

@@ -5,6 +5,7 @@ module word_align #(
     input  logic             rst_n,
     input  logic             enable,
     input  logic [WIDTH-1:0] word,
+    input  logic [WIDTH-1:0] next_word,
     output logic             aligned,
     output logic [3:0]       rotation,
     output logic [WIDTH-1:0] aligned_word,
@@ -23,8 +24,7 @@ module word_align #(
     logic [2:0]         run;
 
     // previous word in the low bits, so bit 0 of the window is the earliest
-    assign window       = {word, previous};
-    assign aligned_word = WIDTH'(window >> rotation);
+    assign window = {word, previous};
 
     // search every rotation
     always_comb begin
@@ -65,6 +65,15 @@ module word_align #(
                 end
             end
         end
+
+    // The aligned word leaves a register. The next window, whose newer half is the falling-edge
+    // capture, is shifted over the half cycle by the candidate, which equals the rotation from the edge
+    // that aligns on, so only words taken while unaligned see another rotation.
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n)
+            aligned_word <= '0;
+        else
+            aligned_word <= WIDTH'({next_word, word} >> candidate);
 
     // delivered words
     always_ff @(posedge clk or negedge rst_n)

@@ -17,6 +17,10 @@ TRAIN_CYCLES = 0x06
 LEVELS = dict(zip(LEVEL_NAMES, (0x14, 0x15, 0x16, 0x17)))
 BRING_UP_LIMIT = 40000
 
+# reg_rdata is registered and carries, from each clk rise, the register addressed before that rise, so
+# the STATUS monitor sees each step one cycle after it starts
+READ_LATENCY = 1
+
 # rx_des4to16 starts changing rx_word 30 ps after rx_word_clk rises and its last bits settle by 110 ps at
 # ss; the word is driven unknown in between, so a capture inside that window takes unknown bits
 WORD_CHANGE_PS = 30
@@ -139,7 +143,7 @@ class Lane:
             status = unsigned(self.dut.reg_rdata)
             step = (status >> 8) & 0xF
             if step != self.step:
-                self.step_started[step] = self.cycle
+                self.step_started[step] = self.cycle - READ_LATENCY
                 self.step = step
         trims = [signed(value, 6) for value in codes.trim]
         duty = signed(codes.duty, 5)
@@ -179,8 +183,8 @@ class Lane:
         await FallingEdge(dut.clk)
         dut.reg_addr.value = address
         await RisingEdge(dut.clk)
-        value = unsigned(dut.reg_rdata)
         await FallingEdge(dut.clk)
+        value = unsigned(dut.reg_rdata)
         dut.reg_addr.value = STATUS
         await RisingEdge(dut.clk)
         self.watch_status = True
