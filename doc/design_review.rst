@@ -50,6 +50,8 @@ its part is not built.
      - Sequencer and time-outs on the reference clock, checker and alignment on the RX word clock, handshake crossing.
      - Logic bench cases ``stopped_word_clock`` (the offset step fails on its time-out at the expected ``clk``
        count) and ``word_clock_phases`` (six start phases of ``rx_word_clk`` against ``clk``), at WIDTH 16 and 8.
+       The layout flow's SDC puts ``clk`` (with ``word_clk``) and ``rx_word_clk`` in asynchronous groups and times
+       each domain at the slow and fast corners: rows ``flow_setup_slack`` and ``flow_hold_slack``.
    * - R5
      - Shared supplies put other slices' current into the energy figure, and WCK's share was missing.
      - high
@@ -227,7 +229,10 @@ its part is not built.
      - ``rx_dfe_tb.sp`` (deserializer output window against the measured ``rx_word_clk`` rise) and
        ``tx_window_tb.sp`` (the serializer's capture window, by bisection of the word's change) at ss and ff,
        given in the README's interface timing table. The lane reads the received words at the falling edge. The
-       layout flow's setup and hold slack with these windows waits (``flow``).
+       layout flow's SDC takes both windows as output and input delays, and rows ``flow_setup_slack`` and
+       ``flow_hold_slack`` hold the routed logic to them at the slow and fast corners. The layout fault
+       ``tx_word_setup_sign`` (the serializer's latest change entered with the wrong sign) fails
+       ``flow_setup_slack``.
    * - R23
      - On a POD line L11 lies within tens of mV of VDDQ, the ladder's top, so a p slicer with a positive net
        offset there needs VREFP above code 127 and bring-up fails with a ladder clamp on a good eye.

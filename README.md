@@ -33,7 +33,8 @@ sign-off run in `.ci/run` on a clean clone of the commit of 2026-12-21 that mend
 (`signoff run signoff/dq_slice.toml`); the mux figure from `signoff sim` on the circuits of 2026-12-20, and the
 termination figure on the commit that added the first-cut blocks. Crossed corners (slow and cold, fast and hot
 at low supply, passives against transistors) are in `doc/crossed_corners.rst`. The logic
-figures come from `make logic` on the commit of 2026-12-21 that mended the interfaces.
+figures come from `make logic`, and the layout figures from `make flow`, on the commit of 2026-12-21 that added
+the layout flow.
 
 | Figure | Value | Source | Run |
 |---|---|---|---|
@@ -59,7 +60,7 @@ figures come from `make logic` on the commit of 2026-12-21 that mended the inter
 | TX mux edge spread over the four lanes | 0.19 ps | transistors | `tx_mux4to1_tb.sp`, ss, run by hand on 2026-12-20 |
 | Channel loss at 8 GHz, Z0, delay | 6.00 dB, 40.2 ohm, 99.9 ps | SPICE channel | `tests/test_channel.py` |
 | Logic bench cases at WIDTH 16 and 8 | 28 of 28 pass | RTL on the lane model | `make logic` |
-| Training from reset, typical lane model | 19,088 UI at 16 bits, 16,304 UI at 8 bits | RTL on the lane model | `make logic` |
+| Training from reset, typical lane model | 19,104 UI at 16 bits, 16,312 UI at 8 bits | RTL on the lane model | `make logic` |
 | Output bits unknown after reset, both widths | 0 of 230 | RTL in Icarus | `make logic` |
 
 The eye estimates assume 1 ps rms of random jitter, 0.5 mV rms of slicer input noise and the supply noise that the
@@ -69,8 +70,8 @@ its optimism at ss (17.9 %) was 50.2 % until the predriver's pull-up gate driver
 (`doc/design_failures.rst`, Transmitter). The derived L11 lies 1.2 to 2.8 codes above the measured one, so the
 VREFP trained on these levels would sit 0.6 to 1.4 codes (2 to 5 mV) above the middle of L11 and L10. The divider row misses at ss, and
 the lane's phase spacings at the logic's duty code miss 2.5 ps at tt and ss, because `duty_det`'s own mismatch and
-systematic input move the duty loop's null. The layout flow, two of the four faults, the model's detector latency
-and pulse tail, and the datasheet are not built yet. Each is listed with its reason in `signoff/pending`.
+systematic input move the duty loop's null. The two circuit faults, the model's detector latency and pulse tail,
+and the datasheet are not built yet. Each is listed with its reason in `signoff/pending`.
 
 The lane at tt on two more mismatch draws (`make lane CORNER=tt SEED=2` and `SEED=3`, on the commit of 2026-12-21
 that moved the word launch, each beside the other) trained on its own model and carried PRBS7 without error:
@@ -227,7 +228,7 @@ synchronously in each domain. Both clocks run at one word a cycle (1 GHz at 16 b
 | `reg_write` | in | 1 | `clk` | register write strobe |
 | `reg_addr` | in | 5 | `clk` | register address |
 | `reg_wdata` | in | 16 | `clk` | register write data |
-| `reg_rdata` | out | 16 | `clk` | read data of `reg_addr` |
+| `reg_rdata` | out | 16 | `clk` | data of the register `reg_addr` named at the last rise of `clk` |
 | `tx_data` | in | WIDTH | `clk` | user word, sent after training when `CTRL.user` is set |
 | `tx_word` | out | WIDTH | `clk` | word to `tx_ser16to4`, bit 0 first on the wire |
 | `rx_word_clk` | in | 1 | | word clock from `rx_des4to16` |
@@ -245,7 +246,7 @@ synchronously in each domain. Both clocks run at one word a cycle (1 GHz at 16 b
 | `trained`, `failed` | out | 1 each | `clk` | bring-up ended well or with a failure |
 
 The code outputs carry the pin encodings of the code table above, so the slice takes the raw output bits. Every
-output except `reg_rdata` comes from a flip-flop with a reset value.
+output comes from a flip-flop with a reset value.
 
 ### Interface timing
 
@@ -272,7 +273,9 @@ by `signoff sim signoff/dq_slice.toml BENCH --corner ss` and `--corner ff` on th
 
 ### Registers
 
-Registers are 16 bits wide, and unused bits read 0.
+Registers are 16 bits wide, and unused bits read 0. A read takes one cycle: `reg_addr` is sampled on a rising
+edge of `clk` with `reg_write` low, and from that edge until the next `reg_rdata` carries the register's value as
+it was just before the edge. `reg_rdata` reads 0 during reset.
 
 | Address | Name | Access | Reset | Fields |
 |---|---|---|---|---|
@@ -368,7 +371,7 @@ gives the cases of the run of 2026-12-21 (`make logic`, no transistor corner).
 `line_dependent_offsets` missed with a ladder clamp while VREFP measured L11, and trains since L11 is derived
 (`doc/design_failures.rst`, Logic). Its derived L11 is 14 codes below the case's true level, because its n
 slicers read L00 about 9 codes high some 20 codes below the line where they were trimmed. Training from reset takes
-19,088 UI at WIDTH 16 and 16,304 UI at WIDTH 8 on the typical model, against the architecture's budget of
+19,104 UI at WIDTH 16 and 16,312 UI at WIDTH 8 on the typical model, against the architecture's budget of
 17,800 UI and the stretch limit of 20,000 UI. Trained cases other than `normal` take up to 23,632 UI at WIDTH 16
 (`line_dependent_offsets`), which no check judges. `doc/training_trace.png` shows the codes of the normal case at
 WIDTH 16.
@@ -377,11 +380,10 @@ WIDTH 16.
 
 The reset test (`logic/tb/reset_test.py`) releases reset with both clocks running at unequal phases and every
 input driven, and reads every output bit for 64 cycles in each domain: 230 bits over both widths, none unknown.
-Yosys (`logic/synth.ys`, `read_slang`, `synth -top dq_logic`, WIDTH 16) maps the logic to 6,947 cells, 958 of
-them flip-flops (16 on the falling edge), and the script fails on any inferred latch; none is inferred. Verilator `--lint-only -Wall` passes
-at both widths, with one waiver beside its line (an unused acknowledge of the snapshot handshake). The word clock
-paths from `rx_word` through the barrel shift, checker and ones counts are not yet timed; the layout flow will time
-them.
+Yosys (`logic/synth.ys`, `read_slang`, `synth -top dq_logic`, WIDTH 16) maps the logic to 12,063 cells, 1,840
+of them flip-flops (120 on the falling edge), and the script fails on any inferred latch; none is inferred. Verilator `--lint-only -Wall` passes
+at both widths, with one waiver beside its line (an unused acknowledge of the snapshot handshake). The layout flow
+below times every path of both clocks.
 
 ## Set-up
 
@@ -402,6 +404,10 @@ Run the logic's cocotb bench and reset test, and lint and synthesize the RTL:
     make logic
     make rtl
 
+Run the logic through the kit's stock OpenROAD flow, print its figures and draw `doc/logic_layout.png`:
+
+    make flow
+
 Run the tests:
 
     make test
@@ -410,7 +416,8 @@ Run the tests:
 
 The slice needs ngspice 45 with the BSIM-CMG OSDI model of the ASAP7 kit (`$PDK_ROOT/asap7`), Python 3.11 with
 numpy, scipy 1.17, scikit-rf 2.3 (its vector fit changed between releases), pytest, cocotb 2.1 and matplotlib,
-Icarus Verilog 13, Verilator, Yosys with `read_slang`, GNU make, and the sign-off command `signoff`, which runs
-every bench at every corner and judges each figure against the specification.
+Icarus Verilog 13, Verilator, Yosys with `read_slang`, the OpenROAD flow scripts with OpenROAD and the ASAP7
+platform (`$FLOW_HOME`), KLayout's Python module (`$PYTHON_EXE`) for the layout picture, GNU make, and the sign-off
+command `signoff`, which runs every bench at every corner and judges each figure against the specification.
 Only a final line of `SIGNOFF PASS` is signed off. Until then the run ends `SIGNOFF OPEN`, and the rows still open
 are listed, each with its reason, in `signoff/pending`.
