@@ -62,6 +62,7 @@ the layout flow.
 | Logic bench cases at WIDTH 16 and 8 | 28 of 28 pass | RTL on the lane model | `make logic` |
 | Training from reset, typical lane model | 19,104 UI at 16 bits, 16,312 UI at 8 bits | RTL on the lane model | `make logic` |
 | Output bits unknown after reset, both widths | 0 of 230 | RTL in Icarus | `make logic` |
+| Layout of `dq_logic`: router violations, worst setup and hold slack of the slow and fast corners | 0, 37.3 ps, 15.3 ps | stock OpenROAD flow | `make flow` |
 
 The eye estimates assume 1 ps rms of random jitter, 0.5 mV rms of slicer input noise and the supply noise that the
 model bench derives at each corner (1.93 mV rms at tt, 2.21 mV at ss, 1.86 mV at ff), and take each phase's offset
@@ -130,6 +131,15 @@ of wall time a corner in the sign-off run of 2026-12-21, most of it in the slice
 
 In that run the slicer-offset bench took 1,527 CPU s of ngspice at tt (12 trims and residual reads over four seeds
 and three lines), the divider bench 2,154 CPU s at ss and the pair-map bench 978 CPU s at tt.
+
+The layout flow costs more than any bench but the lane. On the final RTL (`logic/flow/run.sh` with six threads,
+beside other runs, 2026-12-21) it took 2,144 s of wall time and 7,463 CPU s, 5,170 of them in the detailed router,
+whose first iteration leaves about 3,300 violations to repair at 56 % utilisation. At 35 % the first iteration
+left 3,215 and took 24.6 CPU minutes against 31.6, too little to change the configuration for. `signoff run`
+reruns the flow for the layout fault after every row has run, so the fault adds the flow's whole length to CI.
+The ladder bench's 128 codes as operating points instead of one transient cost 264 CPU s at tt against 184 s
+(both decks run by hand at tt, 2026-12-21), because each cold operating point of the ladder needs about 500 Newton
+iterations of gmin stepping, so the transient stays. `make test` now runs beside the sign-off run in `.ci/run`.
 
 The whole CI run (`.ci/run` on a clean clone with `CI=true` and an empty HOME, 8 cores) took 3,594 s of wall time
 (60 minutes) on the commit of 2026-12-21 that mended the interfaces, ending `SIGNOFF OPEN` with 21 of 25 rows met,
@@ -349,14 +359,15 @@ of every case and fails a case on a negative zero, on a calibration step of more
 outside codes 16 to 112 outside override. The harness changes `rx_word` 30 ps after the rise of `rx_word_clk` and
 holds it unknown until 110 ps, as the deserializer's outputs settle. At zero delay a capture on the rising edge
 would still read the old word, so the bench does not show the capture edge; the layout flow times it. The table
-gives the cases of the run of 2026-12-21 (`make logic`, no transistor corner).
+gives the cases of the run on the commit of 2026-12-21 that added the layout flow (`make logic`, no transistor
+corner).
 
 | Case | Checks | WIDTH 16 | WIDTH 8 |
 |---|---|---|---|
 | `normal` | trained, every code within one step of the model's optimum, 64 delivered words equal to sent words, 4096 checked bits error-free | pass | pass |
 | `closed_eye` | main cursor 4 mV in 30 mV of noise: failed, with its cause | pass (align time-out) | pass (align time-out) |
 | `rare_isi` | main cursor 60 mV, medians 30 codes apart, inner eye closed by residual ISI and crosstalk on rare patterns: failed; at 0.9 of that ISI, failed in the check with PRBS errors | pass | pass |
-| `post_cursors` | h1 30 mV with h2 to h4 of 12, 6 and 4 mV: trained h1 within one code of 30 mV | pass (9.0 against 9.07 codes) | pass (9.5) |
+| `post_cursors` | h1 30 mV with h2 to h4 of 12, 6 and 4 mV: trained h1 within one code of 30 mV | pass (9.0 against 9.07 codes) | pass (8.5) |
 | `stuck_patterns` | all zeros, all ones, inverted data: failed | pass | pass |
 | `rotations` | every rotation: trained, delivered words equal to sent words | pass (16) | pass (8) |
 | `stopped_word_clock` | `rx_word_clk` stopped in offset calibration: time-out at exactly 1024 (2048) cycles | pass | pass |
@@ -372,7 +383,7 @@ gives the cases of the run of 2026-12-21 (`make logic`, no transistor corner).
 (`doc/design_failures.rst`, Logic). Its derived L11 is 14 codes below the case's true level, because its n
 slicers read L00 about 9 codes high some 20 codes below the line where they were trimmed. Training from reset takes
 19,104 UI at WIDTH 16 and 16,312 UI at WIDTH 8 on the typical model, against the architecture's budget of
-17,800 UI and the stretch limit of 20,000 UI. Trained cases other than `normal` take up to 23,632 UI at WIDTH 16
+17,800 UI and the stretch limit of 20,000 UI. Trained cases other than `normal` take up to 23,648 UI at WIDTH 16
 (`line_dependent_offsets`), which no check judges. `doc/training_trace.png` shows the codes of the normal case at
 WIDTH 16.
 
@@ -384,6 +395,53 @@ Yosys (`logic/synth.ys`, `read_slang`, `synth -top dq_logic`, WIDTH 16) maps the
 of them flip-flops (120 on the falling edge), and the script fails on any inferred latch; none is inferred. Verilator `--lint-only -Wall` passes
 at both widths, with one waiver beside its line (an unused acknowledge of the snapshot handshake). The layout flow
 below times every path of both clocks.
+
+### Layout
+
+`make flow` runs `logic/flow/run.sh`, which calls the kit's stock OpenROAD flow (`$FLOW_HOME`, platform asap7) on
+`dq_logic` at WIDTH 16 with `logic/flow/config.mk` and `logic/flow/dq_logic.sdc`. Then `handrail.flow_report`
+reads the flow's own reports and `logic/flow/draw_layout.py` draws the routed block with KLayout. Synthesis maps
+against the slow Liberty (`CORNER = WC`). Placement, clock tree, repair and the final timing run at the slow and
+fast Liberty corners together (`CORNERS = slow fast`, with the kit's WC and BC NLDM lists), the final timing on
+the parasitics that OpenRCX extracts from the routed block. Repair aims 20 ps past the SDC's hold margin. The
+sign-off run's `flow` bench runs the same script in its own folder and prints the three figures that its rows
+judge. The flow's own `make lvs` is not used, and no GDS is kept.
+
+| Constraint | Value | Reason |
+|---|---|---|
+| `clk`, `rx_word_clk` | 1,000 ps, asynchronous groups | one word a cycle; results cross by handshake and synchronizers |
+| `word_clk` | virtual clock in `clk`'s group, rising 250 ps after `clk` | the clock that loads `tx_ser16to4` |
+| derate | 5 %, early and late, on cells and nets | |
+| uncertainty | 20 ps for setup and 20 ps for hold on every clock | jitter, and the hold margin |
+| `tx_word` | output delay of -141 ps (max) and -407 ps (min) against `word_clk` | the serializer's window, the tighter of ss and ff |
+| `rx_word` | input delay of 86.9 ps (max) and 25.5 ps (min) against `rx_word_clk` | the deserializer's latest settling at ss and earliest change at ff |
+| register bus, `tx_data`, `trained`, `failed` | 300 ps outside, on `clk` | |
+| `rx_data`, `rx_valid` | 300 ps outside, on `rx_word_clk` | |
+| `rst_n`, `up` | false paths | released through `reset_sync`, read through a two-register synchronizer |
+| `trim`, `duty`, `code_p`, `code_n`, `dfe_force`, `cal`, `odt_en`, `chop` | false paths | they change only between measurements, and every loop waits for its block to settle |
+
+| Figure | Value |
+|---|---|
+| Cell area, utilisation | 1,767 um2 of cells, 56 % of the core |
+| Violations left by the detailed router | 0 |
+
+The figures come from `make flow` on a fresh clone of the commit of 2026-12-21 that added the layout flow (3,211 s
+of wall time, beside other runs at low priority).
+
+| Clock | Setup slack, slow | Setup slack, fast | Hold slack, slow | Hold slack, fast |
+|---|---|---|---|---|
+| `clk` | 81.9 ps | 480.8 ps | 63.3 ps | 15.3 ps |
+| `word_clk` | 37.3 ps | 209.9 ps | 591.8 ps | 457.1 ps |
+| `rx_word_clk` | 70.2 ps | 292.7 ps | 64.4 ps | 18.1 ps |
+
+The tightest setup path is the launch of `tx_word`. At the slow corner the `clk` tree takes about 180 ps to the
+registers and the register and its output buffer about 150 ps more, against the serializer's latest change 141 ps
+after the `word_clk` rise, 250 ps after `clk`. The tightest hold paths are the synchronizers' second stages at the
+fast corner. The layout fault `tests/faults/tx_word_setup_sign.patch` enters the serializer's latest change with
+the wrong sign, as a settling time before the rise, and the sign-off run applies it to a copy and reruns the flow:
+row `flow_setup_slack` then fails.
+
+![routed dq_logic](doc/logic_layout.png)
 
 ## Set-up
 
