@@ -436,10 +436,12 @@ of wall time, beside other runs at low priority).
 
 The tightest setup path is the launch of `tx_word`. At the slow corner the `clk` tree takes about 180 ps to the
 registers and the register and its output buffer about 150 ps more, against the serializer's latest change 141 ps
-after the `word_clk` rise, 250 ps after `clk`. The tightest hold paths are the synchronizers' second stages at the
-fast corner. The layout fault `tests/faults/tx_word_setup_sign.patch` enters the serializer's latest change with
-the wrong sign, as a settling time before the rise, and the sign-off run applies it to a copy and reruns the flow:
-row `flow_setup_slack` then fails.
+after the `word_clk` rise, 250 ps after `clk`. The tightest hold paths are register-to-register paths at the fast
+corner (15.3 ps in the LMS loop's step, 18.1 ps on a snapshot register of `rx_word_clk`). The layout fault
+`tests/faults/tx_word_setup_sign.patch` enters the serializer's latest change with the wrong sign, as a settling
+time before the rise, so the word would have to reach its port about 90 ps after the launch instead of the 334 ps
+it takes. The sign-off run applies it to a copy, reruns the flow and expects row `flow_setup_slack` to fail; that
+fault run had not yet finished when these figures were entered.
 
 ![routed dq_logic](doc/logic_layout.png)
 
