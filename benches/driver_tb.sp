@@ -57,9 +57,19 @@ let rise_sum = 0
 let fall_sum = 0
 let k = 1
 while k <= 20
+  let edge = -1
   meas tran edge trig v(txpad) val=$&v20 rise=$&k targ v(txpad) val=$&v80 rise=$&k
+  if edge < 0
+    echo "error: tx pad rise $&k not timed"
+    quit 1
+  end
   let rise_sum = rise_sum + edge
+  let edge = -1
   meas tran edge trig v(txpad) val=$&v80 fall=$&k targ v(txpad) val=$&v20 fall=$&k
+  if edge < 0
+    echo "error: tx pad fall $&k not timed"
+    quit 1
+  end
   let fall_sum = fall_sum + edge
   let k = k + 1
 end
@@ -69,20 +79,45 @@ let tx_fall_ps = fall_sum / 20 * 1e12
 * rx pad edges on the first long runs
 let v20 = rx_low + 0.2 * (high - rx_low)
 let v80 = rx_low + 0.8 * (high - rx_low)
+let edge = -1
 meas tran edge trig v(rxpad) val=$&v20 rise=1 targ v(rxpad) val=$&v80 rise=1
+if edge < 0
+  echo "error: rx pad rise not timed"
+  quit 1
+end
 let rx_rise_ps = edge * 1e12
+let edge = -1
 meas tran edge trig v(rxpad) val=$&v80 fall=1 targ v(rxpad) val=$&v20 fall=1
+if edge < 0
+  echo "error: rx pad fall not timed"
+  quit 1
+end
 let rx_fall_ps = edge * 1e12
 
 * delays from the source, first edges of the preamble
 let half = vcore / 2
 let tx_mid = (tx_low + high) / 2
 let rx_mid = (rx_low + high) / 2
+let delay = -1
 meas tran delay trig v(src) val=$&half rise=1 targ v(txpad) val=$&tx_mid rise=1
+if delay < 0
+  echo "error: no rise delay to the tx pad"
+  quit 1
+end
 let tx_delay_rise_ps = delay * 1e12
+let delay = -1
 meas tran delay trig v(src) val=$&half fall=1 targ v(txpad) val=$&tx_mid fall=1
+if delay < 0
+  echo "error: no fall delay to the tx pad"
+  quit 1
+end
 let tx_delay_fall_ps = delay * 1e12
+let delay = -1
 meas tran delay trig v(src) val=$&half rise=1 targ v(rxpad) val=$&rx_mid rise=1
+if delay < 0
+  echo "error: no rise delay to the rx pad"
+  quit 1
+end
 let launch_to_rx_ps = delay * 1e12
 
 * eye at the far pad, prbs7 bits 8 to 126, best phase within 24 ps of the bit centre

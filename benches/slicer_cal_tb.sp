@@ -109,7 +109,12 @@ while $done < 1
   set k = 0
   while $k < 16
     let sample = 250e-12 + $k * 250e-12
+    let qsample = -1
     meas tran qsample find v(q) at=$&sample
+    if qsample < -0.5
+      echo "error: q not read at $&sample"
+      quit 1
+    end
     if qsample > half
       let n = $ones + 1
       set ones = "$&n"
