@@ -34,8 +34,8 @@ set_output_delay -clock word_clk -max [expr -$tx_latest_change] [get_ports {tx_w
 set_output_delay -clock word_clk -min [expr -$tx_hold_until] [get_ports {tx_word[*]}]
 
 # rx_word from rx_des4to16, against the rx_word_clk rise: it changes from 25.5 ps (ff) and is
-# settled by 86.9 ps (ss); the delays leave about 3 ps and 5.5 ps of guard band around that window, and dq_logic captures
-# it on the falling edge
+# settled by 86.9 ps (ss); the delays leave about 3 ps and 5.5 ps of guard band around that
+# window, and dq_logic captures it on the falling edge
 set rx_earliest_change 20.0
 set rx_latest_settle 90.0
 set_input_delay -clock rx_word_clk -max $rx_latest_settle [get_ports {rx_word[*]}]
