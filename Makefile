@@ -18,8 +18,13 @@ test:
 signoff:
 	signoff run $(CONFIG)
 
+RUN ?= build/signoff/dq_slice
+WIRE2X_RUN := build/signoff/dq_slice.wire2x
+
+# a failed row makes signoff exit 1 and goes into the table, so only a higher exit stops the target
 wireload:
-	signoff run $(CONFIG) -D wire=2x
+	status=0; signoff run $(CONFIG) -D wire=2x --out $(WIRE2X_RUN) || status=$$?; [ $$status -le 1 ] || exit $$status
+	python3 -m handrail.wireload $(RUN) $(WIRE2X_RUN) doc/wireload.md --config $(CONFIG)
 
 MODEL_RUN = build/signoff/dq_slice.sim.model/spec/model/$(CORNER)
 
@@ -50,4 +55,4 @@ flow:
 	$${PYTHON_EXE:-python3} logic/flow/draw_layout.py $(FLOW_OUT) doc/logic_layout.png
 
 datasheet:
-	@echo "make datasheet: the datasheet generator is not built yet (signoff/pending: datasheet)" >&2; exit 1
+	python3 -m handrail.datasheet $(RUN) doc/datasheet.md --config $(CONFIG)

@@ -1,0 +1,2 @@
+* wire load on every local net
+.param cwire=0.15f

@@ -1,0 +1,2 @@
+* wire load doubled
+.param cwire=0.30f
