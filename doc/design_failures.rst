@@ -483,3 +483,11 @@ Logic too deep for one cycle at the slow corner
    wait compared against its step timer, and ``reg_rdata`` registered (one cycle of read latency). Every
    result is unchanged; the check ends one word later, so training takes 19,104 UI at WIDTH 16 (was 19,088)
    and 16,312 UI at WIDTH 8 (was 16,304). The logic grew from 987 to 1,601 um2 of cells after synthesis.
+
+Receive word window rounded inward in the SDC
+   *Symptom:* the row that holds ``rx_dfe``'s latest settling of ``rx_word`` to the flow's input delay read
+   86.93 ps at ss against the SDC's 86.9 ps.
+   *Cause:* the SDC took the measured window rounded to the nearest 0.1 ps, which moved the latest settling
+   0.03 ps earlier than measured and left the earliest change (25.52 ps at ff) with 0.02 ps to spare.
+   *Fix:* the input delays are 90 ps (max) and 20 ps (min), about 3 ps and 5.5 ps outside the measured window,
+   and rows ``rx_word_settle`` and ``rx_word_change`` hold the window within them.

@@ -56,8 +56,9 @@ its part is not built.
      - Shared supplies put other slices' current into the energy figure, and WCK's share was missing.
      - high
      - Each victim branch has its own source or 0 V sense source, and one eighth of the WCK pair is charged.
-     - ``term_zeros_tb.sp`` at tt reads the termination branch on zeros (``tests/test_termination.py``). The lane prints
-       its branch table, which sums to ``energy_pj_bit``.
+     - ``term_zeros_tb.sp`` at tt reads 6.10 mW in the termination branch on zeros, held by row
+       ``termination_zeros`` to at most 6.2 mW, twice the termination's 3.10 mW budget for data, and by
+       ``tests/test_termination.py``. The lane prints its branch table, which sums to ``energy_pj_bit``.
    * - R6
      - The divider's I-to-Q spacing is the high time of ``ck8``, so the WCK receiver's offset is quadrature error.
      - high
@@ -74,7 +75,8 @@ its part is not built.
      - Combinational selectors form a ring of four, so an in-band sample ripples through stale decisions.
      - medium
      - A pn latch after each selector, SR latches that hold through precharge, and two-stage retiming.
-     - ``rx_dfe_tb.sp`` with 32 runs of 3 to 10 in-band samples: 0 word errors at tt, ss and ff.
+     - ``rx_dfe_tb.sp`` carries 208 decisions with 22 runs of 3 to 17 in-band samples, normal and forced, and reads
+       0 word errors in 8 whole words at tt, ss and ff (rows ``dfe_word_errors`` and ``dfe_words_checked``).
    * - R8
      - A 340 UI lane left fewer than 254 compared bits after latency and partial words.
      - high
@@ -98,8 +100,10 @@ its part is not built.
      - At 0.665 V an LVT FinFET may be slower cold, which no locked corner covers.
      - medium
      - A drain-current sweep at ss settles it.
-     - ``device_sweep_tb.sp``. At ss, -40 C gives less drain current than 125 C below about 0.46 V of gate drive
-       (NMOS 2.78 against 4.55 uA at 0.33 V), so the slow corner needs a cold member. The locked corners stay, and
+     - ``device_sweep_tb.sp`` at ss, run by hand (``signoff sim``) on 2026-12-21. At -40 C the devices give less
+       drain current than at 125 C below a gate drive between 0.40 and 0.50 V (NMOS 2.78 against 4.55 uA at
+       0.33 V, PMOS 1.92 against 4.15 uA), so the slow corner needs a cold member. The sweep reads the kit's
+       devices and holds no block to a bar, so it has no row. The locked corners stay, and
        each block's shortest bench ran at ss, -40 C and 0.665 V among the crossed corners (Crossed corners);
        the ladder's case there is kept as the row ``ladder_step_cold``.
    * - R12
@@ -107,26 +111,29 @@ its part is not built.
      - high
      - Each weight is built from unit branches with their own wire.
      - ``trim_sweep_tb.sp``: one slicer over 63 codes. At 0.15 fF of wire it is monotonic with steps of at most
-       4.38 mV (tt), 4.63 mV (ss) and 4.63 mV (ff); at 0.30 fF, at most 4.63 mV (tt) and 4.88 mV (ss). The 0.30 fF
-       run at ff was not made.
+       4.38 mV (tt), 4.63 mV (ss) and 4.63 mV (ff), held by rows ``trim_monotonic`` and ``trim_step`` (at most
+       6 mV) at every corner. ``make wireload`` runs both rows at 0.30 fF (``doc/wireload.md``).
    * - R13
      - A cal switch unlike the data path turns kickback into offset that returns in mission mode.
      - high
      - Data and cal paths use the same switch, and the reference input sees an identical one.
      - ``slicer_cal_tb.sp``: a 30 mV offset trimmed in cal mode and measured in data mode from a 20 ohm, 180 fF
-       source leaves 4.49 mV (tt), 2.93 mV (ss) and 1.76 mV (ff). The slicer-offset bench does the same for all
+       source leaves 4.49 mV (tt), 2.93 mV (ss) and 1.76 mV (ff), held within 10 mV either way, the specification's
+       offset limit, by row ``slicer_cal_residual``. The slicer-offset bench does the same for all
        eight slicers of ``dq_rx`` over four seeds and three lines (row ``slicer_offset``, R3 above).
    * - R14
      - A deep switch tree settles in about 100 ns into 1 pF, so LMS overshoots.
      - medium
      - Tree sized for a time constant under 20 ns.
-     - ``ladder_settle_tb.sp`` at ss: the worst 30-code step settles with a time constant of 8.0 ns. The model
+     - ``ladder_settle_tb.sp`` at ss: the worst 30-code step settles with a time constant of 7.12 ns (7.99 ns before
+       the ladder was built from leaf cells), held under 20 ns by row ``ladder_settle``. The model
        bench measures the settling of its own ladder at each corner and paces the model's lines by it.
    * - R15
      - A two-level 4:1 tree gives unequal paths and deterministic jitter.
      - low
      - One level of four branches.
-     - ``tx_mux4to1_tb.sp``: the four lanes' edge delays lie within 0.10 ps at ss.
+     - ``tx_mux4to1_tb.sp`` at ss: the mean rise and fall delays of the four branches lie within 0.19 ps, held
+       within 2 ps by row ``tx_mux_edge_spread``, and row ``tx_mux_edges_timed`` requires every edge to be timed.
    * - S1
      - Sign-sign LMS settles on the medians of the levels, so bring-up reports a trained lane on an eye closed by
        rare residual ISI and crosstalk.
@@ -230,7 +237,9 @@ its part is not built.
        ``tx_window_tb.sp`` (the serializer's capture window, by bisection of the word's change) at ss and ff,
        given in the README's interface timing table. The lane reads the received words at the falling edge. The
        layout flow's SDC takes both windows as output and input delays, and rows ``flow_setup_slack`` and
-       ``flow_hold_slack`` hold the routed logic to them at the slow and fast corners. The layout fault
+       ``flow_hold_slack`` hold the routed logic to them at the slow and fast corners. ``rx_dfe`` runs in the
+       sign-off run, and rows ``rx_word_settle`` and ``rx_word_change`` hold its window at ss and ff within the
+       SDC's input delays of 90 ps and 20 ps. The layout fault
        ``tx_word_setup_sign`` (the serializer's latest change entered with the wrong sign) fails
        ``flow_setup_slack``.
    * - R23
