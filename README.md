@@ -279,7 +279,9 @@ mux and predriver load from bench phases, and finds by bisection to 1 ps the lat
 word, against the rise that loads it, at which every bit of three complementary words still leaves the mux in
 order. `rx_dfe` reads every `w` bit's first and last crossing around each measured `rx_word_clk` rise. Both ran
 by `signoff sim signoff/dq_slice.toml BENCH --corner ss` and `--corner ff` on the commit of 2026-12-21 that added
-`tx_window`. Neither bench runs in the sign-off run yet.
+`tx_window`. `rx_dfe` now runs in the sign-off run at every corner, and rows `rx_word_settle` and `rx_word_change`
+hold its window at ss and ff within the layout flow's input delays of 90 ps and 20 ps. `tx_window` does not run
+in the sign-off run.
 
 ### Registers
 
@@ -414,7 +416,7 @@ judge. The flow's own `make lvs` is not used, and no GDS is kept.
 | derate | 5 %, early and late, on cells and nets | |
 | uncertainty | 20 ps for setup and 20 ps for hold on every clock | jitter, and the hold margin |
 | `tx_word` | output delay of -141 ps (max) and -407 ps (min) against `word_clk` | the serializer's window, the tighter of ss and ff |
-| `rx_word` | input delay of 86.9 ps (max) and 25.5 ps (min) against `rx_word_clk` | the deserializer's latest settling at ss and earliest change at ff |
+| `rx_word` | input delay of 90 ps (max) and 20 ps (min) against `rx_word_clk` | the deserializer's latest settling at ss (86.9 ps) and earliest change at ff (25.5 ps), with guard band |
 | register bus, `tx_data`, `trained`, `failed` | 300 ps outside, on `clk` | |
 | `rx_data`, `rx_valid` | 300 ps outside, on `rx_word_clk` | |
 | `rst_n`, `up` | false paths | released through `reset_sync`, read through a two-register synchronizer |
