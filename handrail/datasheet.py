@@ -448,14 +448,33 @@ def build(run, out, config_path="signoff/dq_slice.toml", template="doc/datasheet
     return out
 
 
+def results_only(run, config_path="signoff/dq_slice.toml", root="."):
+    """The results table alone, every row at every corner, as the README carries it."""
+    run, root = Path(run), Path(root)
+    config = read_config(config_path, root)
+    read_report(run)
+    values = by_row(config, read_values(run), run / "spec" / "values.csv")
+    return results_table(config, values, statuses_of(config, read_table(run)))
+
+
 def main():
     parser = argparse.ArgumentParser(description="the slice's datasheet from a whole sign-off run")
     parser.add_argument("run", help="the run's folder, e.g. build/signoff/dq_slice")
-    parser.add_argument("out", help="e.g. doc/datasheet.md; the plots are drawn beside it")
+    parser.add_argument("out", nargs="?", help="e.g. doc/datasheet.md; the plots are drawn beside it")
+    parser.add_argument("--results", action="store_true", help="print the results table alone and write nothing")
     parser.add_argument("--config", default="signoff/dq_slice.toml")
     parser.add_argument("--template", default="doc/datasheet.in.md")
     parser.add_argument("--wireload", default="doc/wireload.md")
     options = parser.parse_args()
+    if options.results:
+        try:
+            print(results_only(options.run, options.config))
+        except RunError as error:
+            print(f"datasheet: {error}", file=sys.stderr)
+            sys.exit(1)
+        return
+    if options.out is None:
+        parser.error("the datasheet needs an output file")
     try:
         build(options.run, options.out, options.config, options.template, wireload=options.wireload)
     except RunError as error:

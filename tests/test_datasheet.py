@@ -278,3 +278,9 @@ def test_model_bench_printout_is_read(tmp_path, capsys):
     assert run.jitter_ps == pytest.approx(1.0)
     assert run.noise == {"supply, die ground through the channel": 2.21, "slicer input noise (estimate)": 0.5}
     assert run.phase_offsets == [0.63, -0.48, 0.12, -0.27]
+
+
+def test_results_table_alone(site):
+    table = datasheet.results_only(site / "run", "signoff/dq_slice.toml", site)
+    assert table.splitlines()[0].startswith("| Row | Limit |")
+    assert "4.21 (missed)" in table
