@@ -6,10 +6,10 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from handrail import bringup, channel, dfe_run, eye, ladder, lane, prbs, slicers, stateye, supply, waves
+from handrail import bringup, channel, chop_latency, dfe_run, eye, ladder, lane, prbs, slicers, stateye, supply, waves
 from handrail.deck import UI, Corner, cpu_seconds
 from handrail.lane import PHASES, SLICERS, T0, ladder_code, ladder_volts
-from handrail.lanemodel import Parameters, sign_magnitude
+from handrail.lanemodel import DUTY_RANGE, Parameters, sign_magnitude
 
 STEP = 0.5e-12
 SPAN_UI = 24
@@ -17,6 +17,9 @@ RJ_RMS = 1e-12
 BER = 1e-12
 DUTY_CODES = (-4, 4)
 CURSORS = 17
+
+# codes between the detector's null and the duty code of the chop run
+CHOP_DISTANCE = 10
 
 # ngspice transient is noiseless, so the slicer's own noise is an estimate
 SLICER_NOISE_RMS = 0.5e-3
@@ -39,14 +42,37 @@ def measure_blocks(corner, folder, pool, with_launch):
     # the clock path at two duty codes, with the ladder at its start codes
     vddq = corner.vddq
     start_p, start_n = ladder_code(0.75 * vddq + 0.03, vddq), ladder_code(0.75 * vddq - 0.03, vddq)
+    clocks = {}
     for code in DUTY_CODES:
         pins = lane.bench_pins(code, start_p, start_n, [0] * 8)
-        jobs[f"clock{code}"] = pool.submit(lane.run_clock, corner, folder / f"clock{code:+d}", pins, 0.75 * vddq)
+        clocks[code] = jobs[f"clock{code}"] = pool.submit(lane.run_clock, corner, folder / f"clock{code:+d}", pins,
+                                                          0.75 * vddq)
+
+    # the chop run waits for both clock-path runs, which lie ahead of it in the pool's queue
+    jobs["chop"] = pool.submit(chop_run, corner, folder / "chop", clocks)
 
     records, extracted = slicers.extract(corner, folder / "slicers", slicers.extraction_lines(vddq), pool)
     blocks = {"slicer_records": records, "slicers": extracted}
     blocks.update({name: job.result() for name, job in jobs.items()})
     return blocks
+
+
+def chop_code(clock):
+    """Duty code CHOP_DISTANCE codes from the detector's null, towards the longer side of the range.
+
+    So far from the null every decision of duty_det flips with chop.
+    """
+    detector = clock.detector
+    if detector is None:
+        raise RuntimeError("the clock-path runs carry no duty_det response to place the chop run")
+    null = clock.low + (-detector.shift_ps * 1e-12 - clock.errors[clock.low]) / clock.step
+    code = null + CHOP_DISTANCE if null <= 0 else null - CHOP_DISTANCE
+    return int(np.clip(round(code), -DUTY_RANGE, DUTY_RANGE))
+
+
+def chop_run(corner, folder, clocks):
+    clock = ClockModel({code: job.result() for code, job in clocks.items()})
+    return chop_latency.run(corner, folder, chop_code(clock))
 
 
 class ClockModel:
@@ -132,7 +158,7 @@ class DetectorResponse:
 
 # the model at this corner
 
-BLOCKS = ("driver", "termination", "network", "supply", "ladder", "slicers", "slicer_records") + tuple(
+BLOCKS = ("driver", "termination", "network", "supply", "ladder", "slicers", "slicer_records", "chop") + tuple(
     f"clock{code}" for code in DUTY_CODES)
 
 
@@ -208,7 +234,7 @@ class CornerModel:
             # duty_det's comparator offset is not measured here, and ngspice is noiseless, so its noise is an estimate
             detector_gain=self.detector().gain, detector_offset=0.0, detector_noise_rms=SLICER_NOISE_RMS,
             detector_tau=self.detector().tau, detector_shift_ps=self.detector().shift_ps,
-            pipeline_words=2, ui=UI)
+            detector_delay_cycles=self.blocks["chop"]["pin_cycles"], pipeline_words=2, ui=UI)
 
     def trained_eye(self, pins):
         """Statistical eye at the codes the logic ended with."""
@@ -276,6 +302,7 @@ def print_model(model, trained, found, residuals):
     print(f"duty_det at chop 0: {detector.gain * 1e3:.2f} mV/ps, averages settle with {detector.tau * 1e9:.2f} ns, "
           f"systematic input {detector.systematic * 1e3:+.2f} mV, read as {detector.shift_ps:+.2f} ps of duty error "
           f"in the model; its comparator offset is not measured here and the model takes it as zero")
+    print_chop(model.blocks["chop"])
     settling = model.blocks["ladder"]
     print(f"ladder: VREFP settles with {settling['rise_tau'] * 1e9:.2f} ns up and {settling['fall_tau'] * 1e9:.2f} ns "
           f"down after a {ladder.STEP_CODES}-code step; the model paces on the larger")
@@ -305,6 +332,24 @@ def print_model(model, trained, found, residuals):
     print(f"eye_height_mv = {found.height * 1e3:.2f}")
     print(f"eye_width_ui = {found.width_ui:.4f}")
     print(f"training_ui = {trained['training_ui']}")
+
+
+def print_chop(chop):
+    period = chop["period"]
+    print(f"chop run at duty {chop['duty']:+d}, duty_det on a {period * 1e12:.0f} ps word clock:")
+    for change in chop["changes"]:
+        print(f"  chop {'rise' if change['rising'] else 'fall'} at {change['change'] * 1e9:.3f} ns, "
+              f"{change['lead'] * 1e12:.1f} ps before the rise that decides, up shows it "
+              f"{change['delay'] * 1e12:.1f} ps after that rise: {change['latency'] * 1e12:.1f} ps")
+    print(f"chop to up at clk's worst phase, the longest change and a word: {chop['worst'] * 1e12:.1f} ps; with "
+          f"{chop_latency.CHOP_LAUNCH * 1e12:.0f} ps for chop's launch and {chop_latency.CAPTURE_SETUP * 1e12:.0f} ps "
+          f"for the synchronizer's setup (estimates), its first register takes up on clk edge {chop['capture_edge']} "
+          f"with {chop['slack'] * 1e12:.0f} ps to spare")
+    lag = chop["pin_cycles"]
+    print(f"duty_cal's sampled up shows the new chop state from clk edge {chop['cycles']}, after "
+          f"{chop_latency.SYNCHRONIZER_STAGES} synchronizer registers; the model delays its up by {lag} clk "
+          f"cycle{'' if lag == 1 else 's'}")
+    print(f"detector_latency_cycles = {chop['cycles']}")
 
 
 def save_plots_data(folder, model, found):

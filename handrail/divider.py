@@ -34,8 +34,11 @@ SLICER_LOAD = 6.7e-15
 DFE_LOAD = 2e-15
 
 
-def clock_deck(corner, duty):
-    """WCK bench source, trace, pads and terminations, wck_rx, clk_div2, four loaded clk_buf and duty_det."""
+def clock_deck(corner, duty, chop=None):
+    """WCK bench source, trace, pads and terminations, wck_rx, clk_div2, four loaded clk_buf and duty_det.
+
+    chop is the pwl of chop's source as (time, volts) pairs, one rise at CHOP_RISE if not given.
+    """
     vdd, vddq = corner.vdd, corner.vddq
     deck = Deck("* divider")
     for name, node, volts in [("clk", "vdd_clk", vdd), ("core", "vdd_core", vdd), ("wckterm", "vddq_wck", vddq),
@@ -62,7 +65,10 @@ def clock_deck(corner, duty):
 
     # duty_det, its comparator on a bench word clock, chop raised while ck is low between the two decisions
     deck.clock("ckword", "ckword", vdd, 16 * UI, WORD_CLOCK_RISE)
-    deck.add(f"vchop chop_src 0 pwl(0 0 {CHOP_RISE:.6g} 0 {CHOP_RISE + 10e-12:.6g} {vdd:.6g})",
+    if chop is None:
+        chop = [(0.0, 0.0), (CHOP_RISE, 0.0), (CHOP_RISE + 10e-12, vdd)]
+    points = " ".join(f"{time:.6g} {volts:.6g}" for time, volts in chop)
+    deck.add(f"vchop chop_src 0 pwl({points})",
              "rchop chop_src chop 1k",
              "xduty ck0 ck180 ck90 ck270 chop ckword up vdd_clk 0 duty_det",
              f"cup up 0 {2e-15 * corner.cap_scale:.6g}")

@@ -129,7 +129,8 @@ class Parameters:
     cursors: h0 (main), h1, h2, ... in volts; cursor_slopes: dh_k/dt in volts a ps at the sampling instant;
     crosstalk: the cursor lists of the two neighbours; noise_rms at the slicer input, slicer_noise_rms at
     each decision; detector_gain in volts a ps of duty error, detector_tau the time constant of its average,
-    detector_shift_ps the duty error that the detector reads when the phases are in quadrature.
+    detector_shift_ps the duty error that the detector reads when the phases are in quadrature,
+    detector_delay_cycles the whole clk cycles by which up lags the chop state and duty code that it decides on.
     """
 
     vddq: float = None
@@ -148,6 +149,7 @@ class Parameters:
     detector_noise_rms: float = None
     detector_tau: float = None
     detector_shift_ps: float = 0.0
+    detector_delay_cycles: int = None
     pipeline_words: int = 2
     ui: float = 62.5e-12
 
@@ -196,10 +198,11 @@ class Parameters:
                 raise ValueError(f"Parameters.slicers[{k}] must be a Slicer, got {type(slicer).__name__}")
         put("slicers", tuple(self.slicers))
 
-        if isinstance(self.pipeline_words, bool) or not isinstance(self.pipeline_words, (int, np.integer)) \
-                or self.pipeline_words < 0:
-            raise ValueError(f"Parameters.pipeline_words must be a whole number of words, got {self.pipeline_words!r}")
-        put("pipeline_words", int(self.pipeline_words))
+        for name, unit in (("pipeline_words", "words"), ("detector_delay_cycles", "cycles")):
+            value = getattr(self, name)
+            if isinstance(value, bool) or not isinstance(value, (int, np.integer)) or value < 0:
+                raise ValueError(f"Parameters.{name} must be a whole number of {unit}, got {value!r}")
+            put(name, int(value))
 
 
 SLICER_FIELDS = ("line_volts", "offset", "gain_plus", "gain_minus")
@@ -268,9 +271,9 @@ def parameters_from_dict(data):
             value = tuple(_number_list("Parameters", f"crosstalk[{k}]", cursors) for k, cursors in enumerate(value))
         elif name in ("cursors", "cursor_slopes"):
             value = _number_list("Parameters", name, value)
-        elif name == "pipeline_words":
+        elif name in ("pipeline_words", "detector_delay_cycles"):
             if isinstance(value, bool) or not isinstance(value, int):
-                raise ValueError(f"Parameters.pipeline_words must be an integer, got {value!r}")
+                raise ValueError(f"Parameters.{name} must be an integer, got {value!r}")
         else:
             value = _number("Parameters", name, value)
         values[name] = value
@@ -324,7 +327,8 @@ class LaneModel:
 
     Ladder: each step V += (tap(code) - V)(1 - exp(-T_word / tau)); the lines start at their first codes' taps.
     Duty detector, each up: A += (e + shift - A)(1 - exp(-T_word / tau_det)),
-        up = s (-A) gain + offset + noise > 0, s = +1 at chop 0 and -1 at chop 1.
+        decision = s (-A) gain + offset + noise > 0, s = +1 at chop 0 and -1 at chop 1,
+    and up returns the decision made detector_delay_cycles calls earlier, 0 before the first.
     odt_en is taken as on: the channel above is the terminated one.
     """
 
@@ -376,6 +380,7 @@ class LaneModel:
         self._pipeline = deque([0] * params.pipeline_words)
         self._vrefp = self._vrefn = None
         self._average = None
+        self._decisions = deque([0] * params.detector_delay_cycles)
         self._decoded_codes = None
         self._decoded = None
         self._offset_key = None
@@ -532,7 +537,8 @@ class LaneModel:
         sign = 1 if chop == 0 else -1
         level = (sign * -self._average * params.detector_gain + params.detector_offset
                  + params.detector_noise_rms * self._next_detector_noise())
-        return 1 if level > 0 else 0
+        self._decisions.append(1 if level > 0 else 0)
+        return self._decisions.popleft()
 
     # helpers
 
@@ -619,6 +625,8 @@ def typical_parameters():
         detector_offset=3e-3,  # estimate for the detector's StrongARM
         detector_noise_rms=0.5e-3,  # as the slicers
         detector_tau=2e-9,  # estimate of the average's RC
+        # detector_latency_cycles at tt (model bench, 2026-12-21) less the synchronizer's two registers
+        detector_delay_cycles=1,
         pipeline_words=2,
         ui=62.5e-12,
     )

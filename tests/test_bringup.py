@@ -57,6 +57,9 @@ def garbled(change):
     (lambda data: data["slicers"].__setitem__(1, [0.0]), r"slicers\[1\] must be a mapping"),
     (lambda data: data.update(crosstalk=[[1e-3]]), "crosstalk must hold two"),
     (lambda data: data.update(pipeline_words=2.0), "pipeline_words must be an integer"),
+    (lambda data: data.pop("detector_delay_cycles"), "misses detector_delay_cycles"),
+    (lambda data: data.update(detector_delay_cycles=1.0), "detector_delay_cycles must be an integer"),
+    (lambda data: data.update(detector_delay_cycles=-1), "detector_delay_cycles must be a whole number"),
     (lambda data: data.update(noise_rms=True), "noise_rms must be a number"),
     (lambda data: data["slicers"][0].update(line_volts=[0.5, 0.4, 0.6, 0.7, 0.8]), r"slicers\[0\].*increase"),
 ])

@@ -256,6 +256,10 @@ def test_model_bench_printout_is_read(tmp_path, capsys):
                 "termination": {"low_ohm": 40.6, "high_ohm": 39.8},
                 "supply": {"ground_range": (-0.012, 0.011), "rails_range": (0.64, 0.69)},
                 "clock-4": clock, "clock4": clock, "ladder": {"rise_tau": 2.1e-9, "fall_tau": 2.4e-9},
+                "chop": {"period": 1e-9, "duty": 6, "worst": 1601.6e-12, "capture_edge": 2, "slack": 248e-12,
+                         "pin_cycles": 1, "cycles": 3,
+                         "changes": [{"rising": True, "change": 5.95e-9, "lead": 49.7e-12, "delay": 551.9e-12,
+                                      "latency": 601.6e-12}]},
                 "slicer_records": [{"slicer": s, "line": 0.5, "toggle": 3, "raw": 0.004} for s in range(8)]},
         fit=Stub(worst_error=2e-4, paths={"victim": Stub(delay=99.9e-12)}),
         parameters=lambda: Stub(cursors=[0.18, 0.03]),
@@ -278,6 +282,7 @@ def test_model_bench_printout_is_read(tmp_path, capsys):
     assert run.jitter_ps == pytest.approx(1.0)
     assert run.noise == {"supply, die ground through the channel": 2.21, "slicer input noise (estimate)": 0.5}
     assert run.phase_offsets == [0.63, -0.48, 0.12, -0.27]
+    assert run.figures["detector_latency_cycles"] == 3
 
 
 def test_results_table_alone(site):

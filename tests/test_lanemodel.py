@@ -17,9 +17,9 @@ def flat_slicer(offset_mv=0.0, plus_mv=3.3, minus_mv=3.3):
 
 
 def clean(**changes):
-    """Main cursor only, no crosstalk, no noise, slicers without offset."""
+    """Main cursor only, no crosstalk, no noise, slicers without offset, up without delay."""
     quiet = dict(cursors=(0.11,), cursor_slopes=(0.0,), crosstalk=((), ()), noise_rms=0.0, slicer_noise_rms=0.0,
-                 detector_noise_rms=0.0, slicers=(flat_slicer(),) * 8)
+                 detector_noise_rms=0.0, detector_delay_cycles=0, slicers=(flat_slicer(),) * 8)
     return dataclasses.replace(typical_parameters(), **{**quiet, **changes})
 
 
@@ -351,6 +351,23 @@ def test_detector_average_follows_its_time_constant():
     assert [model.up(pins(duty=8), 0) for _ in range(3)] == [1, 0, 0]
 
 
+@pytest.mark.parametrize("delay", [0, 1, 3])
+def test_up_follows_chop_by_the_delay(delay):
+    # far from the null (-4.2 ps at code 0) chop 0 raises and chop 1 lowers, so up is chop's complement
+    model = LaneModel(clean(detector_offset=0.0, detector_delay_cycles=delay), width=16, rotation=0, seed=1)
+    chops = [0] * 6 + [1] * 6 + [0] * 6 + [1, 0, 1, 1, 0, 0]
+    ups = [model.up(pins(), chop) for chop in chops]
+    assert ups == [0] * delay + [1 - chop for chop in chops[:len(chops) - delay]]
+
+
+def test_up_follows_a_duty_step_by_the_delay():
+    # the decision of a code step arrives as late as a chop change does
+    model = LaneModel(clean(detector_offset=0.0, detector_tau=1e-12, detector_delay_cycles=2), width=16, rotation=0,
+                      seed=1)
+    ups = [model.up(pins(duty=duty_pins(duty)), 0) for duty in (0, 0, 0, 10, 10, 10, 10)]
+    assert ups == [0, 0, 1, 1, 1, 0, 0]
+
+
 # garbled input
 
 def without(name):
@@ -370,15 +387,19 @@ def without(name):
     (dict(cursor_slopes=(0.0,)), "cursor_slopes"),
     (dict(crosstalk=((1e-3,),)), "crosstalk"),
     (dict(pipeline_words=1.5), "pipeline_words"),
+    (dict(detector_delay_cycles=-1), "detector_delay_cycles"),
+    (dict(detector_delay_cycles=1.0), "detector_delay_cycles"),
+    (dict(detector_delay_cycles=True), "detector_delay_cycles"),
 ])
 def test_garbled_parameters_raise(changes, name):
     with pytest.raises(ValueError, match=name):
         dataclasses.replace(typical_parameters(), **changes)
 
 
-def test_missing_parameter_raises():
-    with pytest.raises(ValueError, match="ladder_tau"):
-        Parameters(**without("ladder_tau"))
+@pytest.mark.parametrize("name", ["ladder_tau", "detector_delay_cycles"])
+def test_missing_parameter_raises(name):
+    with pytest.raises(ValueError, match=name):
+        Parameters(**without(name))
 
 
 @pytest.mark.parametrize("lists, name", [

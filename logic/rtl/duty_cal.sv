@@ -18,7 +18,10 @@ module duty_cal #(
 
     // three time constants of the detector's 2 ns average after a code step, then the synchronizer
     localparam int CODE_SETTLE = 96 / WIDTH + 2;
-    localparam int CHOP_SETTLE = 3;
+
+    // up_synced shows the new chop state's decision at most 3 cycles after chop changes (the model
+    // bench's detector_latency_cycles at its worst corner); the wait holds one cycle more than that
+    localparam int CHOP_SETTLE = 4;
 
     localparam logic signed [4:0] DUTY_MAX = 5'sd15;
 

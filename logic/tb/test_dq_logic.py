@@ -6,6 +6,7 @@ import random
 import cocotb
 from cocotb.triggers import ClockCycles, FallingEdge
 
+from handrail.chop_latency import SYNCHRONIZER_STAGES
 from handrail.lanemodel import LINE_HIGH, typical_parameters
 from harness import BRING_UP_LIMIT, Lane, out_folder, signed
 
@@ -29,6 +30,10 @@ START = 0x1
 PRBS31 = 0x2
 USER = 0x4
 OVERRIDE = 0x8
+
+# detector_latency_cycles at ss, whose chop run is the slowest (1601.6 ps at clk's worst phase), from
+# `signoff sim signoff/dq_slice.toml model --corner ss` on 2026-12-21; tt and ff give 3 as well
+DETECTOR_LATENCY_CYCLES = 3
 
 # time-outs of bringup_seq in clk cycles at WIDTH 16; WIDTH 8 doubles each
 TIMEOUTS_16 = {"duty": 512, "offset": 1024, "align": 256, "lock": 256, "lms": 2048, "offset2": 1024, "lms2": 1024,
@@ -263,6 +268,30 @@ async def word_clock_phases(dut):
     record("word_clock_phases", not missed and not faults, phases_ps=phases, missed=missed, training_ui=training_ui,
            pin_faults=faults[:5])
     assert not missed and not faults, (missed, faults[:5])
+
+
+@cocotb.test()
+async def detector_latency(dut):
+    """R24: up as late as on transistors at the worst corner, and a cycle later: trained, duty at the optimum."""
+    delay = DETECTOR_LATENCY_CYCLES - SYNCHRONIZER_STAGES
+    outcomes = {}
+    passed = True
+    lanes = []
+    for cycles in (delay, delay + 1):
+        params = dataclasses.replace(typical_parameters(), detector_delay_cycles=cycles)
+        lane, status = await normal_bring_up(dut, params, 11, 377)
+        duty = signed(lane.codes().duty, 5)
+        best = lane.model.optimum_duty()
+        duty_cycles = lane.step_started.get(2, 0) - lane.step_started.get(1, 0)
+        outcomes[cycles] = {"outcome": lane.failure_text(status) if status["failed"] else "trained", "duty": duty,
+                            "optimum_duty": best, "duty_cycles": duty_cycles, "training_ui": status["ui"]}
+        passed &= status["trained"] == 1 and abs(duty - best) <= 1
+        lane.close()
+        lanes.append(lane)
+    faults = pin_faults(*lanes)
+    passed &= not faults
+    record("detector_latency", passed, latency_cycles=DETECTOR_LATENCY_CYCLES, delays=outcomes, pin_faults=faults[:5])
+    assert passed, (outcomes, faults[:5])
 
 
 # calibration limits
