@@ -258,7 +258,15 @@ its part is not built.
      - medium
      - The clock-path run measures the latency from ``chop`` to ``up``, the model adds it, and the logic waits a
        cycle longer than the worst.
-     - Not built yet, listed as ``model_detector_latency`` in ``signoff/pending``.
+     - The model bench prints ``detector_latency_cycles``, 3 at tt, ss and ff (``signoff sim
+       signoff/dq_slice.toml model --corner X``, 2026-12-21): ``chop`` to ``up`` on ``duty_det`` at ``clk``'s
+       worst phase takes 1585.0, 1601.6 and 1574.6 ps. The model delays ``up`` by the cycle ahead of the RTL's
+       two-register synchronizer, and ``duty_cal`` waits four cycles after each change of ``chop``. Logic bench
+       case ``detector_latency`` trains at both widths at that latency and at one cycle more, with the duty code
+       at the optimum. With the old wait of three cycles the loop still landed at the optimum up to a latency of
+       5 cycles and missed by 4 codes from 6. ``tests/test_chop_latency.py`` holds the measurement to known
+       answers, ``tests/test_lanemodel.py`` the model's delay line, and ``tests/test_logic_constants.py`` the
+       RTL's waits against the latency.
    * - R25
      - The model's pulse ends 24 UI after the main cursor and misses about 0.05 of the main cursor's area, some
        6 mV at the slicer in a long run of equal bits.

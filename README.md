@@ -186,6 +186,7 @@ nothing is kept between runs.
 | Channel (`dq_trace3`, 180 fF pads) in `.ac`, 0 to 150 GHz | `channel.channel_network` | a 4-port Touchstone file, read by scikit-rf |
 | Eight drivers through the TX package | `supply.supply_block` | the TX die's ground against the board |
 | Clock path at duty codes -4 and +4, with `duty_det` | `lane.run_clock` | each phase's edge, the four phase spacings, the duty error a code; `duty_det`'s gain, averaging time constant and systematic input |
+| Clock path with `duty_det` on a bench word clock, 10 codes from the detector's null, `chop` changed once each way 50 ps before a word clock rise | `chop_latency.run` | the latency from each change of `chop` to `up`, and from it the `clk` cycles until `duty_cal`'s sampled `up` shows the new chop state |
 | VREF ladder, 30-code step up and back | `ladder.ladder_block` | the settling time constant that paces the model's lines |
 | Eight slicers at five line voltages, ladder codes 16 to 112 (0.476 to 0.929 x VDDQ, the lines training uses), `cal` and data mode | `slicers.extract` | raw offset, toggle code and trim gain on both sides at each line |
 
@@ -211,7 +212,30 @@ The bring-up of `dq_logic` (WIDTH 16, Icarus, cocotb) then runs on the corner's 
 is taken at the codes it ends with. The model's `up` is `duty_det` as the clock-path runs extract it: its gain in
 volts a picosecond of duty error, the time constant of its averages, and its systematic input, which turns with
 `chop` as a duty error does and so shifts the loop's null; the comparator's own offset, which the chop cancels, is
-not seen in these runs and is taken as zero. The lane
+not seen in these runs and is taken as zero.
+
+The model's `up` lags the chop state and duty code it decides on by whole `clk` cycles, as `duty_det` and the
+synchronizer make it do on transistors. The chop run changes `chop` 50 ps before a rise of the detector's word
+clock, and `up` shows the new decision 20 to 52 ps after the following fall, because the comparator decides on the
+rise and its flop holds the decision from fall to fall. A change that arrives at any other phase of `clk` meets
+its deciding rise at most one word later, so the worst latency is the longest measured one plus a word. The launch
+of `chop` from its register (100 ps) and the setup of the synchronizer's first register (50 ps) are estimates,
+since the flow leaves both paths untimed. With them, that register takes `up` on the second `clk` edge after the
+change, and the second register passes it to `duty_cal` on the third. The bench prints this as
+`detector_latency_cycles`. The model delays its `up` by one cycle, the part ahead of the synchronizer, which the
+RTL adds itself. `duty_cal` waits four cycles after each change of `chop`, one more than the latency, and eight
+(fourteen at WIDTH 8) after a code step.
+
+| Corner | `chop` rise and fall to `up` | Worst over `clk`'s phase | Spare before one more cycle | `detector_latency_cycles` |
+|---|---|---|---|---|
+| tt | 585.0 and 578.1 ps | 1585.0 ps | 265 ps | 3 |
+| ss | 601.6 and 591.9 ps | 1601.6 ps | 248 ps | 3 |
+| ff | 574.6 and 569.5 ps | 1574.6 ps | 275 ps | 3 |
+
+These come from `signoff sim signoff/dq_slice.toml model --corner X` on 2026-12-21, one corner after another. The
+chop run took 29 to 39 CPU s of ngspice a corner, about 6 % of the model bench's ngspice time.
+
+The lane
 bench applies the raw output bits of that bring-up to the transistor lane's code pins, measures each slicer's
 residual at them on its own slicer instances, and compares the deterministic inner eye of its own stimulus (same
 words, neighbour streams and codes, noise and jitter off) on transistors and in the model (`model_error_pct`).
