@@ -59,8 +59,8 @@ the layout flow.
 | Termination power, TX held at zeros | 6.10 mW | transistors | `term_zeros_tb.sp`, tt, run by hand on the commit that added the first-cut blocks |
 | TX mux edge spread over the four lanes | 0.19 ps | transistors | `tx_mux4to1_tb.sp`, ss, run by hand on 2026-12-20 |
 | Channel loss at 8 GHz, Z0, delay | 6.00 dB, 40.2 ohm, 99.9 ps | SPICE channel | `tests/test_channel.py` |
-| Logic bench cases at WIDTH 16 and 8 | 28 of 28 pass | RTL on the lane model | `make logic` |
-| Training from reset, typical lane model | 19,104 UI at 16 bits, 16,312 UI at 8 bits | RTL on the lane model | `make logic` |
+| Logic bench cases at WIDTH 16 and 8 | 30 of 30 pass | RTL on the lane model | `make logic` |
+| Training from reset, typical lane model | 19,264 UI at 16 bits, 16,168 UI at 8 bits | RTL on the lane model | `make logic` |
 | Output bits unknown after reset, both widths | 0 of 230 | RTL in Icarus | `make logic` |
 | Layout of `dq_logic`: router violations, worst setup and hold slack of the slow and fast corners | 0, 37.3 ps, 15.3 ps | stock OpenROAD flow | `make flow` |
 
@@ -385,7 +385,7 @@ of every case and fails a case on a negative zero, on a calibration step of more
 outside codes 16 to 112 outside override. The harness changes `rx_word` 30 ps after the rise of `rx_word_clk` and
 holds it unknown until 110 ps, as the deserializer's outputs settle. At zero delay a capture on the rising edge
 would still read the old word, so the bench does not show the capture edge; the layout flow times it. The table
-gives the cases of the run on the commit of 2026-12-21 that added the layout flow (`make logic`, no transistor
+gives the cases of the run on the commit of 2026-12-21 that added the detector latency (`make logic`, no transistor
 corner).
 
 | Case | Checks | WIDTH 16 | WIDTH 8 |
@@ -404,12 +404,13 @@ corner).
 | `line_bounds` | main cursor 180 mV, L01 above code 112: failed with a ladder clamp in step lms | pass | pass |
 | `prbs31_user_data` | trained on PRBS31, sent words follow the PRBS31 recurrence, 4096 checked bits error-free; then `tx_data` on `tx_word` and delivered on `rx_data` | pass | pass |
 | `override` | every code pin carries its written override value, including lines outside 16 to 112, and reads back | pass | pass |
+| `detector_latency` | `up` three `clk` cycles behind `chop` at `duty_cal`, as on transistors at every corner, and four: trained, duty code within one of the model's optimum | pass (code 4 at both) | pass (4) |
 
 `line_dependent_offsets` missed with a ladder clamp while VREFP measured L11, and trains since L11 is derived
 (`doc/design_failures.rst`, Logic). Its derived L11 is 14 codes below the case's true level, because its n
 slicers read L00 about 9 codes high some 20 codes below the line where they were trimmed. Training from reset takes
-19,104 UI at WIDTH 16 and 16,312 UI at WIDTH 8 on the typical model, against the architecture's budget of
-17,800 UI and the stretch limit of 20,000 UI. Trained cases other than `normal` take up to 23,648 UI at WIDTH 16
+19,264 UI at WIDTH 16 and 16,168 UI at WIDTH 8 on the typical model, against the architecture's budget of
+17,800 UI and the stretch limit of 20,000 UI. Trained cases other than `normal` take up to 23,344 UI at WIDTH 16
 (`line_dependent_offsets`), which no check judges. `doc/training_trace.png` shows the codes of the normal case at
 WIDTH 16.
 
