@@ -16,7 +16,6 @@ SPAN_UI = 24
 RJ_RMS = 1e-12
 BER = 1e-12
 DUTY_CODES = (-4, 4)
-CURSORS = 17
 
 # codes between the detector's null and the duty code of the chop run
 CHOP_DISTANCE = 10
@@ -215,10 +214,16 @@ class CornerModel:
                                         dfe_h1=h1, lanes=quiet, noise=[], rj_rms=0.0, ber=BER)
         return found.best_phase
 
+    def cursor_instants(self):
+        """Instants of the victim's cursors from the main one to the end of the pulse, so the bit-level lane sees
+        the same tail as the eye."""
+        reach = ((len(self.victim) - 1) * STEP - self.phase) / UI
+        return self.phase + UI * np.arange(int(np.floor(reach + 1e-9)) + 1)
+
     def parameters(self):
         """The bit-level lane model at this corner, for the logic's bring-up."""
         vddq = self.corner.vddq
-        instants = self.phase + UI * np.arange(CURSORS)
+        instants = self.cursor_instants()
         cursors = [self.cursor(self.victim, instant) for instant in instants]
         slopes = [(self.cursor(self.victim, instant + STEP) - self.cursor(self.victim, instant - STEP)) / (2 * STEP)
                   * 1e-12 for instant in instants]
@@ -254,16 +259,30 @@ class CornerModel:
                 for s, (_, side) in enumerate(SLICERS)]
 
     def deterministic_eye(self, launch, samples, sent):
-        """Inner eye of the lane's own stimulus in the model: same bits, neighbours and codes, no noise or jitter."""
+        """Inner eye of the lane's own stimulus in the model: same bits, neighbours and codes, no noise or jitter.
+
+        Returns the height as the lane measures it, and its width as the span of sampling offset over which
+        every sample stays on its side of its threshold.
+        """
         centre = self.eye_centre(sent)
         instants = centre + UI * samples["index"] + samples["offset"]
-        symbols = 2.0 * sent - 1.0
-        values = self.mid + stateye.superpose(UI, STEP, self.victim, symbols, instants)
         lag = lane.neighbour_lag(launch)
-        for stream, response in zip(lane.neighbour_streams(len(sent) // 16)[:2], self.aggressors):
-            shifted = np.concatenate([np.full(max(0, -lag), stream[0]), stream[max(0, lag):]])
-            values += stateye.superpose(UI, STEP, response, 2.0 * shifted - 1.0, instants)
-        return eye.inner_eye(values, samples["bits"], samples["previous"], samples["vrefp"], samples["vrefn"])
+        streams = [np.concatenate([np.full(max(0, -lag), stream[0]), stream[max(0, lag):]])
+                   for stream in lane.neighbour_streams(len(sent) // 16)[:2]]
+
+        def line(times):
+            values = self.mid + stateye.superpose(UI, STEP, self.victim, 2.0 * sent - 1.0, times)
+            for stream, response in zip(streams, self.aggressors):
+                values += stateye.superpose(UI, STEP, response, 2.0 * stream - 1.0, times)
+            return values
+
+        found = eye.inner_eye(line(instants), samples["bits"], samples["previous"], samples["vrefp"],
+                              samples["vrefn"])
+        swept = (instants[:, None] + lane.WIDTH_OFFSETS[None, :]).ravel()
+        sweep = line(swept).reshape(instants.size, lane.WIDTH_OFFSETS.size)
+        found["inner_width"] = eye.inner_width(sweep, lane.WIDTH_OFFSETS, samples["bits"], samples["previous"],
+                                               samples["vrefp"], samples["vrefn"])
+        return found
 
     def eye_centre(self, sent):
         """Far-pad eye centre of victim bit 0 in the model, found as the lane finds it on transistors."""
@@ -352,6 +371,15 @@ def print_chop(chop):
     print(f"detector_latency_cycles = {chop['cycles']}")
 
 
+def print_pulse(model, eye_cpu_s):
+    pulses = model.pulses
+    summed = pulses.cursors(pulses.victim).sum()
+    print(f"pulse grid: {pulses.span_ui} UI past the main cursor, {len(model.cursor_instants())} victim cursors in "
+          f"the lane model; the victim's cursors add up to {summed:.4f} against its DC gain {model.dc_gain:.4f}, "
+          f"{(model.dc_gain - summed) / pulses.victim[pulses.cursor]:.4f} of the main cursor short")
+    print(f"statistical eye at the trained codes: {eye_cpu_s:.1f} CPU s")
+
+
 def save_plots_data(folder, model, found):
     np.savez(folder / "eye.npz", phases=found.phases, offsets=found.offsets, log_ber=found.log_ber,
              bathtub_time=found.bathtub_time, bathtub_volts=found.bathtub_volts, best_phase=found.best_phase,
@@ -394,6 +422,7 @@ def lane_bench(corner, folder, model, blocks, trained, modelled, workers, starte
     sent = prbs.unpack_words(lane.tx_words(segments[-1]["first_word"] + lane.SEGMENT_WORDS), 16)
     deterministic = model.deterministic_eye(launch, result["eye_samples"], sent)
     model_mv = deterministic["height"] * 1e3
+    width, model_width = result["inner_width"], deterministic["inner_width"]
     error_pct = 100 * abs(model_mv - result["inner_eye_mv"]) / result["inner_eye_mv"]
 
     print(f"lane at {corner.name}: {len(draws)} transistors, each with its own threshold draw (seed lane-{corner.seed})")
@@ -437,6 +466,11 @@ def lane_bench(corner, folder, model, blocks, trained, modelled, workers, starte
     print(f"inner_eye_mv = {result['inner_eye_mv']:.1f}")
     print(f"model_inner_eye_mv = {model_mv:.1f}")
     print(f"model_error_pct = {error_pct:.2f}")
+    for name, found in (("transistors", width), ("model, one average driver edge", model_width)):
+        print(f"inner eye width at the selected thresholds, {name}: {found['early'] * 1e12:+.2f} to "
+              f"{found['late'] * 1e12:+.2f} ps about the sampling instants, {found['width'] * 1e12:.2f} ps")
+    print(f"inner_eye_width_ui = {width['width'] / UI:.4f}")
+    print(f"model_inner_eye_width_ui = {model_width['width'] / UI:.4f}")
     print(f"energy over {result['energy_bits']} UI, one PRBS7 period after settling in each segment:")
     for branch, joules in result["energy_table"].items():
         print(f"power {branch} {joules / (result['energy_bits'] * UI) * 1e3:.3f} mW")
@@ -471,9 +505,12 @@ def main():
         blocks = measure_blocks(corner, folder, pool, with_launch=options.bench == "lane")
     model = CornerModel(corner, blocks)
     trained = bringup.run(model.parameters(), folder / "bringup", width=16)
+    eye_started = time.process_time()
     found, residuals = model.trained_eye(trained["pins"])
+    eye_cpu_s = time.process_time() - eye_started
     save_plots_data(folder, model, found)
     print_model(model, trained, found, residuals)
+    print_pulse(model, eye_cpu_s)
 
     if options.bench == "lane":
         if not trained["trained"]:

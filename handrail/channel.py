@@ -410,6 +410,7 @@ class Pulses:
     ui: float
     step: float
     dc_gain: dict
+    span_ui: int
 
     @property
     def aggressors(self):
@@ -421,26 +422,63 @@ class Pulses:
         return response[self.cursor % per_ui::per_ui]
 
 
-def pulse_responses(fit, ui, step, edge, span_ui=16):
+# a pulse may leave out 0.005 of the main cursor past its end. It runs on to 0.002, some 25 UI more at tt, so that
+# the fit's error and sampling phases off the peak stay inside that.
+TAIL = 0.002
+TAIL_REACH_UI = 2000
+
+
+def tail_span(fit, ui, edge, peak, span_ui, tail):
+    """Whole UI past the main cursor after which every path's cursors add up to less than tail of the main cursor.
+
+    The cursors are summed in magnitude out to TAIL_REACH_UI, and their sum over every UI must reach the path's
+    DC gain there, or the rest would be missed unseen.
+    """
+    if not 0 < tail < 1:
+        raise ValueError(f"tail must lie between 0 and 1 of the main cursor, got {tail!r}")
+    main = float(pulse(fit.paths["victim"], np.array([peak]), ui, edge)[0])
+    before = int(np.floor(peak / ui))
+    instants = peak + ui * np.arange(-before, TAIL_REACH_UI + 1)
+    span = int(np.ceil(span_ui))
+    for name, path in fit.paths.items():
+        cursors = pulse(path, instants, ui, edge)
+        missed = abs(cursors.sum() - path.dc_gain())
+        if missed > 0.1 * tail * main:
+            raise RuntimeError(f"{TAIL_REACH_UI} UI past the main cursor, the {name} cursors still add up to "
+                               f"{missed / main:.2g} of the main cursor short of their DC gain")
+
+        # left[k] is what the cursors past k UI add up to
+        later = np.abs(cursors[before + 1:])
+        left = np.cumsum(later[::-1])[::-1]
+        if not left[-1] < tail * main:
+            raise RuntimeError(f"the {name} cursors do not fall under {tail:g} of the main cursor in "
+                               f"{TAIL_REACH_UI} UI")
+        span = max(span, int(np.argmax(left < tail * main)))
+    return span
+
+
+def pulse_responses(fit, ui, step, edge, span_ui=16, tail=TAIL):
     """Pulse responses from the fit in closed form, t = 0 at the start of the first edge.
 
-    edge is the full ramp (0 to 100 %), which is a 20-80 % time divided by 0.6. The grid runs at least
-    span_ui UI past the victim's main cursor.
+    edge is the full ramp (0 to 100 %), which is a 20-80 % time divided by 0.6. The grid runs at least span_ui UI
+    past the victim's main cursor, and on until the cursors of each path past its end add up to less than tail of
+    the main cursor.
     """
     per_ui = _per_ui(ui, step, edge)
     if span_ui < 16:
         raise ValueError(f"span_ui {span_ui} is short of the 16 UI that the tail needs")
     victim = fit.paths["victim"]
 
-    # place the main cursor first, then run the grid span_ui past it
+    # place the main cursor first, then run the grid past it
     coarse = np.arange(0, victim.delay + 4 * ui, step)
     peak = coarse[np.argmax(pulse(victim, coarse, ui, edge))]
-    count = (int(np.ceil(peak / ui)) + int(np.ceil(span_ui)) + 1) * per_ui
+    span = tail_span(fit, ui, edge, peak, span_ui, tail)
+    count = (int(np.ceil(peak / ui)) + span + 1) * per_ui
     time = step * np.arange(count)
 
     responses = {name: pulse(fit.paths[name], time, ui, edge) for name in SOURCES}
     return Pulses(time=time, cursor=int(np.argmax(responses["victim"])), ui=ui, step=step,
-                  dc_gain={name: fit.paths[name].dc_gain() for name in SOURCES}, **responses)
+                  dc_gain={name: fit.paths[name].dc_gain() for name in SOURCES}, span_ui=span, **responses)
 
 
 def fft_pulse(transfers, name, ui, step, edge, count):

@@ -342,6 +342,10 @@ def run_lane(corner, folder, pins, wck_rise, launch, first_word=0):
     return words, data, draws
 
 
+# sampling offsets over which the inner eye's width is read, one UI either side in 0.25 ps
+WIDTH_OFFSETS = UI / 250 * np.arange(-250, 251)
+
+
 # rx_des4to16 changes its word some 30 ps after rx_word_clk rises, so dq_logic captures rx_word on the fall,
 # half a word later, and the lane reads the words there too
 WORD_EDGE = "fall"
@@ -402,10 +406,15 @@ def measure_lane(corner, words, data, launch, first_word=0):
     vrefn = eye.sample(t, data["v(xrx.vrefn)"], instants)
     inner = eye.inner_eye(values, sent[index], sent[index - 1], vrefp, vrefn)
     result["inner_eye_mv"] = inner["height"] * 1e3
+
+    # the same samples moved together in time, each against its own threshold
+    swept = (instants[:, None] + WIDTH_OFFSETS[None, :]).ravel()
+    sweep = eye.sample(t, data["v(dq_far)"], swept).reshape(instants.size, WIDTH_OFFSETS.size)
+    result["inner_width"] = eye.inner_width(sweep, WIDTH_OFFSETS, sent[index], sent[index - 1], vrefp, vrefn)
     result["eye_samples"] = {"index": index + 16 * first_word,
                              "offset": instants - launch["first_bit_time"] - index * UI,
                              "vrefp": vrefp, "vrefn": vrefn, "bits": sent[index], "previous": sent[index - 1],
-                             "values": values}
+                             "values": values, "sweep": sweep}
 
     # energy over one whole prbs7 period after settling
     start = T0 + SETTLE
@@ -447,6 +456,8 @@ def join_segments(results):
                for key in results[0]["eye_samples"]}
     inner = eye.inner_eye(samples["values"], samples["bits"], samples["previous"], samples["vrefp"], samples["vrefn"])
     joined["inner_eye_mv"] = inner["height"] * 1e3
+    joined["inner_width"] = eye.inner_width(samples["sweep"], WIDTH_OFFSETS, samples["bits"], samples["previous"],
+                                            samples["vrefp"], samples["vrefn"])
     joined["eye_samples"] = samples
     return joined
 

@@ -178,6 +178,25 @@ def test_model_eye_equals_the_lane_measurement_of_the_same_waveform():
     assert lane_eye["height"] > 0.1
     assert model_eye["height"] == pytest.approx(lane_eye["height"], abs=0.1e-3)
 
+    swept = (instants[:, None] + lane.WIDTH_OFFSETS[None, :]).ravel()
+    sweep = eye.sample(times, wave, swept).reshape(index.size, lane.WIDTH_OFFSETS.size)
+    lane_width = eye.inner_width(sweep, lane.WIDTH_OFFSETS, sent[index], sent[index - 1], vrefp, vrefn)
+    assert 0.3 * UI < lane_width["width"] < UI
+    for end in ("early", "late", "width"):
+        assert model_eye["inner_width"][end] == pytest.approx(lane_width[end], abs=0.05e-12)
+
+
+def test_lane_model_cursors_run_to_the_end_of_the_pulse():
+    step = 0.5e-12
+    model = synthetic_model(step)
+    model.phase = 151e-12
+    instants = model.cursor_instants()
+    end = (model.victim.size - 1) * step
+    assert instants[0] == model.phase
+    assert np.allclose(np.diff(instants), UI, rtol=0, atol=1e-18)
+    assert instants[-1] <= end < instants[-1] + UI
+    assert instants.size == 28
+
 
 def test_model_eye_sees_a_neighbour_misaligned_by_one_bit():
     from handrail import eye, prbs, stateye

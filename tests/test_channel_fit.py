@@ -198,11 +198,36 @@ def test_pulse_grid(pulses):
 
 
 def test_cursors_add_up_to_the_dc_gain(fitted, pulses):
-    # the skin-effect tail still carries about 4 % of the dc gain past 20 UI, so the sum runs to 50 ns
+    # the skin-effect tail carries about 4 % of the dc gain past 20 UI, so the sum runs to 50 ns
     victim = fitted.paths["victim"]
     instants = pulses.time[pulses.cursor] + UI * np.arange(-2, 800)
     assert abs(channel.pulse(victim, instants, UI, EDGE).sum() - victim.dc_gain()) < 1e-3
-    assert pulses.cursors(pulses.victim).sum() < 0.98 * victim.dc_gain()
+    assert abs(pulses.cursors(pulses.victim).sum() - victim.dc_gain()) < channel.TAIL * pulses.victim[pulses.cursor]
+
+
+def fft_cursor_gap(transfers, pulses):
+    """The pulse's summed cursors less those of an FFT of the sampled transfer, in main cursors."""
+    per_ui = round(UI / STEP)
+    period = round(1 / (transfers.frequency[1] * STEP))
+    expected = channel.fft_pulse(transfers, "victim", UI, STEP, EDGE, period)[pulses.cursor % per_ui::per_ui].sum()
+    main = pulses.victim[pulses.cursor]
+    return abs(pulses.cursors(pulses.victim).sum() - expected) / main, expected
+
+
+def test_summed_cursors_against_the_fft(transfers, pulses):
+    gap, expected = fft_cursor_gap(transfers, pulses)
+    # over a whole period of the FFT the cursors add up to the transfer at DC
+    assert expected == pytest.approx(transfers.paths["victim"][0].real, abs=1e-9)
+    assert gap < 0.005
+    assert 80 <= pulses.span_ui <= 160
+
+
+def test_a_pulse_cut_at_24_ui_misses_the_fft(fitted, transfers):
+    # a tail rule as loose as 0.2 stops at the floor, where about 0.05 of the main cursor is still to come
+    short = channel.pulse_responses(fitted, UI, STEP, EDGE, span_ui=24, tail=0.2)
+    assert short.span_ui == 24
+    gap, _ = fft_cursor_gap(transfers, short)
+    assert 0.03 < gap < 0.08
 
 
 def test_pulse_grid_rules(fitted):
@@ -212,6 +237,34 @@ def test_pulse_grid_rules(fitted):
         channel.pulse_responses(fitted, UI, STEP, EDGE, span_ui=10)
     with pytest.raises(ValueError):
         channel.pulse_responses(fitted, UI, STEP, 0.0)
+    for tail in (0.0, -0.01, 1.5):
+        with pytest.raises(ValueError, match="tail"):
+            channel.pulse_responses(fitted, UI, STEP, EDGE, tail=tail)
+
+
+def single_pole_fit(tau):
+    path = channel.PathFit(delay=40e-12, poles=np.array([-1 / tau]), residues=np.array([1 / tau]), constant=0.0)
+    return channel.ChannelFit({name: path for name in channel.SOURCES})
+
+
+@pytest.mark.parametrize("tau, tail", [(4 * UI, 0.002), (4 * UI, 0.02), (12 * UI, 0.002)])
+def test_pulse_runs_until_its_tail_is_under_the_limit(tau, tail):
+    fit = single_pole_fit(tau)
+    pulses = channel.pulse_responses(fit, UI, STEP, EDGE, tail=tail)
+    main = pulses.victim[pulses.cursor]
+    later = channel.pulse(fit.paths["victim"], pulses.time[pulses.cursor] + UI * np.arange(1, 3000), UI, EDGE)
+
+    # the cursors past the grid's span are under the limit, and one more UI would not be
+    span = pulses.span_ui
+    assert span > 16
+    assert later[span:].sum() < tail * main <= later[span - 1:].sum()
+    assert pulses.time[-1] >= pulses.time[pulses.cursor] + span * UI - STEP
+
+
+def test_a_tail_longer_than_the_reach_fails():
+    # a 200 ns pole leaves most of its area past 2,000 UI
+    with pytest.raises(RuntimeError, match="short of their DC gain"):
+        channel.pulse_responses(single_pole_fit(200e-9), UI, STEP, EDGE)
 
 
 def known_path():

@@ -23,10 +23,11 @@ def square(t, first_fall, period):
     return np.where(((t - first_fall) % period) >= period / 2, VDD, 0.0)
 
 
-def segment_data(first_word, flip=(), term_ma=10.0, swing=SWING, shift=0.0, kink=0.0):
+def segment_data(first_word, flip=(), term_ma=10.0, swing=SWING, shift=0.0, kink=0.0, delay=0.0):
     """A segment's saved vectors with a known latency, known bit errors, eye and termination current.
 
-    The line sits kink higher on a 1 after a 1 than a linear channel would put it.
+    The line sits kink higher on a 1 after a 1 than a linear channel would put it, and changes delay after the
+    middle between two sampling instants.
     """
     words, _ = lane.segment_stimulus(first_word, lane.SEGMENT_WORDS)
     sent = prbs.unpack_words(words, 16)
@@ -39,7 +40,7 @@ def segment_data(first_word, flip=(), term_ma=10.0, swing=SWING, shift=0.0, kink
     for b in range(16):
         data[f"v(rw{b})"] = VDD * received[np.minimum(16 * word + b, received.size - 1)]
 
-    bit = np.clip(np.floor((t - FIRST_BIT + UI / 2) / UI).astype(int), 0, sent.size - 1)
+    bit = np.clip(np.floor((t - FIRST_BIT - delay + UI / 2) / UI).astype(int), 0, sent.size - 1)
     data["v(dq_far)"] = MID + shift + swing * (2.0 * sent[bit] - 1) + kink * sent[bit] * sent[np.maximum(bit - 1, 0)]
     data["v(xrx.vrefp)"] = np.full(t.size, MID + 0.03)
     data["v(xrx.vrefn)"] = np.full(t.size, MID - 0.03)
@@ -81,6 +82,15 @@ def test_eye_at_the_selected_threshold():
     result = lane.measure_lane(Corner(), words, data, LAUNCH)
     assert result["inner_eye_mv"] == pytest.approx(2e3 * SWING - 60, abs=1e-6)
     assert result["eye_samples"]["index"].min() * UI + FIRST_BIT > lane.T0 + lane.SETTLE - UI
+
+
+def test_eye_width_at_the_selected_threshold():
+    # the line steps halfway between sampling instants, over one 1 ps point of the saved grid
+    words, data = segment_data(0)
+    width = lane.measure_lane(Corner(), words, data, LAUNCH)["inner_width"]
+    assert width["early"] == pytest.approx(-UI / 2, abs=1e-12)
+    assert width["late"] == pytest.approx(UI / 2, abs=1e-12)
+    assert UI - 1.5e-12 < width["width"] < UI
 
 
 def test_energy_over_one_period():
@@ -161,6 +171,20 @@ def test_join_takes_each_margin_from_the_segment_where_it_is_least(shift):
         results.append(lane.measure_lane(Corner(), words, data, LAUNCH, first))
     assert [result["inner_eye_mv"] for result in results] == pytest.approx([2e3 * SWING - 60] * 2, abs=1e-6)
     assert lane.join_segments(results)["inner_eye_mv"] == pytest.approx(2e3 * SWING - 80, abs=1e-6)
+
+
+@pytest.mark.parametrize("delay", [6e-12, -6e-12])
+def test_join_takes_each_end_of_the_width_from_its_own_segment(delay):
+    results = []
+    for first, own in zip(lane.segment_starts(), [delay, -delay]):
+        words, data = segment_data(first, delay=own)
+        results.append(lane.measure_lane(Corner(), words, data, LAUNCH, first))
+    for result, own in zip(results, [delay, -delay]):
+        assert result["inner_width"]["early"] == pytest.approx(own - UI / 2, abs=1e-12)
+    width = lane.join_segments(results)["inner_width"]
+    assert width["early"] == pytest.approx(abs(delay) - UI / 2, abs=1e-12)
+    assert width["late"] == pytest.approx(UI / 2 - abs(delay), abs=1e-12)
+    assert UI - 2 * abs(delay) - 1.5e-12 < width["width"] < UI - 2 * abs(delay)
 
 
 def test_join_of_nothing_fails():
