@@ -272,7 +272,13 @@ its part is not built.
        6 mV at the slicer in a long run of equal bits.
      - low
      - The pulse runs until less than 0.005 of the main cursor is left, or the rest is carried as a bounded term.
-     - Not built yet, listed as ``model_pulse_tail`` in ``signoff/pending``.
+     - ``channel.pulse_responses`` runs each pulse until the cursors of every path past its end add up to less than
+       0.002 of the main cursor (115 UI past it at tt) and checks that they reach the path's DC gain 2,000 UI
+       out. The statistical eye, the bit-level model's cursors and crosstalk, the supply noise and the lane
+       comparison take the whole pulse. ``tests/test_channel_fit.py`` holds the summed cursors of the SPICE
+       channel's pulse to those of an FFT of the same loaded transfer within 0.005 of the main cursor (0.0019
+       now), and shows a pulse cut at 24 UI missing by 0.048. The eye, width and ``model_error_pct`` figures in
+       the README come from the sign-off run after the change.
    * - R26
      - The StrongARM's raw offset grows steeply toward VDDQ. On another mismatch draw at tt one slicer passed the
        trim range at 0.70 V and the lane bench stopped in its extraction, while ``slicer_offset`` ran lines only

@@ -192,9 +192,12 @@ nothing is kept between runs.
 
 The channel network is renormalised to the driver's and the termination's resistances, and each path (victim,
 and the two coupled neighbours to the victim's far pad) is fitted by scikit-rf's `VectorFitting` with its delay
-taken out. Pulse responses come from the fit's poles and residues in closed form, with the driver's edge as a ramp,
-24 UI past the main cursor, and a pytest holds them to an FFT of the sampled transfer and to a transient of the same
-deck. The supply noise at the victim is the die ground's movement filtered by the victim's step response and
+taken out. Pulse responses come from the fit's poles and residues in closed form, with the driver's rise and fall as one
+average ramp. Each pulse runs past the main cursor until the cursors of every path beyond its end add up to less
+than 0.002 of the main cursor, which is 115 UI at tt. The skin-effect tail past 24 UI carries about 0.05 of the
+main cursor. The statistical eye, the bit-level lane model's cursors and crosstalk, the supply noise and the lane
+comparison all take the whole pulse. Pytests hold the pulses to an FFT of the sampled transfer and to a transient
+of the same deck, and the summed cursors to those of the FFT within 0.005 of the main cursor. The supply noise at the victim is the die ground's movement filtered by the victim's step response and
 sampled at the far pad's eye centre, because the die rails move together and the victim's driver reference moves
 with them. Each slicer's offset and trim gain are natural cubic splines in line voltage through the five
 extraction points.
@@ -239,6 +242,11 @@ The lane
 bench applies the raw output bits of that bring-up to the transistor lane's code pins, measures each slicer's
 residual at them on its own slicer instances, and compares the deterministic inner eye of its own stimulus (same
 words, neighbour streams and codes, noise and jitter off) on transistors and in the model (`model_error_pct`).
+It also reads the width of that deterministic eye (`inner_eye_width_ui`, `model_inner_eye_width_ui`), the span of
+sampling offset, common to the four phases, over which every compared bit stays on its side of its selected
+threshold, on transistors from `dq_far` and in the model from the superposed line. The model's width rests on one
+average driver edge, so it cannot show the gap between the driver's rise and fall (6.9 and 12.9 ps at tt, 9.8 and
+19.6 ps at ss).
 
 `make eye CORNER=tt` runs the model bench and draws `doc/channel_loss_tt.png`, `doc/eye_tt.png` and
 `doc/bathtub_tt.png` (`handrail/plots.py`), each naming its run.
