@@ -190,17 +190,17 @@ nothing is kept between runs.
 | VREF ladder, 30-code step up and back | `ladder.ladder_block` | the settling time constant that paces the model's lines |
 | Eight slicers at five line voltages, ladder codes 16 to 112 (0.476 to 0.929 x VDDQ, the lines training uses), `cal` and data mode | `slicers.extract` | raw offset, toggle code and trim gain on both sides at each line |
 
-The channel network is renormalised to the driver's and the termination's resistances, and each path (victim,
-and the two coupled neighbours to the victim's far pad) is fitted by scikit-rf's `VectorFitting` with its delay
-taken out. Pulse responses come from the fit's poles and residues in closed form, with the driver's rise and
-fall as one average ramp. Each pulse runs past the main cursor until the cursors of every path beyond its end add up to less
+The channel network is renormalised to the driver's and the termination's resistances, and each path (victim, and
+the two coupled neighbours to the victim's far pad) is fitted by scikit-rf's `VectorFitting` with its delay taken
+out. Pulse responses come from the fit's poles and residues in closed form, with the driver's rise and fall as one
+average ramp. Each pulse runs past the main cursor until the cursors of every path beyond its end add up to less
 than 0.002 of the main cursor, which is 115 UI at tt. The skin-effect tail past 24 UI carries about 0.05 of the
 main cursor. The statistical eye, the bit-level lane model's cursors and crosstalk, the supply noise and the lane
 comparison all take the whole pulse. Pytests hold the pulses to an FFT of the sampled transfer and to a transient
-of the same deck, and the summed cursors to those of the FFT within 0.005 of the main cursor.
-The supply noise at the victim is the die ground's movement filtered by the victim's step response and sampled at the far pad's eye centre, because the die rails move together and the victim's driver reference moves
-with them. Each slicer's offset and trim gain are natural cubic splines in line voltage through the five
-extraction points.
+of the same deck, and the summed cursors to those of the FFT within 0.005 of the main cursor. The supply noise at
+the victim is the die ground's movement filtered by the victim's step response and sampled at the far pad's eye
+centre, because the die rails move together and the victim's driver reference moves with them. Each slicer's offset
+and trim gain are natural cubic splines in line voltage through the five extraction points.
 
 The statistical eye convolves the distributions of every victim cursor except the main one and h1, both
 neighbours' cursors and the noise terms on a 0.1 mV grid, for each of the four phases at its own offset and with
