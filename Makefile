@@ -21,9 +21,10 @@ signoff:
 RUN ?= build/signoff/dq_slice
 WIRE2X_RUN := build/signoff/dq_slice.wire2x
 
-# a failed row makes signoff exit 1 and goes into the table, so only a higher exit stops the target
+# every row again with the wire load doubled, without the planted faults, which judge no margin; a failed row
+# makes signoff exit 1 and goes into the table, so only a higher exit stops the target
 wireload:
-	status=0; signoff run $(CONFIG) -D wire=2x --out $(WIRE2X_RUN) || status=$$?; [ $$status -le 1 ] || exit $$status
+	status=0; signoff run $(CONFIG) -D wire=2x --only spec --out $(WIRE2X_RUN) || status=$$?; [ $$status -le 1 ] || exit $$status
 	python3 -m handrail.wireload $(RUN) $(WIRE2X_RUN) doc/wireload.md --config $(CONFIG)
 
 MODEL_RUN = build/signoff/dq_slice.sim.model/spec/model/$(CORNER)

@@ -95,7 +95,10 @@ its part is not built.
      - Faults aimed at the lane rerun it at three corners and push CI past its time.
      - medium
      - Circuit faults aim at short benches.
-     - Waits for the faults (``faults``).
+     - The model fault ``term_share_value`` (the termination's ideal share entered as 3 ohm) reruns only the
+       ``model`` bench, and the StrongARM fault ``strongarm_tail_fins`` (its clocked tail entered with 8 fins
+       instead of 28) reruns only the ``strongarm`` deck at ss. The README records each CI run's wall time and
+       what it spent on the faults.
    * - R11
      - At 0.665 V an LVT FinFET may be slower cold, which no locked corner covers.
      - medium
@@ -188,7 +191,10 @@ its part is not built.
      - medium
      - The ``model`` bench runs each block deck it reads inside its own command at the corner and keeps nothing.
      - The ``model`` bench runs every block it reads (driver, termination, channel, supply, clock path, ladder and
-       slicers) inside its own command at each corner. The fault that proves it waits (``fault_circuit_model``).
+       slicers) inside its own command at each corner. The fault ``term_share_value`` changes only
+       ``circuits/rx_term.sp`` in a copy. The model bench there measures the lower termination, the logic's
+       bring-up on that model stops in word alignment, and ``eye_height`` fails, which the sign-off run's
+       ``faults`` check reports as caught.
    * - R18
      - Paced LMS updates at 20 ns with the two lines moving in turn need 27,700 UI of training, over the stretch
        limit of 20,000 UI.

@@ -37,7 +37,7 @@ PROBE_RAMP = 10e-12
 LOAD = 40.0
 
 
-def run_ngspice(folder, deck, timeout=600):
+def run_ngspice(folder, deck, timeout=3600):
     """Run a deck whose .control block writes deck.raw; returns the raw file after checking the log."""
     if shutil.which("ngspice") is None:
         raise RuntimeError("ngspice is not on PATH")

@@ -151,7 +151,8 @@ def read_text(path, what):
         raise RunError(f"no {what} {path}: {error.strerror}") from None
 
 
-def read_report(folder):
+def read_report(folder, rows_only=False):
+    """The run's report; a whole run unless rows_only, where the spec check alone will do."""
     path = Path(folder) / "report.json"
     try:
         report = json.loads(read_text(path, "report"))
@@ -160,6 +161,10 @@ def read_report(folder):
     missing = [key for key in ("verdict", "name", "checks", "inputs") if key not in report]
     if missing:
         raise RunError(f"{path} lacks {', '.join(missing)}")
+    if rows_only:
+        if "spec" in (report.get("not_run") or []) or "spec" not in report["checks"] or report.get("early"):
+            raise RunError(f"{folder} did not run the specification's rows (verdict {report['verdict']})")
+        return report
     if report.get("not_run") or report["verdict"] == "PARTIAL" or report.get("early"):
         raise RunError(f"{folder} is not a whole sign-off run (verdict {report['verdict']}, "
                        f"not run: {', '.join(report.get('not_run') or []) or 'none'})")

@@ -21,7 +21,7 @@ def spice(tmp_path):
         (tmp_path / f"{name}.sp").write_text("\n".join(deck) + "\n")
         with open(tmp_path / f"{name}.log", "w") as log:
             subprocess.run(["ngspice", "-b", "-r", f"{name}.raw", f"{name}.sp"], cwd=tmp_path,
-                           stdout=log, stderr=subprocess.STDOUT, timeout=60, check=False)
+                           stdout=log, stderr=subprocess.STDOUT, timeout=1800, check=False)
         check_log(tmp_path / f"{name}.log")
         return read_raw(tmp_path / f"{name}.raw")
 

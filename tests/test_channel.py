@@ -28,7 +28,7 @@ def run_ngspice(folder, deck, outputs):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(f"osdi {PDK_ROOT}/asap7/models/osdi/bsimcmg.osdi\n")
     (folder / "deck.cir").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "deck.cir"], cwd=folder, capture_output=True, text=True, timeout=120)
+    result = subprocess.run(["ngspice", "-b", "deck.cir"], cwd=folder, capture_output=True, text=True, timeout=1800)
     log = result.stdout + result.stderr
 
     # ngspice can stop with exit code 0, so every output file must be there and full

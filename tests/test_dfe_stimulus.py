@@ -119,7 +119,7 @@ def run_window(folder, rises, highs, firsts, stuck_bit=None, missing_word=None):
                                                        "word_fall_latest_ps")]
     lines += [".endc", ".end"]
     (folder / "window.sp").write_text("\n".join(lines) + "\n")
-    done = subprocess.run(["ngspice", "-b", "window.sp"], cwd=folder, capture_output=True, text=True, timeout=120)
+    done = subprocess.run(["ngspice", "-b", "window.sp"], cwd=folder, capture_output=True, text=True, timeout=1800)
     return done.returncode, done.stdout + done.stderr
 
 

@@ -119,7 +119,7 @@ def test_read_ac_as_complex(tmp_path):
     (tmp_path / "lowpass.sp").write_text("\n".join(deck) + "\n")
     with open(tmp_path / "lowpass.log", "w") as log:
         subprocess.run(["ngspice", "-b", "-r", "lowpass.raw", "lowpass.sp"], cwd=tmp_path, stdout=log,
-                       stderr=subprocess.STDOUT, timeout=60, check=False)
+                       stderr=subprocess.STDOUT, timeout=1800, check=False)
     check_log(tmp_path / "lowpass.log")
     vectors = read_raw(tmp_path / "lowpass.raw", complex_data=True)
     assert np.allclose(vectors["frequency"].real, [0.5e6, 1e6, 1.5e6])

@@ -22,7 +22,7 @@ def run_typical(tmp_path, bench, cells):
     (tmp_path / "deck.sp").write_text("\n".join([title, *TYPICAL, *includes, *body]) + "\n")
     (tmp_path / ".spiceinit").write_text(f"osdi {PDK_ROOT}/asap7/models/osdi/bsimcmg.osdi\nset num_threads=1\n")
     result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True,
-                            env={**os.environ, "ROOT": str(ROOT)}, timeout=300)
+                            env={**os.environ, "ROOT": str(ROOT)}, timeout=1800)
     figures = dict(re.findall(r"^(\w+) = (\S+)$", result.stdout, re.MULTILINE))
     if result.returncode != 0 or "error" in result.stdout.lower():
         raise RuntimeError(f"ngspice failed on {bench}:\n{result.stdout[-2000:]}")

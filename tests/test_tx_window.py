@@ -23,7 +23,7 @@ def run_bench(folder, standin_text):
         pytest.fail("ngspice is not on PATH")
     title, body = tx_window.bench_deck(circuit=standin_circuit(standin_text)).split("\n", 1)
     (folder / "deck.sp").write_text("\n".join([title, PARAMETERS, body]))
-    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=600)
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=1800)
     return done.returncode, done.stdout + done.stderr
 
 

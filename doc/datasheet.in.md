@@ -249,7 +249,7 @@ it, and its slicer input noise is an estimate because ngspice transient is noise
 
 ## Wire load
 
-Every row again with the wire load on each local net doubled, from a second whole sign-off run of the same commit:
+Every row again with the wire load on each local net doubled, from a second run of every row on the same commit:
 
 {{wireload}}
 
