@@ -192,9 +192,11 @@ its part is not built.
      - The ``model`` bench runs each block deck it reads inside its own command at the corner and keeps nothing.
      - The ``model`` bench runs every block it reads (driver, termination, channel, supply, clock path, ladder and
        slicers) inside its own command at each corner. The fault ``term_share_value`` changes only
-       ``circuits/rx_term.sp`` in a copy. The model bench there measures the lower termination, the logic's
-       bring-up on that model stops in word alignment, and ``eye_height`` fails, which the sign-off run's
-       ``faults`` check reports as caught.
+       ``circuits/rx_term.sp`` in a copy: the termination's ideal share entered as 3 ohm instead of 30. The model
+       bench there measures the lower termination, the logic's bring-up on that model stops in word alignment,
+       and the eye falls to 43.2 mV at tt and 14.1 mV at ff against 60 mV (64.5 mV at ss, which still passes;
+       ``signoff sim`` of each corner with the patch applied, 2026-12-21). The sign-off run's ``faults`` check
+       plants it and expects ``eye_height`` to fail.
    * - R18
      - Paced LMS updates at 20 ns with the two lines moving in turn need 27,700 UI of training, over the stretch
        limit of 20,000 UI.
