@@ -124,18 +124,6 @@ def test_missing_run_fails(site):
         build(site)
 
 
-def test_garbled_value_fails(site):
-    edit(site, "run_2x/spec/values.csv", "energy,tt,0.3571,", "energy,tt,0.35.71,")
-    with pytest.raises(RunError, match="line 5 is garbled"):
-        build(site)
-
-
-def test_unit_disagreeing_with_the_row_fails(site):
-    edit(site, "run/spec/values.csv", "energy,tt,0.3399,pJ/bit", "energy,tt,0.3399,pJ")
-    with pytest.raises(RunError, match="energy is in 'pJ'"):
-        build(site)
-
-
 def test_energy_missing_fails(site):
     for run in ("run", "run_2x"):
         path = site / run / "spec" / "values.csv"
@@ -145,13 +133,19 @@ def test_energy_missing_fails(site):
         build(site)
 
 
-def test_other_sources_fail(site):
-    edit(site, "circuits/wire_2x.spice", "0.30f", "0.45f")
-    with pytest.raises(RunError, match="read other versions of circuits/wire_2x.spice"):
-        build(site)
+EDITS = {
+    "garbled value": (("run_2x/spec/values.csv", "energy,tt,0.3571,", "energy,tt,0.35.71,"), "line 5 is garbled"),
+    "unit disagrees": (("run/spec/values.csv", "energy,tt,0.3399,pJ/bit", "energy,tt,0.3399,pJ"),
+                       "energy is in 'pJ'"),
+    "other sources": (("circuits/wire_2x.spice", "0.30f", "0.45f"), "read other versions of circuits/wire_2x.spice"),
+    "rows not run": (("run_2x/report.json", '"not_run": ["faults", "goals", "rebuilt"]', '"not_run": ["faults", "spec"]'),
+                     "did not run the specification's rows"),
+}
 
 
-def test_doubled_run_without_the_rows_fails(site):
-    edit(site, "run_2x/report.json", '"not_run": ["faults", "goals", "rebuilt"]', '"not_run": ["faults", "spec"]')
-    with pytest.raises(RunError, match="did not run the specification's rows"):
+@pytest.mark.parametrize("case", EDITS)
+def test_edited_input_fails(site, case):
+    change, message = EDITS[case]
+    edit(site, *change)
+    with pytest.raises(RunError, match=re.escape(message)):
         build(site)
