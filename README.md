@@ -480,6 +480,48 @@ fault run had not yet finished when these figures were entered.
 
 ![routed dq_logic](doc/logic_layout.png)
 
+## Sign-off
+
+`signoff run signoff/dq_slice.toml` runs every bench at the corners its rows name and judges each figure against
+the specification. The project's own rows (the pair map, two crossed corners, and the block benches of the design
+review) stand beside the locked ones in `signoff/dq_slice.toml`. The run ends `SIGNOFF OPEN` while a row is listed
+in `signoff/pending`, and only `SIGNOFF PASS` is signed off.
+
+### Planted faults
+
+The sign-off run plants four slips, each a patch in `tests/faults/` that it applies to a copy of the project, and
+reruns the bench of the row that must catch it. A crash is not a catch.
+
+| Fault | Slip | Row that must fail | Bench rerun |
+|---|---|---|---|
+| `pair_map_bits` | `decision_count` counts pair k from word bits 4j + k instead of `PAIR_OF_BIT` | `logic_bench` | cocotb bench, both widths |
+| `tx_word_setup_sign` | the SDC enters the serializer's latest change of `tx_word` with the wrong sign | `flow_setup_slack` | the layout flow |
+| `term_share_value` | `rx_term`'s ideal share entered as 3 ohm instead of 30 | `eye_height` | `model` at tt, ss and ff |
+| `strongarm_tail_fins` | the StrongARM's clocked tail entered with 8 fins instead of 28 | `strongarm_resolve` | `strongarm` at ss |
+
+@@FAULTS@@
+
+### Wire loads
+
+`make wireload` runs every row again with 0.30 fF instead of 0.15 fF on each local net (`-D wire=2x`, without the
+planted faults, which judge no margin) and writes `doc/wireload.md`, a table of each row at each corner at both
+loads with the margin left at 0.30 fF. It gates nothing.
+
+@@WIRELOAD@@
+
+### Datasheet
+
+`make datasheet` writes `doc/datasheet.md` from a whole sign-off run (`build/signoff/dq_slice` unless `RUN` names
+another), the model bench's printed figures, the lane's power table, `doc/wireload.md` and the plots, into the
+template `doc/datasheet.in.md`. It redraws the channel-loss, eye and bathtub plots at tt from the run's model
+bench, and fails on a missing or garbled input or a run of other sources than the checkout's.
+
+@@DATASHEET@@
+
+### Release check
+
+@@RELEASE@@
+
 ## Set-up
 
 Run the lane at the typical corner on a fresh clone (it installs the Python packages it needs):
@@ -502,6 +544,13 @@ Run the logic's cocotb bench and reset test, and lint and synthesize the RTL:
 Run the logic through the kit's stock OpenROAD flow, print its figures and draw `doc/logic_layout.png`:
 
     make flow
+
+Run the whole sign-off, then every row again with the wire load doubled, and write the wire-load table and the
+datasheet from the two runs (each run takes over an hour on 8 cores):
+
+    make signoff
+    make wireload
+    make datasheet
 
 Run the tests:
 
