@@ -110,45 +110,17 @@ reads -0.088 mW at ff, where current returns into VDDQ through the pull-up; that
 
 The lane deck holds 2,051 transistors: eight slicers of 71 (each StrongARM 53, its trim as one switch of `2^i`
 fins a weight and side behind a three-device enable), the VREF ladder 450, the deserializer 306, the 16:4 stage
-236, the DFE 140, `duty_det` 82, the mux 62 and the WCK receiver 32. The flat deck of the commit before, with
-2,500 transistors, took 1,979 CPU s for 451 UI at tt (4.39 CPU s a bit) and 46.0 MB of peak memory
-(`/usr/bin/time -v ngspice` on its lane deck, 2026-12-20, beside other runs at a load average of 15 to 19); a
-segment deck of this lane at tt took 902 CPU s for 232 UI (3.89 CPU s a bit) and 47.5 MB, measured the same way
-the same evening at a load average of 2 to 15. That is 11 % less a bit, not half: the KLU solver saves about 23 % on the
-same deck and the same time points, but the time points rise from 45 to 56 a UI, with the 2 ps step that ff needs
-(`doc/design_failures.rst`, Lane bench) and `duty_det`'s 8 GHz gates as the likely causes, not separated. In the sign-off run of 2026-12-21 the lane's two segments of
-232 UI took 5.22 CPU s a bit at tt, 4.53 at ss and 5.40 at ff, and each corner's lane bench 54.6, 51.8 and 55.3
-minutes of wall time beside the other benches, against 3.84, 3.31 and 4.05 CPU s a bit and 38.7, 36.6 and
-39.7 minutes in the run of 2026-12-20. The segments started 19 minutes into the sign-off run and shared the
-cores with the slicer-offset, divider, pair-map and logic benches for most of their length, and an ngspice
-process's CPU seconds rise when every core is busy; that was not separated further. With the three corners alone
-side by side (`signoff sim signoff/dq_slice.toml lane --corner tt,ss,ff -j 3`, 2026-12-20) the lane benches took
-23.1, 20.6 and 24.2 minutes. Both misses are listed under `lane_cost`.
+236, the DFE 140, `duty_det` 82, the mux 62 and the WCK receiver 32. The lane bench at tt, with three cores of its
+own beside other runs (`signoff sim signoff/dq_slice.toml lane --corner tt`, 2026-12-21), took 20.8 minutes, its
+two segments of 232 UI 1,465 CPU s of ngspice (3.16 CPU s a bit). The model bench at tt took 5.5 minutes on a
+loaded machine, 490 CPU s of ngspice, 277 of them in the slicer extraction at five lines and 29 in the chop run.
+The layout flow (`logic/flow/run.sh` with six threads at a load average of 16 to 29, 2026-12-21) took 25.4
+minutes and 3,069 CPU s, 2,356 of them in the detailed router, whose first iteration leaves 3,332 violations that
+later iterations repair (349, 214 and 1 left after the next three). The block benches with rows of the project's own took 937 CPU s together at their corners.
+Earlier measurements, at 4.5 to 5.4 CPU s a bit and 7,500 CPU s for the flow, came from sign-off runs that kept
+every core busy and are not repeated here.
 
-The model bench runs the same block runs before its bring-up, and the lane bench before its segments: 18 minutes
-of wall time a corner in the sign-off run of 2026-12-21, most of it in the slicer extraction at five lines
-(665 CPU s a corner and bench at tt).
-
-In that run the slicer-offset bench took 1,527 CPU s of ngspice at tt (12 trims and residual reads over four seeds
-and three lines), the divider bench 2,154 CPU s at ss and the pair-map bench 978 CPU s at tt.
-
-The layout flow costs more than any bench but the lane. On the final RTL (`logic/flow/run.sh` with six threads,
-beside other runs, 2026-12-21) it took 2,144 s of wall time and 7,463 CPU s, 5,170 of them in the detailed router,
-whose first iteration leaves about 3,300 violations to repair at 56 % utilisation. At 35 % the first iteration
-left 3,215 and took 24.6 CPU minutes against 31.6, too little to change the configuration for. `signoff run`
-reruns the flow for the layout fault after every row has run, so the fault adds the flow's whole length to CI.
-The ladder bench's 128 codes as operating points instead of one transient cost 264 CPU s at tt against 184 s
-(both decks run by hand at tt, 2026-12-21), because each cold operating point of the ladder needs about 500 Newton
-iterations of gmin stepping, so the transient stays. `make test` now runs beside the sign-off run in `.ci/run`.
-
-The whole CI run (`.ci/run` on a clean clone with `CI=true` and an empty HOME, 8 cores) took 3,594 s of wall time
-(60 minutes) on the commit of 2026-12-21 that mended the interfaces, ending `SIGNOFF OPEN` with 21 of 25 rows met,
-every failed row listed in `signoff/pending` and the logic fault caught; `make test` took 220 s of it and the
-sign-off run 3,318 s. A second run on the commit that entered its figures here, with the same figures, took
-3,064 s (51 minutes): 196 s of tests and 2,820 s of sign-off, the lane benches 43.7 to 47.0 minutes at 4.04 to
-4.88 CPU s a bit. Both are over the 45 minutes aimed at, which is listed under `ci_wall_time`. The runs before took
-2,532 s on the commit of 2026-12-20 that closed the corners, and 2,868 s and 3,562 s on the commits that added
-the model.
+@@CICOST@@
 
 ## Codes
 
