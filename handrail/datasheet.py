@@ -462,6 +462,7 @@ def main():
     parser.add_argument("run", help="the run's folder, e.g. build/signoff/dq_slice")
     parser.add_argument("out", nargs="?", help="e.g. doc/datasheet.md; the plots are drawn beside it")
     parser.add_argument("--results", action="store_true", help="print the results table alone and write nothing")
+    parser.add_argument("--commit", help="the run's commit, when the checkout has moved on since it")
     parser.add_argument("--config", default="signoff/dq_slice.toml")
     parser.add_argument("--template", default="doc/datasheet.in.md")
     parser.add_argument("--wireload", default="doc/wireload.md")
@@ -476,7 +477,8 @@ def main():
     if options.out is None:
         parser.error("the datasheet needs an output file")
     try:
-        build(options.run, options.out, options.config, options.template, wireload=options.wireload)
+        build(options.run, options.out, options.config, options.template, wireload=options.wireload,
+              commit_text=options.commit)
     except RunError as error:
         print(f"datasheet: {error}", file=sys.stderr)
         sys.exit(1)

@@ -34,12 +34,10 @@ def run_command(config_path, config, folder, wire):
 
 def compare(config, first, second, first_name="1x", second_name="2x"):
     """Table lines of every row and place of both runs, in the configuration's order."""
-    only = [(place, first_name, second_name) for place in first if place not in second]
-    only += [(place, second_name, first_name) for place in second if place not in first]
-    if only:
-        (row, where), has, lacks = only[0]
-        raise RunError(f"row {row} at {where} is in the {has} run and not in the {lacks} run"
-                       + f" ({len(only) - 1} more such)" * (len(only) > 1))
+    # a run that gave a row no value misses it there, and the table says so
+    if lacking := [place for place in second if place not in first]:
+        raise RunError(f"row {lacking[0][0]} at {lacking[0][1]} is in the {second_name} run and not in the "
+                       f"{first_name} run")
 
     order = {name: index for index, name in enumerate(config.rows)}
     corners = {corner["name"]: index for index, corner in enumerate(config.corners)}
@@ -49,7 +47,13 @@ def compare(config, first, second, first_name="1x", second_name="2x"):
              "|---|---|---|---|---|---|---|---|"]
     for place in places:
         row = config.rows[place[0]]
-        low, high = first[place].value, second[place].value
+        low = first[place].value
+        if place not in second:
+            lines.append(f"| `{row.name}` | {place[1]} | {number(low)} | no value | {row.unit} | "
+                         f"{row.limit.removesuffix(row.unit).strip()} | none (missed) | the {second_name} run gave "
+                         f"no value, see its report |")
+            continue
+        high = second[place].value
         margin = row.margin(high)
         notes = ["stretch"] * row.stretch
         if margin < 0:
@@ -115,9 +119,10 @@ def main():
     parser.add_argument("second", help="the whole run with -D wire=2x")
     parser.add_argument("out", help="e.g. doc/wireload.md")
     parser.add_argument("--config", default="signoff/dq_slice.toml")
+    parser.add_argument("--commit", help="the runs' commit, when the checkout has moved on since them")
     options = parser.parse_args()
     try:
-        build(options.first, options.second, options.out, options.config)
+        build(options.first, options.second, options.out, options.config, commit_text=options.commit)
     except RunError as error:
         print(f"wireload: {error}", file=sys.stderr)
         sys.exit(1)

@@ -100,13 +100,21 @@ def test_runs_are_not_swapped(site):
         build(site, "run_2x", "run")
 
 
-@pytest.mark.parametrize("lacking, has", [("run_2x", "1x"), ("run", "2x")])
-def test_row_in_one_run_only(site, lacking, has):
-    path = site / lacking / "spec" / "values.csv"
+def drop_row(site, run, row):
+    path = site / run / "spec" / "values.csv"
     path.write_text("".join(line for line in path.read_text().splitlines(keepends=True)
-                            if not line.startswith("divider_quadrature,")))
-    other = "2x" if has == "1x" else "1x"
-    with pytest.raises(RunError, match=f"divider_quadrature at ss is in the {has} run and not in the {other} run"):
+                            if not line.startswith(f"{row},")))
+
+
+def test_row_without_a_value_at_2x_is_missed(site):
+    drop_row(site, "run_2x", "divider_quadrature")
+    line = next(line for line in build(site).splitlines() if line.startswith("| `divider_quadrature` |"))
+    assert "| no value |" in line and "(missed)" in line
+
+
+def test_row_only_in_the_2x_run_fails(site):
+    drop_row(site, "run", "divider_quadrature")
+    with pytest.raises(RunError, match="divider_quadrature at ss is in the 2x run and not in the 1x run"):
         build(site)
 
 

@@ -28,58 +28,90 @@ divider and selector on the fast path is differential pseudo-NMOS with PMOS trio
 Figures from transistors come from ngspice on the schematic netlists (nothing analog is drawn on ASAP7), with 0.15 fF
 of wire on each local net and a fixed-seed 15 mV threshold mismatch on every transistor of the lane. ngspice
 transient is noiseless, so a lane run shows the deterministic eye over the bits it simulated and proves no error
-rate. The lane, model, slicer-offset, divider, pair-map, StrongARM and ladder figures below come from the whole
-sign-off run in `.ci/run` on a clean clone of the commit of 2026-12-21 that mended the interfaces
-(`signoff run signoff/dq_slice.toml`); the mux figure from `signoff sim` on the circuits of 2026-12-20, and the
-termination figure on the commit that added the first-cut blocks. Crossed corners (slow and cold, fast and hot
-at low supply, passives against transistors) are in `doc/crossed_corners.rst`. The logic
-figures come from `make logic`, and the layout figures from `make flow`, on the commit of 2026-12-21 that added
-the layout flow.
+rate. Every figure below comes from the whole sign-off run in `.ci/run` on a clean clone of the commit of 2026-12-21 that set every time-out three times over (710eb7c)
+(`signoff run signoff/dq_slice.toml`), unless its run is named. Crossed corners (slow and cold, fast and hot at low
+supply, passives against transistors) are in `doc/crossed_corners.rst`.
+
+Every row of the sign-off run at every corner, with the worst value, the status and the source (printed by
+`python3 -m handrail.datasheet build/signoff/dq_slice --results` from that run):
+
+| Row | Limit | tt | ss | ff | Worst | Status | Source |
+|---|---|---|---|---|---|---|---|
+| PRBS7 errors at 16 Gb/s, transistors, typical corner (`prbs7_typical`) | at most 0 errors | 0 |  |  | 0 at tt | met | transistors, schematic (`lane`) |
+| bits compared in the typical lane, at least two PRBS7 periods (`prbs7_bits_typical`) | at least 254 bits | 256 |  |  | 256 at tt | met | transistors, schematic (`lane`) |
+| PRBS7 errors at 16 Gb/s, transistors, every corner (`prbs7`) | at most 0 errors | 0 | 0 | 0 | 0 at tt | met | transistors, schematic (`lane`) |
+| bits compared in each lane run, at least two PRBS7 periods (`prbs7_bits`) | at least 254 bits | 256 | 256 | 256 | 256 at tt | met | transistors, schematic (`lane`) |
+| energy per bit of TX, RX, clocking and termination, transistors (`energy`) | at most 1.5 pJ/bit | 0.3399 |  |  | 0.3399 at tt | met | transistors, schematic (`lane`) |
+| model eye height against the transistor lane, same corner and pattern (`model_agreement`) | at most 20 % | 8.13 | 18.33 | 6.07 | 18.33 at ss | met | transistors, schematic (`lane`) |
+| inner eye height at the slicer after the DFE, 1e-12 estimate (model) (`eye_height`) | at least 60 mV | 153.7 | 125.5 | 157.1 | 125.5 at ss | met | model (`model`) |
+| inner eye width at the slicer after the DFE, 1e-12 estimate (model) (`eye_width`) | at least 0.3 UI | 0.6356 | 0.5827 | 0.6451 | 0.5827 at ss | met | model (`model`) |
+| stretch: inner eye width, 1e-12 estimate (model) (`eye_width_stretch`) | at least 0.38 UI | 0.6356 | 0.5827 | 0.6451 | 0.5827 at ss | met (stretch) | model (`model`) |
+| stretch: bring-up from reset to trained, logic on the model (`training`) | at most 20,000 UI | 18,368 | 18,752 | 18,592 | 18,752 at ss | met (stretch) | model (`model`) |
+| worst slicer offset after trim, eight slicers, fixed-seed mismatch (`slicer_offset`) | at most 10 mV | 7.38 | 7.38 | 6.38 | 7.38 at tt | met | transistors, schematic (`slicer_offset`) |
+| StrongARM resolves +-10 mV to full swing, slow corner, 125 C (`strongarm_resolve`) | at most 50 ps |  | 33.35 |  | 33.35 at ss | met | transistors, schematic (`strongarm`) |
+| divider quadrature error, slow corner, fixed-seed mismatch (`divider_quadrature`) | at most 2.5 ps |  | 4.21 (missed) |  | 4.21 at ss | missed | transistors, schematic (`divider`) |
+| largest VREF ladder step (`ladder_step`) | at most 6 mV | 3.313 | 3.229 | 3.473 | 3.473 at ff | met | transistors, schematic (`ladder`) |
+| ladder steps that fall as the code rises (`ladder_monotonic`) | at most 0 steps | 0 | 0 | 0 | 0 at tt | met | transistors, schematic (`ladder`) |
+| largest h1 the ladder sets around VREF (`h1_range`) | at least 120 mV | 175 | 165.6 | 183.8 | 165.6 at ss | met | transistors, schematic (`ladder`) |
+| failed cases of the cocotb bench closing the loops around the model (`logic_bench`) | at most 0 cases | 0 |  |  | 0 at tt | met | RTL on the lane model (`logic`) |
+| cases run by the cocotb bench, at 8 and 16 bits, with failing calibrations (`logic_cases`) | at least 6 cases | 30 |  |  | 30 at tt | met | RTL on the lane model (`logic`) |
+| output bits unknown after reset in Icarus (`reset_unknowns`) | at most 0 bits | 0 |  |  | 0 at tt | met | RTL in Icarus (`reset`) |
+| output bits the reset test examined (`reset_checked`) | at least 16 bits | 230 |  |  | 230 at tt | met | RTL in Icarus (`reset`) |
+| violations left by the stock OpenROAD flow's detailed router (`flow_violations`) | at most 0 violations | 0 |  |  | 0 at tt | met | layout, stock OpenROAD flow (`flow`) |
+| worst setup slack at the slow and fast corners, 5 % derate (`flow_setup_slack`) | at least 0 ns | 0.0406 |  |  | 0.0406 at tt | met | layout, stock OpenROAD flow (`flow`) |
+| worst hold slack at the slow and fast corners, 5 % derate (`flow_hold_slack`) | at least 0 ns | 0.0146 |  |  | 0.0146 at tt | met | layout, stock OpenROAD flow (`flow`) |
+| receive word bits, counted per side, whose slicer pair on transistors differs from PAIR_OF_BIT (`pair_map`) | at most 0 bits | 0 |  |  | 0 at tt | met | transistors, schematic (`pair_map`) |
+| word bits whose pair was decoded on both sides, dq_rx in cal mode (`pair_map_bits_read`) | at least 32 bits | 32 |  |  | 32 at tt | met | transistors, schematic (`pair_map`) |
+| worst slicer-clock period against 250 ps, every period of the run, slow corner with passives -20 % (`clock_periods_low_passives`) | at most 2 ps |  | 0.012 at cap_scale=0.8 res_scale=0.8 |  | 0.012 at ss cap_scale=0.8 res_scale=0.8 | met | transistors, schematic (`clock_path`) |
+| largest VREF ladder step, slow corner at -40 C and 0.665 V (`ladder_step_cold`) | at most 6 mV |  | 3.145 at temp=-40 vdd=0.665 vddq=0.665 |  | 3.145 at ss temp=-40 vdd=0.665 vddq=0.665 | met | transistors, schematic (`ladder`) |
+| power from the termination's own VDDQ source, transmitter held at zeros, twice the 3.10 mW budget for data (`termination_zeros`) | at most 6.2 mW | 6.1 |  |  | 6.1 at tt | met | transistors, schematic (`term_zeros`) |
+| rx_des4to16 words that differ from the sent ones, with runs of in-band samples and forced decisions (`dfe_word_errors`) | at most 0 words | 0 | 0 | 0 | 0 at tt | met | transistors, schematic (`rx_dfe`) |
+| whole words compared, every one that the 208 decisions leave after latency and the force changes (`dfe_words_checked`) | at least 8 words | 8 | 8 | 8 | 8 at tt | met | transistors, schematic (`rx_dfe`) |
+| latest settling of rx_word after the rx_word_clk rise, the input delay that the layout flow times against (`rx_word_settle`) | at most 90 ps |  | 86.93 | 74.78 | 86.93 at ss | met | transistors, schematic (`rx_dfe`) |
+| earliest change of rx_word after the rx_word_clk rise, the hold delay that the layout flow times against (`rx_word_change`) | at least 20 ps |  | 46.32 | 25.52 | 25.52 at ff | met | transistors, schematic (`rx_dfe`) |
+| trim codes from -31 to +31 whose threshold does not rise above the code before (`trim_monotonic`) | at most 0 steps | 0 | 0 | 0 | 0 at tt | met | transistors, schematic (`trim_sweep`) |
+| largest threshold step between adjacent trim codes, reference at 0.75 x VDDQ (`trim_step`) | at most 6 mV | 4.375 | 4.625 | 4.625 | 4.625 at ss | met | transistors, schematic (`trim_sweep`) |
+| offset left in data mode after a 30 mV offset is trimmed in cal mode, data from 20 ohm and 180 fF (`slicer_cal_residual`) | at least -10, at most 10 mV | 4.492 | 2.93 | 1.758 | 4.492 at tt | met | transistors, schematic (`slicer_cal`) |
+| VREFP time constant after a 30-code step and back, the slower edge (`ladder_settle`) | at most 20 ns |  | 7.122 |  | 7.122 at ss | met | transistors, schematic (`ladder_settle`) |
+| spread of the four branches' mean rise and fall delays, opening phase edge to y crossing yb (`tx_mux_edge_spread`) | at most 2 ps |  | 0.1914 |  | 0.1914 at ss | met | transistors, schematic (`tx_mux4to1`) |
+| edges of the 508 compared bits that the spread could not time (`tx_mux_edges_timed`) | at most 0 edges |  | 0 |  | 0 at ss | met | transistors, schematic (`tx_mux4to1`) |
+
+Figures that no row judges, from the same run unless named:
 
 | Figure | Value | Source | Run |
 |---|---|---|---|
 | PRBS7 errors, 16 Gb/s, through pads and channel, 8 DQ switching | 0 of 256 bits compared at tt, ss and ff, in two segments of 128 | transistors | lane, tt ss ff |
 | In-band DFE run on the lane's own `rx_dfe` and `rx_des4to16`, counted in `prbs_errors` | 0 word errors in 11 words (18 in-band samples) at tt, ss and ff | transistors | lane, tt ss ff |
-| Latency, word in to word out | 1961 ps (32 bits, rotation 0) at tt | transistors | lane, tt |
-| Inner eye at the sampling instants, against the DFE-selected threshold | 171.2 mV at tt, 142.6 mV at ss, 180.1 mV at ff | transistors | lane, tt ss ff |
-| Same stimulus in the model, deterministic (`model_error_pct`) | 185.3 mV (8.2 %) at tt, 168.2 mV (17.9 %) at ss, 190.8 mV (5.9 %) at ff | model | lane, tt ss ff |
-| Worst slicer residual at the logic's raw trim bits | 1.38 mV at tt, 2.62 mV at ss, 2.88 mV at ff | transistors | lane, tt ss ff |
+| Latency, word in to word out | 1960.8 ps (32 bits, rotation 0) at tt | transistors | lane, tt |
+| Inner eye at the sampling instants, against the DFE-selected threshold | 171.2 mV at tt, 139.4 mV at ss, 180.1 mV at ff | transistors | lane, tt ss ff |
+| Same stimulus in the model, deterministic (`model_error_pct`) | 185.1 mV (8.1 %) at tt, 165.0 mV (18.3 %) at ss, 191.1 mV (6.1 %) at ff | model | lane, tt ss ff |
+| Inner eye width, transistors and model, same stimulus | 0.732 and 0.844 UI at tt, 0.668 and 0.818 UI at ss, 0.777 and 0.877 UI at ff | transistors, model | lane, tt ss ff |
+| Worst slicer residual at the logic's raw trim bits | 1.38 mV at tt, 2.88 mV at ss, 2.88 mV at ff | transistors | lane, tt ss ff |
 | L11 less L01 + L10 - L00, medians of `dq_far` at the sampling instants | -1.19 codes at tt, -2.84 at ss, -1.50 at ff | transistors | lane, tt ss ff |
 | Phase spacings at the logic's duty code, worst against 62.5 ps | 3.32 ps at tt, 4.44 ps at ss, 2.28 ps at ff | transistors | lane, tt ss ff |
-| Energy, victim branches and one eighth of WCK | 0.340 pJ/bit (5.44 mW) at tt | transistors | lane, tt |
-| Inner eye height at 1e-12 after the DFE, best phase (estimate) | 155.3 mV at tt, 128.8 mV at ss, 159.9 mV at ff | model | model, tt ss ff |
-| Inner eye width at 1e-12 after the DFE, best threshold (estimate) | 0.638 UI at tt, 0.590 UI at ss, 0.648 UI at ff | model | model, tt ss ff |
-| Training from reset, dq_logic on each corner's model | 18,352 UI at tt, 18,288 at ss, 19,344 at ff | RTL on the model | model, tt ss ff |
-| Slicer offset after trim, eight slicers of `dq_rx`, four seeds, at ladder codes 16, 74 (VREF) and 112, the bottom, middle and top of the lines training uses | 7.38 mV at tt, 7.38 mV at ss, 6.38 mV at ff | transistors | slicer_offset, tt ss ff |
-| Largest raw slicer offset at code 112, same seeds | 82.1 mV at tt, 73.4 mV at ss, 87.9 mV at ff (at most 15 of 31 trim codes) | transistors | slicer_offset, tt ss ff |
-| Receive word bits off the pair map, `dq_rx` in `cal` mode, `force` 11 and 10 | 0 of 32 | transistors | pair_map, tt |
-| Divider quadrature, 16 seeds, duty code found by the loop | 4.21 ps at ss (limit 2.5 ps, listed) | transistors | divider, ss |
-| StrongARM resolve, +-10 mV to full swing | 33.4 ps | transistors | strongarm, ss |
-| Ladder step (largest), monotonic, h1 range | 3.23 to 3.47 mV, 0 falling steps, 165.6 to 183.8 mV (3.14 mV and 166.3 mV at ss, -40 C) | transistors | ladder, tt ss ff |
-| Termination power, TX held at zeros | 6.10 mW | transistors | `term_zeros_tb.sp`, tt, run by hand on the commit that added the first-cut blocks |
-| TX mux edge spread over the four lanes | 0.19 ps | transistors | `tx_mux4to1_tb.sp`, ss, run by hand on 2026-12-20 |
+| `chop` to the `up` that `duty_cal` samples | 3 `clk` cycles at tt, ss and ff | transistors and RTL | model, tt ss ff |
+| Training from reset, dq_logic on each corner's model | 18,368 UI at tt, 18,752 UI at ss, 18,592 UI at ff | RTL on the model | model, tt ss ff |
+| Largest raw slicer offset at code 112, four seeds | 82.1 mV at tt, 73.4 mV at ss, 87.9 mV at ff, within the trim range | transistors | slicer_offset, tt ss ff |
+| Driver pad edges into the trace, 20-80 %, mean of 20 | 9.4 ps rise and 16.6 ps fall at tt, 17.6 and 30.8 ps at ss, 6.0 and 10.8 ps at ff | transistors | `driver_tb.sp`, run by hand (`signoff sim`) on 2026-12-21 |
+| LVT drain current at 0.33 V of gate drive, ss, -40 C against 125 C | NMOS 2.78 against 4.55 uA, PMOS 1.92 against 4.15 uA | kit models | `device_sweep_tb.sp`, ss, run by hand (`signoff sim`) on 2026-12-21 |
 | Channel loss at 8 GHz, Z0, delay | 6.00 dB, 40.2 ohm, 99.9 ps | SPICE channel | `tests/test_channel.py` |
-| Logic bench cases at WIDTH 16 and 8 | 30 of 30 pass | RTL on the lane model | `make logic` |
-| Training from reset, typical lane model | 19,264 UI at 16 bits, 16,168 UI at 8 bits | RTL on the lane model | `make logic` |
-| Output bits unknown after reset, both widths | 0 of 230 | RTL in Icarus | `make logic` |
-| Layout of `dq_logic`: router violations, worst setup and hold slack of the slow and fast corners | 0, 37.3 ps, 15.3 ps | stock OpenROAD flow | `make flow` |
+| Logic bench cases at WIDTH 16 and 8 | 30 of 30 pass | RTL on the lane model | `make logic`, 2026-12-21 |
+| Training from reset, typical lane model | 19,264 UI at 16 bits, 16,168 UI at 8 bits | RTL on the lane model | `make logic`, 2026-12-21 |
 
 The eye estimates assume 1 ps rms of random jitter, 0.5 mV rms of slicer input noise and the supply noise that the
-model bench derives at each corner (1.93 mV rms at tt, 2.21 mV at ss, 1.86 mV at ff), and take each phase's offset
-and each slicer's residual at the logic's codes. The model stays within 20 % of the transistor lane at every corner;
-its optimism at ss (17.9 %) was 50.2 % until the predriver's pull-up gate driver was sized for isolated ones
-(`doc/design_failures.rst`, Transmitter). The derived L11 lies 1.2 to 2.8 codes above the measured one, so the
-VREFP trained on these levels would sit 0.6 to 1.4 codes (2 to 5 mV) above the middle of L11 and L10. The divider row misses at ss, and
-the lane's phase spacings at the logic's duty code miss 2.5 ps at tt and ss, because `duty_det`'s own mismatch and
-systematic input move the duty loop's null. The two circuit faults, the model's detector latency and pulse tail,
-and the datasheet are not built yet. Each is listed with its reason in `signoff/pending`.
+model bench derives at each corner (1.95 mV rms at tt, 2.18 mV at ss, 1.89 mV at ff), and take each phase's offset and each slicer's residual at the
+logic's codes. The model stays within 20 % of the transistor lane's height at every corner. Its width is wider than
+the transistors', because it takes the driver's rise and fall as one average edge. The divider row misses at ss,
+and the lane's phase spacings at the logic's duty code miss 2.5 ps, because `duty_det`'s own mismatch and
+systematic input move the duty loop's null. Each open item is listed with its reason in `signoff/pending`.
 
 The lane at tt on two more mismatch draws (`make lane CORNER=tt SEED=2` and `SEED=3`, on the commit of 2026-12-21
-that moved the word launch, each beside the other) trained on its own model and carried PRBS7 without error:
+that moved the word launch, before the detector latency and the longer pulse, each beside the other) trained on
+its own model and carried PRBS7 without error:
 
 | Draw | Training | PRBS7 errors | Inner eye, transistors and model | Worst residual | L11 derivation | Phase spacing error | Eye at 1e-12 (estimate) |
 |---|---|---|---|---|---|---|---|
-| 1 (sign-off run) | 18,352 UI | 0 of 256 | 171.2 and 185.3 mV (8.2 %) | 1.38 mV | -1.19 codes | 3.32 ps | 155.3 mV, 0.638 UI |
+| 1 (sign-off run of that commit) | 18,352 UI | 0 of 256 | 171.2 and 185.3 mV (8.2 %) | 1.38 mV | -1.19 codes | 3.32 ps | 155.3 mV, 0.638 UI |
 | 2 | 17,072 UI | 0 of 256 | 172.7 and 184.7 mV (7.0 %) | 3.12 mV | -0.95 codes | 3.58 ps | 150.8 mV, 0.620 UI |
 | 3 | 17,568 UI | 0 of 256 | 174.8 and 189.9 mV (8.7 %) | 2.38 mV | +0.23 codes | 1.50 ps | 158.5 mV, 0.667 UI |
 
@@ -120,7 +152,12 @@ later iterations repair (349, 214 and 1 left after the next three). The block be
 Earlier measurements, at 4.5 to 5.4 CPU s a bit and 7,500 CPU s for the flow, came from sign-off runs that kept
 every core busy and are not repeated here.
 
-@@CICOST@@
+The whole CI run (`.ci/run` on a clean clone with `CI=true` and an empty HOME, 8 cores) of the commit above took
+7,115 s of wall time (119 minutes), ending `SIGNOFF OPEN` with 35 of the 36 spec items met,
+`divider_quadrature` open as listed, and the four planted faults caught (1,018 s). It ran beside the wire-load run (`-D wire=2x --only spec`, at lower priority for most of its length), so
+every time in it is high: the spec check took 6,071 s, the lane benches 87.3 to 95.8 minutes at 3.28 to 4.08 CPU s a bit, and
+`make test` 1,901 s. A whole sign-off run needs about 30,000 CPU s, over 60 minutes on 8 cores however it is
+packed, which is listed under `ci_wall_time` with what was tried.
 
 ## Codes
 
@@ -429,26 +466,25 @@ judge. The flow's own `make lvs` is not used, and no GDS is kept.
 
 | Figure | Value |
 |---|---|
-| Cell area, utilisation | 1,767 um2 of cells, 56 % of the core |
+| Cell area, utilisation | 1,769 um2 of cells, 55 % of the core |
 | Violations left by the detailed router | 0 |
 
-The figures come from `make flow` on a fresh clone of the commit of 2026-12-21 that added the layout flow (3,211 s
-of wall time, beside other runs at low priority).
+The figures come from the `flow` bench of the sign-off run above, on the SDC with the receive word's guard band.
 
 | Clock | Setup slack, slow | Setup slack, fast | Hold slack, slow | Hold slack, fast |
 |---|---|---|---|---|
-| `clk` | 81.9 ps | 480.8 ps | 63.3 ps | 15.3 ps |
-| `word_clk` | 37.3 ps | 209.9 ps | 591.8 ps | 457.1 ps |
-| `rx_word_clk` | 70.2 ps | 292.7 ps | 64.4 ps | 18.1 ps |
+| `clk` | 76.8 ps | 461.6 ps | 58.5 ps | 14.6 ps |
+| `word_clk` | 40.6 ps | 213.9 ps | 591.9 ps | 456.9 ps |
+| `rx_word_clk` | 87.4 ps | 299.5 ps | 63.8 ps | 17.8 ps |
 
 The tightest setup path is the launch of `tx_word`. At the slow corner the `clk` tree takes about 180 ps to the
 registers and the register and its output buffer about 150 ps more, against the serializer's latest change 141 ps
 after the `word_clk` rise, 250 ps after `clk`. The tightest hold paths are register-to-register paths at the fast
-corner (15.3 ps in the LMS loop's step, 18.1 ps on a snapshot register of `rx_word_clk`). The layout fault
+corner (14.6 ps on `clk`, 17.8 ps on `rx_word_clk`). The layout fault
 `tests/faults/tx_word_setup_sign.patch` enters the serializer's latest change with the wrong sign, as a settling
 time before the rise, so the word would have to reach its port about 90 ps after the launch instead of the 334 ps
-it takes. The sign-off run applies it to a copy, reruns the flow and expects row `flow_setup_slack` to fail; that
-fault run had not yet finished when these figures were entered.
+it takes. The sign-off run applies it to a copy, reruns the flow and expects row `flow_setup_slack` to fail
+(Sign-off, Planted faults). `logic/flow/draw_layout.py` drew the picture from the same run's routed block.
 
 ![routed dq_logic](doc/logic_layout.png)
 
@@ -471,7 +507,10 @@ reruns the bench of the row that must catch it. A crash is not a catch.
 | `term_share_value` | `rx_term`'s ideal share entered as 3 ohm instead of 30 | `eye_height` | `model` at tt, ss and ff |
 | `strongarm_tail_fins` | the StrongARM's clocked tail entered with 8 fins instead of 28 | `strongarm_resolve` | `strongarm` at ss |
 
-@@FAULTS@@
+In the CI run above the `faults` check passed 4 of 4 items in 1,018 s: each fault turned its row from passing to
+failing. With the patches applied by hand (`signoff sim`, 2026-12-21) the model fault gives 43.2 mV at tt and 14.1
+mV at ff against 60 mV (64.5 mV at ss, which passes), as the logic's bring-up on that model stops in word
+alignment, and the StrongARM fault gives 69.7 ps at ss against 50 ps.
 
 ### Wire loads
 
@@ -479,7 +518,20 @@ reruns the bench of the row that must catch it. A crash is not a catch.
 planted faults, which judge no margin) and writes `doc/wireload.md`, a table of each row at each corner at both
 loads with the margin left at 0.30 fF. It gates nothing.
 
-@@WIRELOAD@@
+The run of every row with 0.30 fF (`signoff run signoff/dq_slice.toml -D wire=2x --only spec`, on the same commit
+as the CI run above, 2026-12-21, 5,959 s beside it) ended `SIGNOFF FAIL` with 32 of 36 items met. PRBS7 stayed
+error-free on transistors at every corner, and the model's eye fell from 153.7 to 148.3 mV at tt and from 125.5
+to 123.7 mV at ss. Four rows miss at 0.30 fF:
+
+| Row | 0.15 fF | 0.30 fF | Limit |
+|---|---|---|---|
+| `model_agreement` at ss | 18.3 % | 25.0 % | at most 20 % |
+| `rx_word_settle` at ss | 86.9 ps | 100.9 ps | at most 90 ps, the flow's input delay |
+| `divider_quadrature` at ss | 4.21 ps | 4.56 ps | at most 2.5 ps (missed at both loads) |
+| `clock_periods_low_passives`, ss with passives -20 % | 0.01 ps | no value: at duty code 15 a phase's period lies 250 ps from 250 ps | at most 2 ps |
+
+The energy per bit at tt is 0.340 pJ/bit at 0.15 fF and 0.345 pJ/bit at 0.30 fF. `doc/wireload.md` gives every
+row at every corner at both loads, with its margin.
 
 ### Datasheet
 
@@ -488,11 +540,18 @@ another), the model bench's printed figures, the lane's power table, `doc/wirelo
 template `doc/datasheet.in.md`. It redraws the channel-loss, eye and bathtub plots at tt from the run's model
 bench, and fails on a missing or garbled input or a run of other sources than the checkout's.
 
-@@DATASHEET@@
+The committed `doc/datasheet.md` was written by `make datasheet` from the CI run above, with the wire-load table
+of the two runs.
 
 ### Release check
 
-@@RELEASE@@
+`signoff run signoff/dq_slice.toml --release` applies the release bars, under which an open row may stand only
+with `out_of_reach` set in the lock. It was started on 2026-12-21 beside the CI run and the wire-load run, and
+stopped before its rows had run, because the three whole runs did not fit the machine's time side by side, so
+no verdict of it is recorded here. Of the open items, `divider_quadrature` has its three recorded attempts
+(`doc/design_failures.rst`, Clock path) but no `out_of_reach` in the lock yet, so a release fails on it until the
+lock sets it. The other open items are the project's own rows and the IBIS-AMI view that the specification
+defers, each with its reason in `signoff/pending`.
 
 ## Set-up
 
