@@ -204,7 +204,8 @@ its part is not built.
      - Updates paced by the measured 8 ns ladder time constant, the two lines interleaved, coarse then fine steps,
        LMS starting from h1 = 30 mV.
      - Logic bench case ``normal`` prints the training time in UI against the budget, and ``doc/training_trace.png``
-       shows the paced updates. The ``model`` bench's ``training_ui`` waits (``model``).
+       shows the paced updates. The ``model`` bench's ``training_ui`` (stretch row ``training``) reads 18,368,
+       18,752 and 18,592 UI at tt, ss and ff in the CI run of 2026-12-21.
    * - R19
      - Lane segments each lose about 100 UI to settling, so five segments a corner cost twice an unsplit run.
      - low
