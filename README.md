@@ -540,13 +540,13 @@ another), the model bench's printed figures, the lane's power table, `doc/wirelo
 template `doc/datasheet.in.md`. It redraws the channel-loss, eye and bathtub plots at tt from the run's model
 bench, and fails on a missing or garbled input or a run of other sources than the checkout's.
 
-The committed `doc/datasheet.md` was written by `make datasheet` from the CI run above, with the wire-load table
-of the two runs.
+The committed `doc/datasheet.md` was written by the command of `make datasheet` (`python3 -m handrail.datasheet`)
+from the CI run's folder, with `--commit` naming that run's commit, and with the wire-load table of the two runs.
 
 ### Release check
 
 `signoff run signoff/dq_slice.toml --release` applies the release bars, under which an open row may stand only
-with `out_of_reach` set in the lock. It was started on 2026-12-21 beside the CI run and the wire-load run, and
+with `out_of_reach` set in the lock. It was started twice on 2026-12-21, beside earlier CI and wire-load runs, and
 stopped before its rows had run, because the three whole runs did not fit the machine's time side by side, so
 no verdict of it is recorded here. Of the open items, `divider_quadrature` has its three recorded attempts
 (`doc/design_failures.rst`, Clock path) but no `out_of_reach` in the lock yet, so a release fails on it until the
