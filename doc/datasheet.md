@@ -303,8 +303,8 @@ The project's own open items, which the sign-off run does not judge:
 | Item | Reason |
 |---|---|
 | `lane_phase_spacing` | at the duty code the logic finds on the model, the lane's worst phase spacing error is 3.32 ps at tt and 4.44 ps at ss (2.28 ps at ff), over the 2.5 ps the divider row allows; the same causes as divider_quadrature |
-| `lane_cost` | a lane segment deck at tt (2,051 transistors, 2 ps step, KLU) took 3.89 CPU s a bit alone against 4.39 for the flat 2,500-transistor deck at 3 ps, not half, as its time points rise from 45 to 56 a UI; the lane bench at tt took 20.8 minutes and 3.16 CPU s a bit with three cores of its own (signoff sim, 2026-12-21), and 44 to 55 minutes at 4.5 to 5.4 CPU s a bit beside the other benches in the sign-off runs of 2026-12-21, not 20 |
-| `ci_wall_time` | the CI run of the layout flow's commit took 6,169 s against 60 minutes; a whole sign-off run needs about 30,000 CPU s (the lanes 7,800, the slicer-offset bench 4,600, the flow and its fault 6,000, the model benches and the model fault 4,200, the divider 2,150), over 60 minutes on 8 cores however it is packed; tried: the ladder bench as operating points (more CPU), a lower-density floorplan, and one tie cell for all 1,841 flip-flop set pins instead of one each (neither shortened the router), make test beside the sign-off run (README, Simulation cost) |
+| `lane_cost` | a lane segment deck at tt (2,051 transistors, 2 ps step, KLU) took 3.89 CPU s a bit alone against 4.39 for the flat 2,500-transistor deck at 3 ps, not half, as its time points rise from 45 to 56 a UI; the lane bench at tt took 20.8 minutes and 3.16 CPU s a bit with three cores of its own (signoff sim, 2026-12-21), and 44 to 55 minutes at 4.5 to 5.4 CPU s a bit beside the other benches in the sign-off runs of 2026-12-21 (87 to 96 minutes in the CI run beside the wire-load run), not 20 |
+| `ci_wall_time` | the CI run of 2026-12-21 on a clean clone took 7,115 s beside the wire-load run (6,169 s on the layout flow's commit) against 60 minutes; a whole sign-off run needs about 30,000 CPU s (the lanes 7,800, the slicer-offset bench 4,600, the flow and its fault 6,000, the model benches and the model fault 4,200, the divider 2,150), over 60 minutes on 8 cores however it is packed; tried: the ladder bench as operating points (more CPU), a lower-density floorplan, and one tie cell for all 1,841 flip-flop set pins instead of one each (neither shortened the router), make test beside the sign-off run (README, Simulation cost) |
 | `dfe_decision_budget` | the DFE's decision is ready 82.6 ps after its sampling edge at ss against the architecture's 75 ps budget (77.7 ps at tt), with no word error in the DFE bench or the lane |
 | `driver_pulldown` | the driver's pull-down saturates near VDDQ: its fall edge into 40 ohm is 19.6 ps against a 9.8 ps rise at ss, and 13 ps later than the rise at ss with passives -20 % (doc/design_failures.rst, Transmitter); driver_tb.sp into the trace reads a 30.8 ps fall against a 17.6 ps rise at ss (signoff sim, 2026-12-21) |
 | `ibis_ami` | the IBIS-AMI view comes later, as the specification says |
