@@ -3,7 +3,7 @@ import re
 import subprocess
 from pathlib import Path
 
-from handrail import netlist, spiceio
+from handrail import cores, netlist, spiceio
 
 UI = 62.5e-12
 QUARTER = 4 * UI
@@ -114,20 +114,25 @@ def simulate(corner, deck, folder, stop, step=3e-12, save=(), seed_name="lane", 
     deck_path.write_text("\n".join(body) + "\n")
 
     log_path = folder / "deck.log"
-    with open(log_path, "w") as log:
-        process = subprocess.Popen(["ngspice", "-b", "-r", "deck.raw", "deck.sp"], cwd=folder,
-                                   stdout=log, stderr=subprocess.STDOUT)
-        _, status, usage = os.wait4(process.pid, 0)
-        process.returncode = os.waitstatus_to_exitcode(status)
-
-    # ngspice's own analysis time follows the wall clock here, which other runs on the machine stretch,
-    # so the log also gets the CPU time that the operating system counted
-    with open(log_path, "a") as log:
-        log.write(f"{CPU_LINE} = {usage.ru_utime + usage.ru_stime:.2f}\n")
-    if process.returncode != 0:
-        raise RuntimeError(f"ngspice exited {process.returncode}; see {log_path}")
+    status = ngspice(folder, ["-r", "deck.raw", "deck.sp"], log_path)
+    if status != 0:
+        raise RuntimeError(f"ngspice exited {status}; see {log_path}")
     spiceio.check_log(log_path)
     return spiceio.read_raw(folder / "deck.raw"), draws
+
+
+def ngspice(folder, arguments, log_path):
+    """ngspice in batch mode in folder, started once a core is free; returns its exit status.
+
+    ngspice's own analysis time follows the wall clock here, which other runs on the machine stretch, so the log
+    also gets the CPU time that the operating system counted.
+    """
+    with open(log_path, "w") as log:
+        process = cores.start(["ngspice", "-b", *arguments], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+    with open(log_path, "a") as log:
+        log.write(f"{CPU_LINE} = {usage.ru_utime + usage.ru_stime:.2f}\n")
+    return os.waitstatus_to_exitcode(status)
 
 
 def node_voltages(vectors):

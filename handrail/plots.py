@@ -1,5 +1,6 @@
 import argparse
 import sys
+import textwrap
 from pathlib import Path
 
 import matplotlib
@@ -26,6 +27,16 @@ def load(run_folder):
     return data
 
 
+# characters of an 8 pt title line that fit across a figure this many inches wide
+TITLE_CHARACTERS_PER_INCH = 13
+
+
+def title(text, width_inches):
+    """Title text broken into lines that fit the figure."""
+    width = int(width_inches * TITLE_CHARACTERS_PER_INCH)
+    return "\n".join(textwrap.fill(line, width) for line in text.split("\n"))
+
+
 def channel_loss(data, label, path):
     figure, axis = plt.subplots(figsize=(5.5, 3.4), dpi=100)
     gigahertz = data["frequency"] / 1e9
@@ -36,7 +47,7 @@ def channel_loss(data, label, path):
     axis.set_ylim(-40, 0)
     axis.set_xlabel("frequency (GHz)")
     axis.set_ylabel("victim transfer (dB)")
-    axis.set_title(f"channel loss, {label}", fontsize=8)
+    axis.set_title(title(f"channel loss, {label}", 4.6), fontsize=8)
     axis.legend(fontsize=7)
     axis.grid(alpha=0.3)
     figure.tight_layout()
@@ -56,7 +67,8 @@ def statistical_eye(data, label, path):
     figure.colorbar(mesh, ax=axis, label="log10 BER")
     axis.set_xlabel("sampling instant (ps)")
     axis.set_ylabel("threshold offset (mV)")
-    axis.set_title(f"statistical eye after the DFE, 1e-12 contour in white (estimate)\n{label}", fontsize=8)
+    axis.set_title(title(f"statistical eye after the DFE, 1e-12 contour in white (estimate)\n{label}", 4.0),
+                   fontsize=8)
     figure.tight_layout()
     figure.savefig(path)
     plt.close(figure)
@@ -73,7 +85,7 @@ def bathtub(data, label, path):
     voltage.axhline(-12, color="grey", linewidth=0.6)
     voltage.set_xlabel("threshold offset (mV)")
     voltage.set_title(f"height {float(data['height']) * 1e3:.1f} mV at the best phase", fontsize=8)
-    figure.suptitle(f"bathtubs (estimate), {label}", fontsize=8)
+    figure.suptitle(title(f"bathtubs (estimate), {label}", 6.6), fontsize=8)
     figure.tight_layout()
     figure.savefig(path)
     plt.close(figure)

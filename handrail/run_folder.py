@@ -171,6 +171,19 @@ def read_report(folder, rows_only=False):
     return report
 
 
+def shown_folder(folder):
+    """A run folder as its own checkout names it, from its build folder on (else from the working folder, else by
+    its name alone), so no machine's path is written."""
+    folder = Path(folder)
+    parts = folder.parts
+    if "build" in parts:
+        return Path(*parts[len(parts) - 1 - parts[::-1].index("build"):])
+    try:
+        return folder.resolve().relative_to(Path.cwd().resolve())
+    except ValueError:
+        return Path(folder.name)
+
+
 def run_date(folder):
     stamp = (Path(folder) / "report.json").stat().st_mtime
     return datetime.date.fromtimestamp(stamp).isoformat()

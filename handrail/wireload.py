@@ -4,7 +4,7 @@ import sys
 from pathlib import Path
 
 from handrail.run_folder import (RunError, check_sources, commit, number, read_config, read_report, read_values,
-                                 run_date, signed, worst_by_place)
+                                 run_date, shown_folder, signed, worst_by_place)
 
 ENERGY_ROW = "energy"
 ENERGY_CORNER = "tt"
@@ -27,8 +27,9 @@ def run_command(config_path, config, folder, wire):
     words = ["signoff run", str(config_path)]
     if wire != config.variables.get(WIRE):
         words.append(f"-D {WIRE}={wire} --only spec")
-    if Path(folder) != Path("build/signoff") / config.name:
-        words.append(f"--out {folder}")
+    shown = shown_folder(folder)
+    if shown != Path("build/signoff") / config.name:
+        words.append(f"--out {shown}")
     return " ".join(words)
 
 

@@ -44,3 +44,11 @@ def test_nan_fails(tmp_path):
     np.savez(tmp_path / "eye.npz", **data)
     with pytest.raises(ValueError, match="NaN"):
         plots.load(tmp_path)
+
+
+def test_titles_wrap_to_the_figure():
+    label = "make datasheet, model bench at tt of signoff run signoff/dq_slice.toml on commit 710eb7c of 2026-12-21"
+    lines = plots.title(f"channel loss, {label}", 4.6).split("\n")
+    assert len(lines) >= 2 and all(len(line) <= 4.6 * plots.TITLE_CHARACTERS_PER_INCH for line in lines)
+    assert " ".join(lines) == f"channel loss, {label}"
+    assert plots.title("short\nsecond line", 4.0) == "short\nsecond line"

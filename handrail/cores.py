@@ -1,0 +1,100 @@
+import argparse
+import fcntl
+import os
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+CORES_VARIABLE = "HANDRAIL_CORES"
+LOCK_NAME = "handrail-cores.lock"
+POLL = 0.25
+
+# processes that keep a core busy while they live; the flow's openroad counts as the threads it was given
+SIMULATORS = ("ngspice", "vvp", "iverilog", "yosys", "yosys-abc", "openroad", "openroad.bin", "verilator_bin",
+              "klayout")
+THREADS = re.compile(r"(?:^|\0)-threads\0([0-9]+)(?:\0|$)")
+
+
+def cores(environ=os.environ):
+    """Cores the run may use: HANDRAIL_CORES, else every core this process may run on."""
+    text = environ.get(CORES_VARIABLE)
+    if text is None:
+        return len(os.sched_getaffinity(0))
+    if not re.fullmatch(r"[0-9]+", text.strip()) or int(text) < 1:
+        raise ValueError(f"{CORES_VARIABLE} must be a whole number of at least 1, got {text!r}")
+    return int(text)
+
+
+def weight(stat, cmdline):
+    """Cores one process keeps busy, from its /proc stat and cmdline text; 0 for other processes."""
+    found = re.match(r"^[0-9]+ \((.*)\) (\S)", stat)
+    if not found:
+        raise ValueError(f"garbled /proc stat line {stat[:80]!r}")
+    name, state = found.groups()
+    if name not in SIMULATORS or state in "ZTtXx":
+        return 0
+    threads = THREADS.search(cmdline)
+    return int(threads.group(1)) if threads and name.startswith("openroad") else 1
+
+
+def busy(proc=Path("/proc")):
+    """Cores that simulators and flow tools on this machine keep busy now."""
+    total = 0
+    for entry in Path(proc).iterdir():
+        if not entry.name.isdigit():
+            continue
+        try:
+            stat = (entry / "stat").read_text()
+            cmdline = (entry / "cmdline").read_text()
+        except (FileNotFoundError, ProcessLookupError, PermissionError):
+            continue
+        total += weight(stat, cmdline)
+    return total
+
+
+def lock_path(environ=os.environ):
+    return Path(environ.get("TMPDIR") or "/tmp") / LOCK_NAME
+
+
+def start(args, environ=os.environ, **popen):
+    """Popen of a simulator once a core is free, so side-by-side benches never run more than the cores.
+
+    The lock is held from the count to the start, so two benches never take the same free core. Processes that
+    others start (a deck that the sign-off tool runs, the flow) are counted but not held back.
+    """
+    limit = cores(environ)
+    with open(lock_path(environ), "a") as lock:
+        while True:
+            fcntl.flock(lock, fcntl.LOCK_EX)
+            if busy() < limit:
+                break
+            fcntl.flock(lock, fcntl.LOCK_UN)
+            time.sleep(POLL)
+        try:
+            return subprocess.Popen(args, **popen)
+        finally:
+            fcntl.flock(lock, fcntl.LOCK_UN)
+
+
+def share(fraction, environ=os.environ):
+    """Whole cores for a multithreaded tool: the fraction of the run's cores, at least one."""
+    if not 0 < fraction <= 1:
+        raise ValueError(f"a share of the cores lies in (0, 1], got {fraction}")
+    return max(1, int(cores(environ) * fraction + 0.5))
+
+
+def main():
+    parser = argparse.ArgumentParser(description="core count of the run and the simulators' load")
+    parser.add_argument("what", choices=["cores", "busy", "share"])
+    parser.add_argument("fraction", nargs="?", type=float, default=0.5)
+    options = parser.parse_args()
+    print({"cores": cores, "busy": busy, "share": lambda: share(options.fraction)}[options.what]())
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except ValueError as failure:
+        sys.exit(f"cores: {failure}")

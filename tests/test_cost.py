@@ -1,0 +1,76 @@
+import os
+
+import pytest
+
+from handrail import cost
+from handrail.deck import CPU_LINE
+
+
+def job(run, relative, start, end, log_text, name="command.log", simulators=()):
+    folder = run / relative
+    folder.mkdir(parents=True)
+    command = folder / f"{name}.cmd"
+    command.write_text("cd . && python3 -m handrail.bench lane\n")
+    log = folder / name
+    log.write_text(log_text)
+    for k, seconds in enumerate(simulators):
+        deck = folder / f"lane{k}" / "deck.log"
+        deck.parent.mkdir()
+        deck.write_text(f"No. of Data Rows : 10\n{CPU_LINE} = {seconds}\n")
+    os.utime(command, (start, start))
+    os.utime(log, (end, end))
+
+
+@pytest.fixture
+def run(tmp_path):
+    (tmp_path / "report.json").write_text("{}")
+    job(tmp_path, "spec/lane/ss", 1000, 4000, f"{cost.BENCH_CPU_LINE} = 5400.0\n", simulators=(2000, 2500.5))
+    job(tmp_path, "spec/lane/tt", 1060, 2860, f"{cost.BENCH_CPU_LINE} = 3000.0\n", simulators=(1200,))
+    job(tmp_path, "spec/strongarm/ss", 1000, 1030, "settle = 1\n", name="run.log")
+    job(tmp_path, "faults/strongarm_tail_fins/run/spec/strongarm/ss", 4100, 4190, "settle = 2\n", name="run.log")
+    return tmp_path
+
+
+def test_jobs_of_rows_and_faults(run):
+    jobs = {(found.phase, found.bench, found.where): found for found in cost.read_run(run)}
+    assert set(jobs) == {("rows", "lane", "ss"), ("rows", "lane", "tt"), ("rows", "strongarm", "ss"),
+                         ("faults, strongarm_tail_fins", "strongarm", "ss")}
+    lane = jobs["rows", "lane", "ss"]
+    assert lane.cpu == 5400.0 and lane.simulator_cpu == 4500.5 and lane.wall == 3000
+    assert jobs["rows", "strongarm", "ss"].cpu == 30
+
+
+def test_summary_spans_and_sums(run):
+    rows = cost.summary(cost.read_run(run))
+    assert [(row["phase"], row["bench"]) for row in rows] == [
+        ("rows", "lane"), ("rows", "strongarm"), ("faults, strongarm_tail_fins", "strongarm")]
+    lane = next(row for row in rows if row["bench"] == "lane")
+    assert lane["jobs"] == 2 and lane["cpu_s"] == 8400.0 and lane["wall_s"] == 3000
+    assert lane["from_min"] == 0 and lane["to_min"] == 50
+    fault = next(row for row in rows if row["phase"].startswith("faults"))
+    assert fault["from_min"] == pytest.approx(3100 / 60) and fault["cpu_s"] == 90
+    assert rows[-1] is fault
+    assert "| all | | 4 | 8,520 | 3,190 | 0 to 53.2 |" in cost.table(rows)
+
+
+def test_a_command_bench_without_its_cpu_line_fails(run):
+    (run / "spec/lane/tt/command.log").write_text("prbs_errors = 0\n")
+    with pytest.raises(ValueError, match="0 CPU times"):
+        cost.read_run(run)
+
+
+def test_a_job_without_its_log_fails(run):
+    (run / "spec/strongarm/ss/run.log").unlink()
+    with pytest.raises(ValueError, match="did not end"):
+        cost.read_run(run)
+
+
+def test_a_folder_without_a_report_fails(tmp_path):
+    with pytest.raises(ValueError, match="no report.json"):
+        cost.read_run(tmp_path)
+
+
+def test_the_bench_cpu_line_reads_back(capsys):
+    cost.print_bench_cpu()
+    printed = cost.logged_cpu(capsys.readouterr().out, cost.BENCH_CPU_LINE)
+    assert len(printed) == 1 and printed[0] > 0
