@@ -1,4 +1,5 @@
 import argparse
+import atexit
 import re
 import resource
 import sys
@@ -18,7 +19,12 @@ def bench_cpu_seconds():
 
 
 def print_bench_cpu():
-    print(f"{BENCH_CPU_LINE} = {bench_cpu_seconds():.1f}")
+    print(f"{BENCH_CPU_LINE} = {bench_cpu_seconds():.1f}", flush=True)
+
+
+def track():
+    """The bench's CPU time printed as the process exits, whether it passed or failed."""
+    atexit.register(print_bench_cpu)
 
 
 @dataclass

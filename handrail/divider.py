@@ -5,7 +5,7 @@ from concurrent.futures import ProcessPoolExecutor
 
 import numpy as np
 
-from handrail import lane
+from handrail import cores, cost, lane
 from handrail.deck import UI, Corner, Deck, simulate
 from handrail.lane import PHASES, T0
 
@@ -213,9 +213,10 @@ def extract(corner, folder, seed, code):
 
 def main():
     argparse.ArgumentParser(description="divider quadrature error with the duty loop, 16 mismatch seeds").parse_args()
+    cost.track()
     corner = Corner()
     folder = corner.folder
-    workers = int(os.environ.get(WORKERS, "8"))
+    workers = int(os.environ.get(WORKERS, str(cores.cores())))
     seeds = range(1, SEEDS + 1)
     failures = []
 

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from handrail import lane
+from handrail import cost, lane
 from handrail.deck import WORD, Corner, Deck, cpu_seconds, simulate
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -449,6 +449,7 @@ def main():
                         help=f"simulations run side by side (default ${WORKERS} or {DEFAULT_WORKERS})")
     options = parser.parse_args()
     started = time.monotonic()
+    cost.track()
     corner = Corner()
     pair_of_bit = read_rtl_map()
 

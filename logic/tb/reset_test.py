@@ -62,6 +62,9 @@ def run_width(width, folder):
 
 
 def main():
+    sys.path.insert(0, str(ROOT))
+    from handrail.cost import track
+    track()
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
             fail(f"{tool} is not installed on this machine")

@@ -78,6 +78,8 @@ def main():
     top = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic")
     # the runner hands its own sys.path to the simulator's Python
     sys.path[:0] = [str(ROOT), str(BENCH)]
+    from handrail.cost import track
+    track()
     with ThreadPoolExecutor(max_workers=len(options.widths)) as pool:
         jobs = {width: pool.submit(run_width, width, top / f"width{width}", options.cases) for width in options.widths}
         results = {width: job.result() for width, job in jobs.items()}
