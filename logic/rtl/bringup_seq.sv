@@ -5,6 +5,7 @@ module bringup_seq #(
     input  logic        rst_n,
     input  logic        restart,
     input  logic [15:0] settle,
+    input  logic [15:0] check_bits,
     input  logic        user,
 
     input  logic        duty_finished,
@@ -75,7 +76,8 @@ module bringup_seq #(
     // each time-out is the power of two at or above four times the step's training budget, in clk
     // cycles; align and lock each get their shared budget, as do offset2 and lms2, and offset
     // calibration gets eight times, because a trim run to the end of its range in both groups takes
-    // 64 measurements and must fail with its own cause
+    // 64 measurements and must fail with its own cause; the check's budget is CHECK_BITS, never below
+    // the 4096 bits that cover its settling and the crossing
     localparam int TIMEOUT_DUTY    = 1 << $clog2(4 * 2000 / WIDTH);
     localparam int TIMEOUT_OFFSET  = 1 << $clog2(8 * 1700 / WIDTH);
     localparam int TIMEOUT_ALIGN   = 1 << $clog2(4 * 1000 / WIDTH);
@@ -91,6 +93,10 @@ module bringup_seq #(
     logic [15:0] timer;
     logic [15:0] timeout;
     logic [17:0] settle_end;
+    logic [15:0] check_above;
+    logic [15:0] check_span;
+    logic [15:0] check_limit;
+    logic [15:0] check_timeout;
     logic        timed_out;
 
     always_comb
@@ -102,8 +108,18 @@ module bringup_seq #(
             STEP_LMS:     timeout = 16'(TIMEOUT_LMS - 1);
             STEP_OFFSET2: timeout = 16'(TIMEOUT_OFFSET2 - 1);
             STEP_LMS2:    timeout = 16'(TIMEOUT_LMS2 - 1);
-            default:      timeout = 16'(TIMEOUT_CHECK - 1);
+            default:      timeout = check_timeout;
         endcase
+
+    // The check's time-out less one comes from the ones below the power of two at or above CHECK_BITS,
+    // which are found without a carry chain, because a decrement would ripple through 16 bits.
+    always_comb begin
+        check_above = check_bits;
+        for (int shift = 1; shift < 16; shift *= 2)
+            check_above = check_above | check_above >> shift;
+        check_span  = (check_bits & check_above >> 1) == '0 ? check_above >> 1 : check_above;
+        check_limit = 16'(TIMEOUT_CHECK - 1) | 16'({check_span, 2'b00} >> $clog2(WIDTH));
+    end
 
     // the step counter starts at 0 on the step's first cycle, so failed rises exactly the time-out later
     assign timed_out = phase != HALT && phase != BEGIN && timer == timeout;
@@ -122,6 +138,7 @@ module bringup_seq #(
             train_cycles  <= '0;
             timer         <= '0;
             settle_end    <= '0;
+            check_timeout <= 16'(TIMEOUT_CHECK - 1);
             duty_start    <= 1'b0;
             offset_start  <= 1'b0;
             lms_start     <= 1'b0;
@@ -248,10 +265,11 @@ module bringup_seq #(
                                     settle_end  <= {settle, 2'b00};
                                 end else if (lms_finished) begin
                                     // the check needs the lines well inside the eye, not within a fraction of a code
-                                    step        <= STEP_CHECK;
-                                    timer       <= '0;
-                                    phase       <= SETTLE;
-                                    settle_end  <= 18'({settle, 1'b0});
+                                    step          <= STEP_CHECK;
+                                    timer         <= '0;
+                                    phase         <= SETTLE;
+                                    settle_end    <= 18'({settle, 1'b0});
+                                    check_timeout <= check_limit;
                                 end
 
                             STEP_CHECK:

@@ -124,7 +124,7 @@ module dq_logic #(
     logic [15:0] check_errors;
 
     bringup_seq #(.WIDTH(WIDTH)) sequencer (
-        .clk(clk), .rst_n(clk_rst_n), .restart(start), .settle(settle), .user(user),
+        .clk(clk), .rst_n(clk_rst_n), .restart(start), .settle(settle), .check_bits(check_bits), .user(user),
         .duty_finished(duty_finished), .duty_failed(duty_failed),
         .offset_finished(offset_finished), .offset_failed(offset_failed),
         .aligned(aligned), .locked(locked),

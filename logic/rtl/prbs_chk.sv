@@ -237,7 +237,9 @@ module prbs_chk #(
             last_word         <= words_next == 6'(LOCK_WORDS - 1);
             closing_ones_next <= closing_ones_ahead;
             closing_ones      <= closing_ones_next;
-            if (!enable) begin
+            // The transmitter changes polynomial on a word the checker cannot see, so a change of mode
+            // drops the lock and the checker loads again.
+            if (!enable || prbs31 != prbs31_word) begin
                 state  <= IDLE;
                 locked <= 1'b0;
             end else

@@ -61,6 +61,7 @@ class Lane:
         self.delivered = []
         self.watch_status = True
         self.failed_cycle = None
+        self.ended_cycle = None
 
     # pins to model
 
@@ -223,6 +224,7 @@ class Lane:
         else:
             raise AssertionError(f"bring-up neither trained nor failed after {limit_cycles} cycles "
                                  f"(step {STEP_NAMES[self.step]})")
+        self.ended_cycle = self.cycle
         status = await self.read(STATUS)
         cycles = await self.read(TRAIN_CYCLES)
         return {"trained": status >> 1 & 1, "failed": status >> 2 & 1, "locked": status >> 3 & 1,

@@ -8,7 +8,7 @@ from cocotb.triggers import ClockCycles, FallingEdge
 
 from handrail.chop_latency import SYNCHRONIZER_STAGES
 from handrail.lanemodel import LINE_HIGH, typical_parameters
-from harness import BRING_UP_LIMIT, Lane, out_folder, signed
+from harness import BRING_UP_LIMIT, STATUS, Lane, out_folder, signed
 
 SEED = 7
 CHECK_BITS = 4096
@@ -17,10 +17,11 @@ TRAINING_LIMIT_UI = 20000
 MISSION_WORDS = 64
 LADDER_STEP = 0.6 * 0.7 / 127
 
-# registers and CTRL bits
+# registers, CTRL bits and the STATUS lock bit
 CTRL = 0x00
 ERRORS = 0x02
 BITS = 0x03
+CHECK_BITS_REGISTER = 0x04
 TRIM_FIRST = 0x08
 DUTY = 0x10
 CODE_P = 0x11
@@ -30,6 +31,18 @@ START = 0x1
 PRBS31 = 0x2
 USER = 0x4
 OVERRIDE = 0x8
+LOCKED = 0x8
+
+# the recurrences, as the bits n - a and n - b that give bit n
+PRBS7_TAPS = (6, 7)
+PRBS31_TAPS = (28, 31)
+
+LARGEST_CHECK_BITS = 0xFFFF
+SWITCH_READS = 128
+
+# ERRORS and BITS follow the checker's totals through a handshake that repeats every 6 to 8 cycles, so a
+# count read after a wait covers the wait less up to 8 cycles
+SNAPSHOT_CYCLES = 16
 
 # detector_latency_cycles at ss, whose chop run is the slowest (1601.6 ps at clk's worst phase), from
 # `signoff sim signoff/dq_slice.toml model --corner ss` on 2026-12-21; tt and ff give 3 as well
@@ -394,9 +407,9 @@ async def line_dependent_raw_offsets(dut):
 
 # register modes
 
-def follows_prbs31(words, width):
+def follows(words, width, taps):
     bits = [(word >> j) & 1 for word in words for j in range(width)]
-    return all(bits[n] == bits[n - 28] ^ bits[n - 31] for n in range(31, len(bits)))
+    return all(bits[n] == bits[n - taps[0]] ^ bits[n - taps[1]] for n in range(taps[1], len(bits)))
 
 
 def run_of(words, run):
@@ -447,7 +460,7 @@ async def prbs31_user_data(dut):
     checks = {
         "trained": status["trained"] == 1,
         "PRBS31 read back": control == PRBS31,
-        "PRBS31 sent": follows_prbs31(checked, width) and any(checked),
+        "PRBS31 sent": follows(checked, width, PRBS31_TAPS) and any(checked),
         "check error-free": errors == 0 and bits >= CHECK_BITS,
         "user data read back": control_user == PRBS31 | USER,
         "tx_word carries tx_data": run_of(user_words, carried) is not None,
@@ -497,4 +510,92 @@ async def override(dut):
     }
     record("override", all(checks.values()), read_back={hex(address): value for address, value in read_back.items()},
            read_trims=read_trims, missed=[name for name, ok in checks.items() if not ok], pin_faults=faults[:5])
+    assert all(checks.values()), [name for name, ok in checks.items() if not ok]
+
+
+# mode changes and long checks
+
+async def lock_reads(lane, wanted, reads):
+    """Cycle at which STATUS first reads the checker's lock as wanted, within reads reads, or None."""
+    for _ in range(reads):
+        if bool(await lane.read(STATUS) & LOCKED) == wanted:
+            return lane.cycle
+    return None
+
+
+@cocotb.test()
+async def prbs_mode_switch(dut):
+    """R28: PRBS31, then PRBS7 again, written into CTRL after a PRBS7 bring-up: the checker relocks, no errors."""
+    width = len(dut.tx_word)
+    rng = random.Random(SEED + 400)
+    lane, status = await normal_bring_up(dut, typical_parameters(), rng.randrange(width), phase_for(dut, rng),
+                                         seed=SEED + 400)
+    errors_trained = await lane.read(ERRORS)
+    switches = {}
+    passed = status["trained"] == 1 and errors_trained == 0
+    for name, control, taps in (("PRBS31", PRBS31, PRBS31_TAPS), ("PRBS7", 0, PRBS7_TAPS)):
+        written = lane.cycle
+        await lane.write(CTRL, control)
+        dropped = await lock_reads(lane, False, SWITCH_READS)
+        relocked = await lock_reads(lane, True, SWITCH_READS) if dropped is not None else None
+        bits_relocked = await lane.read(BITS)
+        await ClockCycles(dut.clk, CHECK_BITS // width + SNAPSHOT_CYCLES)
+        errors = await lane.read(ERRORS)
+        bits = await lane.read(BITS)
+        control_read = await lane.read(CTRL)
+        sent = lane.sent[-CHECK_BITS // width:]
+        delivered = await delivered_ok(lane)
+        checks = {
+            "mode read back": control_read == control,
+            "mode sent": follows(sent, width, taps) and any(sent),
+            "lock dropped": dropped is not None,
+            "relocked": relocked is not None,
+            "bits counted after the relock": bits - bits_relocked >= CHECK_BITS,
+            "no errors counted": errors == 0,
+            "delivered words equal sent words": delivered,
+        }
+        switches[name] = {"dropped_after_cycles": None if dropped is None else dropped - written,
+                          "relocked_after_cycles": None if relocked is None else relocked - written,
+                          "errors": errors, "bits": bits, "bits_after_relock": bits - bits_relocked,
+                          "missed": [check for check, ok in checks.items() if not ok]}
+        passed &= all(checks.values())
+    faults = pin_faults(lane)
+    passed &= not faults
+    record("prbs_mode_switch", passed, outcome=lane.failure_text(status) if status["failed"] else "trained",
+           training_ui=status["ui"], errors_trained=errors_trained, switches=switches, pin_faults=faults[:5])
+    assert passed, (switches, faults[:5])
+
+
+@cocotb.test()
+async def longest_check(dut):
+    """R29: CHECK_BITS at 65535, the most it holds: the check outlasts the default's time-out and trains."""
+    width = len(dut.tx_word)
+    rng = random.Random(SEED + 500)
+    lane = Lane(dut, typical_parameters(), rotation=rng.randrange(width), seed=SEED + 500,
+                phase_ps=phase_for(dut, rng))
+    await lane.start()
+
+    # the registers leave reset two clk edges after rst_n, and the check reads CHECK_BITS when it begins
+    await ClockCycles(dut.clk, 4)
+    await lane.write(CHECK_BITS_REGISTER, LARGEST_CHECK_BITS)
+    read_back = await lane.read(CHECK_BITS_REGISTER)
+    status = await lane.bring_up(BRING_UP_LIMIT)
+    await ClockCycles(dut.clk, SNAPSHOT_CYCLES)
+    errors = await lane.read(ERRORS)
+    bits = await lane.read(BITS)
+    check_cycles = lane.ended_cycle - lane.step_started[8] if 8 in lane.step_started else None
+    least_cycles = LARGEST_CHECK_BITS // width
+
+    faults = pin_faults(lane)
+    checks = {
+        "read back": read_back == LARGEST_CHECK_BITS,
+        "trained": status["trained"] == 1 and status["failed"] == 0,
+        "whole count checked": check_cycles is not None and check_cycles >= least_cycles,
+        "check error-free": errors == 0 and bits == LARGEST_CHECK_BITS,
+        "pins": not faults,
+    }
+    record("longest_check", all(checks.values()),
+           outcome=lane.failure_text(status) if status["failed"] else "trained", training_ui=status["ui"],
+           check_bits=read_back, check_cycles=check_cycles, default_timeout_cycles=TIMEOUTS_16["check"] * 16 // width,
+           errors=errors, bits=bits, missed=[name for name, ok in checks.items() if not ok], pin_faults=faults[:5])
     assert all(checks.values()), [name for name, ok in checks.items() if not ok]
