@@ -491,3 +491,19 @@ Receive word window rounded inward in the SDC
    0.03 ps earlier than measured and left the earliest change (25.52 ps at ff) with 0.02 ps to spare.
    *Fix:* the input delays are 90 ps (max) and 20 ps (min), about 3 ps and 5.5 ps outside the measured window,
    and rows ``rx_word_settle`` and ``rx_word_change`` hold the window within them.
+
+PRBS checker kept its lock through a change of mode
+   *Symptom:* PRBS31 written into CTRL after a PRBS7 bring-up, without a restart, counted 4,181 errors in about
+   8,400 bits at WIDTH 16 and 3,017 in about 6,200 at WIDTH 8, while the delivered words equalled the sent words.
+   *Cause:* once locked, the checker predicted every bit from its own state. The transmitter changes polynomial
+   on a word the checker cannot see through the mode's synchronizer, so the prediction and the stream parted.
+   *Fix:* a change of the synchronized mode drops the lock, and the checker loads and locks again before it
+   counts. Logic bench case ``prbs_mode_switch`` covers it (design review, R28).
+
+Check longer than its time-out
+   *Symptom:* with CHECK_BITS at 65,535 bring-up failed in the check with a time-out at exactly 1,024 ``clk``
+   cycles at WIDTH 16 and 2,048 at WIDTH 8, on a good link.
+   *Cause:* the check's time-out was fixed for the default of 4,096 bits, while the register accepts any 16-bit
+   count.
+   *Fix:* the time-out is the power of two at or above 4 x CHECK_BITS / WIDTH cycles, and never less than before.
+   Logic bench case ``longest_check`` covers it (design review, R29).

@@ -4,9 +4,9 @@ Design review
 The plan was reviewed before design by readers who had only the specification, the plan and the locked limits. Each
 finding below was worked as a concrete failing case, and the plan was changed where it held. A second reading of the
 plan added the cases S1 to S4, a reading of the plan as revised after the first lane added R16 to R20, and a
-reading of the netlists, RTL and model side by side after the corners added R21 to R26. The last
-column names the test or run that covers each finding, or the row of ``signoff/pending`` under which it waits while
-its part is not built.
+reading of the netlists, RTL and model side by side after the corners added R21 to R26. Logic bench cases
+that the project had not run added R28 and R29. The last column names the test or run that covers each
+finding, or the row of ``signoff/pending`` under which it waits while its part is not built.
 
 .. list-table::
    :header-rows: 1
@@ -300,3 +300,30 @@ its part is not built.
        runs codes 16, 74 and 112 over its four seeds (see R3), where the largest raw offset at code 112 is
        82.1 mV at tt, 73.4 mV at ss and 87.9 mV at ff, trimmed with at most 15 of 31 codes. The lane at tt on
        two more draws is recorded in the README.
+   * - R28
+     - The PRBS checker takes its mode through a two-register synchronizer and, once locked, predicts every bit
+       from its own state and never locks again. Writing PRBS31 into CTRL after a PRBS7 bring-up, without a
+       restart, counted about half the bits as errors at both widths while the delivered words were clean.
+     - high
+     - A change of the synchronized mode drops the checker's lock, and the checker loads and locks again on the
+       new polynomial before it counts.
+     - Logic bench case ``prbs_mode_switch`` trains on PRBS7, then writes PRBS31 and later PRBS7 into CTRL
+       without a restart. After each write STATUS must show the lock dropped and regained, at least 4,096 bits
+       must be counted after the relock, ERRORS must stay 0 and the delivered words must equal the sent words.
+       It passes at WIDTH 16 and 8. The lock drops 8 ``clk`` cycles after each write and returns 30 cycles after
+       it at WIDTH 16 (48 at WIDTH 8), and ERRORS reads 0 over 14,096 counted bits (13,192 at WIDTH 8). Before
+       the fix the case failed at both widths with no drop of the lock and 4,181 errors in about 8,400 bits
+       counted after the switch to PRBS31 at WIDTH 16 (3,017 in about 6,200 at WIDTH 8). Runs:
+       ``python3 logic/tb/run.py --widths 16`` and ``--widths 8``, no transistor corner, 2026-12-21.
+   * - R29
+     - The check step's time-out is 1,024 ``clk`` cycles at WIDTH 16 (16,384 bits) and 2,048 at WIDTH 8, while
+       CHECK_BITS accepts up to 65,535, so a check of 16k bits or more fails bring-up on a good link.
+     - medium
+     - The time-out follows the bit count, and CHECK_BITS keeps its whole range. When the check step begins, the
+       sequencer takes as its time-out the power of two at or above 4 x CHECK_BITS / WIDTH ``clk`` cycles, but
+       never less than 1,024 (2,048 at WIDTH 8), which also covers the settling wait and the crossing of a
+       short check. The default of 4,096 bits keeps its time-out.
+     - Logic bench case ``longest_check`` writes 65,535 into CHECK_BITS, reads it back and trains. Its check
+       runs 4,122 ``clk`` cycles at WIDTH 16 against a time-out of 16,384 (8,234 against 32,768 at WIDTH 8),
+       with ERRORS 0 and BITS saturated at 65,535. It passes at WIDTH 16 and 8. Before the fix it failed in the
+       check with a time-out at exactly 1,024 and 2,048 cycles. Runs as for R28.
