@@ -40,8 +40,8 @@ PRBS31_TAPS = (28, 31)
 LARGEST_CHECK_BITS = 0xFFFF
 SWITCH_READS = 128
 
-# ERRORS and BITS follow the checker's totals through a handshake that repeats every 6 to 8 cycles, so a
-# count read after a wait covers the wait less up to 8 cycles
+# ERRORS and BITS take the checker's totals through a repeating handshake of a few cycles, so a count read
+# after a wait can lag it by one round trip
 SNAPSHOT_CYCLES = 16
 
 # detector_latency_cycles at ss, whose chop run is the slowest (1601.6 ps at clk's worst phase), from
