@@ -1,4 +1,5 @@
 import argparse
+import os
 import sys
 import time
 from collections import Counter
@@ -489,13 +490,31 @@ def lane_bench(corner, folder, model, blocks, trained, modelled, workers, starte
     print(f"wall_time_min = {(time.monotonic() - started) / 60:.1f}")
 
 
-def main():
+# the sign-off command line gives no worker count, so a run that shares the machine sets it here
+WORKERS_VARIABLE = "BENCH_WORKERS"
+DEFAULT_WORKERS = 8
+
+
+def worker_count(text):
+    try:
+        count = int(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"workers must be a whole number, got {text!r}") from None
+    if count < 1:
+        raise argparse.ArgumentTypeError(f"workers must be at least 1, got {count}")
+    return count
+
+
+def parse_options(arguments, environ=os.environ):
     parser = argparse.ArgumentParser(description="model bench and lane bench of the slice")
     parser.add_argument("bench", choices=["model", "lane"])
-    parser.add_argument("--workers", type=int, default=8, help="simulations run side by side")
-    options = parser.parse_args()
-    if options.workers < 1:
-        parser.error("--workers must be at least 1")
+    parser.add_argument("--workers", type=worker_count, default=environ.get(WORKERS_VARIABLE, str(DEFAULT_WORKERS)),
+                        help=f"simulations run side by side (default ${WORKERS_VARIABLE} or {DEFAULT_WORKERS})")
+    return parser.parse_args(arguments)
+
+
+def main():
+    options = parse_options(sys.argv[1:])
     started = time.monotonic()
     corner = Corner()
     folder = corner.folder

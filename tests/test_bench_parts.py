@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from handrail import lane, supply
+from handrail import bench, lane, supply
 from handrail.bench import ClockModel
 from handrail.deck import QUARTER, SEED_VARIABLE, UI, Corner
 
@@ -330,3 +330,17 @@ def test_make_lane_passes_its_seed_to_the_bench():
                               text=True, check=True, timeout=30).stdout.strip()
     assert dry_run() == f"{SEED_VARIABLE}=1 signoff sim signoff/dq_slice.toml lane --corner tt"
     assert dry_run("SEED=5", "CORNER=ss") == f"{SEED_VARIABLE}=5 signoff sim signoff/dq_slice.toml lane --corner ss"
+
+
+# worker count
+
+def test_workers_from_the_command_line_then_the_environment_then_eight():
+    assert bench.parse_options(["lane"], {}).workers == 8
+    assert bench.parse_options(["lane"], {bench.WORKERS_VARIABLE: "2"}).workers == 2
+    assert bench.parse_options(["model", "--workers", "3"], {bench.WORKERS_VARIABLE: "2"}).workers == 3
+
+
+@pytest.mark.parametrize("text", ["", "two", "0", "-2", "1.5"])
+def test_a_garbled_worker_count_fails(text):
+    with pytest.raises(SystemExit):
+        bench.parse_options(["lane"], {bench.WORKERS_VARIABLE: text})
