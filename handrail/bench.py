@@ -445,7 +445,8 @@ def lane_bench(corner, folder, model, blocks, trained, modelled, workers, starte
               f"({segment['latency_ps']:.1f} ps), "
               f"rotation {segment['rotation']}, inner eye {segment['inner_eye_mv']:.1f} mV, phase spacing "
               + " ".join(f"{value * 1e12:.2f}" for value in segment["spacing"]) +
-              f" ps, {segment['cpu_s']:.0f} CPU s, {segment['cpu_s'] / segment['simulated_ui']:.2f} CPU s a bit")
+              f" ps, {segment['cpu_s']:.0f} CPU s, {segment['cpu_s'] / segment['simulated_ui']:.2f} CPU s a bit, "
+              f"{segment['time_points'] / segment['simulated_ui']:.1f} time points a UI")
     for k, spacing in enumerate(result["spacing"]):
         print(f"phase_spacing_{PHASES[k]}_ps = {spacing * 1e12:.2f}")
     print(f"quadrature_error_ps = {max(abs(value - UI) for value in result['spacing']) * 1e12:.2f}")
@@ -483,7 +484,8 @@ def lane_bench(corner, folder, model, blocks, trained, modelled, workers, starte
     print(f"prbs_bits = {result['prbs_bits']}")
     print(f"prbs_errors = {result['prbs_errors'] + in_band['word_errors']}")
     cpu = sum(segment["cpu_s"] for segment in segments)
-    print(f"lane decks: {result['simulated_ui']:.1f} UI simulated in {len(segments)} segments, {cpu:.0f} CPU s")
+    print(f"lane decks: {result['simulated_ui']:.1f} UI simulated in {len(segments)} segments, {cpu:.0f} CPU s, "
+          f"{result['time_points']} time points ({result['time_points'] / result['simulated_ui']:.1f} a UI)")
     print(f"transistors = {len(draws)}")
     print(f"simulated_ui = {result['simulated_ui']:.1f}")
     print(f"cpu_s_per_bit = {cpu / result['simulated_ui']:.3f}")

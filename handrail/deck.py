@@ -1,6 +1,7 @@
 import os
 import re
 import subprocess
+import threading
 from pathlib import Path
 
 from handrail import netlist, spiceio
@@ -43,11 +44,17 @@ def project_seed(environ):
 
 
 class Deck:
-    """A flat ngspice deck assembled from sources and instances."""
+    """A flat ngspice deck assembled from sources and instances.
 
-    def __init__(self, title):
+    With breakpoints False, clocks and bit streams are behavioural sources of the same waveforms, which set no
+    breakpoints. ngspice cuts its step to a tenth at every corner of a pulse or pwl source and takes several
+    points to grow it back.
+    """
+
+    def __init__(self, title, breakpoints=True):
         self.title = title
         self.lines = []
+        self.breakpoints = breakpoints
 
     def add(self, *lines):
         self.lines.extend(lines)
@@ -63,9 +70,12 @@ class Deck:
         delay = first_rise - EDGE / 2
         while delay < 0:
             delay += period
-        width = period / 2 - EDGE
-        self.add(f"v{name} {name}_src 0 pulse(0 {high:.6g} {delay:.6g} {EDGE:.3g} {EDGE:.3g} {width:.6g} {period:.6g})",
-                 f"r{name} {name}_src {node} {resistance}")
+        high, delay, width, period = (float(f"{value:.6g}") for value in (high, delay, period / 2 - EDGE, period))
+        if self.breakpoints:
+            source = f"v{name} {name}_src 0 pulse(0 {high:.6g} {delay:.6g} {EDGE:.3g} {EDGE:.3g} {width:.6g} {period:.6g})"
+        else:
+            source = f"b{name} {name}_src 0 v={pulse_expression(high, delay, width, period)}"
+        self.add(source, f"r{name} {name}_src {node} {resistance}")
 
     def bits(self, name, node, high, bits, first_change, period, resistance=40):
         """Bit stream whose bit n is settled from first_change + n*period + EDGE/2 on."""
@@ -74,8 +84,39 @@ class Deck:
             if bits[n] != bits[n - 1]:
                 start = first_change + n * period - EDGE / 2
                 points += [(start, high * bits[n - 1]), (start + EDGE, high * bits[n])]
-        text = " ".join(f"{t:.6g} {v:.6g}" for t, v in points)
-        self.add(f"v{name} {name}_src 0 pwl({text})", f"r{name} {name}_src {node} {resistance}")
+        points = [(float(f"{t:.6g}"), float(f"{v:.6g}")) for t, v in points]
+        if self.breakpoints:
+            text = " ".join(f"{t:.6g} {v:.6g}" for t, v in points)
+            source = f"v{name} {name}_src 0 pwl({text})"
+        else:
+            source = f"b{name} {name}_src 0 v={ramp_expression(points)}"
+        self.add(source, f"r{name} {name}_src {node} {resistance}")
+
+
+def ramp(start, length):
+    """Behavioural expression that rises from 0 to 1 over length from start."""
+    return f"min(max((time-{start:.10g})*{1 / length:.10g},0),1)"
+
+
+def ramp_expression(points):
+    """Behavioural expression of a pwl waveform, one ramp term a segment that changes the value."""
+    if not points or any(later[0] <= earlier[0] for earlier, later in zip(points, points[1:])):
+        raise ValueError("pwl points must be given in rising time, at least one")
+    terms = [f"{points[0][1]:.10g}"]
+    for (start, before), (end, after) in zip(points, points[1:]):
+        if after != before:
+            terms.append(f"{after - before:+.10g}*{ramp(start, end - start)}")
+    return "(" + "".join(terms) + ")"
+
+
+def pulse_expression(high, delay, width, period):
+    """Behavioural expression of pulse(0 high delay EDGE EDGE width period)."""
+    if delay < 0 or width < 0 or width + 2 * EDGE > period:
+        raise ValueError(f"a pulse of {width:.3g} s high with {EDGE:.3g} s edges does not fit a {period:.3g} s period")
+    phase = f"(time-{delay:.10g}-{period:.10g}*floor((time-{delay:.10g})*{1 / period:.10g}))"
+    rise = f"min(max({phase}*{1 / EDGE:.10g},0),1)"
+    fall = f"min(max(({phase}-{EDGE + width:.10g})*{1 / EDGE:.10g},0),1)"
+    return f"({high:.10g}*({rise}-{fall})*u(time-{delay:.10g}))"
 
 
 def library():
@@ -114,20 +155,49 @@ def simulate(corner, deck, folder, stop, step=3e-12, save=(), seed_name="lane", 
     deck_path.write_text("\n".join(body) + "\n")
 
     log_path = folder / "deck.log"
+    status = launch(folder, "deck.sp", log_path, raw="deck.raw")
+    if status != 0:
+        raise RuntimeError(f"ngspice exited {status}; see {log_path}")
+    spiceio.check_log(log_path)
+    return spiceio.read_raw(folder / "deck.raw"), draws
+
+
+def launch(folder, deck_name, log_path, raw=None, timeout=None, environ=None):
+    """Run ngspice in batch mode on a deck in folder and return its exit code.
+
+    Every ngspice process of the project starts here. The log gets ngspice's output and then the CPU seconds of
+    the process. A run that is still going after timeout seconds is killed and fails.
+    """
+    arguments = ["ngspice", "-b"] + (["-r", raw] if raw else []) + [deck_name]
+    log_path = Path(log_path)
     with open(log_path, "w") as log:
-        process = subprocess.Popen(["ngspice", "-b", "-r", "deck.raw", "deck.sp"], cwd=folder,
-                                   stdout=log, stderr=subprocess.STDOUT)
-        _, status, usage = os.wait4(process.pid, 0)
+        try:
+            process = subprocess.Popen(arguments, cwd=folder, stdout=log, stderr=subprocess.STDOUT, env=environ)
+        except FileNotFoundError:
+            raise RuntimeError("ngspice is not on PATH") from None
+        expired = threading.Event()
+
+        def expire():
+            expired.set()
+            process.kill()
+
+        timer = threading.Timer(timeout, expire) if timeout else None
+        if timer:
+            timer.start()
+        try:
+            _, status, usage = os.wait4(process.pid, 0)
+        finally:
+            if timer:
+                timer.cancel()
         process.returncode = os.waitstatus_to_exitcode(status)
 
     # ngspice's own analysis time follows the wall clock here, which other runs on the machine stretch,
     # so the log also gets the CPU time that the operating system counted
     with open(log_path, "a") as log:
         log.write(f"{CPU_LINE} = {usage.ru_utime + usage.ru_stime:.2f}\n")
-    if process.returncode != 0:
-        raise RuntimeError(f"ngspice exited {process.returncode}; see {log_path}")
-    spiceio.check_log(log_path)
-    return spiceio.read_raw(folder / "deck.raw"), draws
+    if expired.is_set():
+        raise RuntimeError(f"ngspice did not finish within {timeout:g} s; see {log_path}")
+    return process.returncode
 
 
 def node_voltages(vectors):

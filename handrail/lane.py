@@ -210,7 +210,7 @@ def run_launch(corner, folder):
 PERIOD_TOLERANCE = 2e-12
 LANE_OPTIONS = ("klu",)
 
-# a 2 ps step, because at ff a 3 ps step across a fast slicer-clock edge can make the newton iteration diverge,
+# a 2 ps step, because at ff a 2.5 or 3 ps step across a fast slicer-clock edge can make the newton iteration diverge,
 # and the kit's devices start every retry from the diverged iterate, so no smaller step recovers
 LANE_STEP = 2e-12
 
@@ -326,7 +326,8 @@ def segment_starts(segments=SEGMENTS):
 
 def run_lane(corner, folder, pins, wck_rise, launch, first_word=0):
     words, neighbours = segment_stimulus(first_word, SEGMENT_WORDS)
-    deck = Deck("* lane")
+    # sources without breakpoints, so the step stays at LANE_STEP through their edges
+    deck = Deck("* lane", breakpoints=False)
     add_tx(deck, corner, words)
     add_channel(deck, corner, neighbours, neighbour_launch(launch))
     add_rx(deck, corner, pins, wck_rise)
@@ -387,6 +388,7 @@ def measure_lane(corner, words, data, launch, first_word=0):
     result["latency_bits"] = lag
     result["latency_ps"] = (falls[lag // 16] - T0) * 1e12
     result["simulated_ui"] = (t[-1] - t[0]) / UI
+    result["time_points"] = t.size
 
     # inner eye at each slicer's sampling instant, against the selected threshold
     instants = []
@@ -441,7 +443,8 @@ def join_segments(results):
         raise ValueError("no lane segment to join")
     joined = {"prbs_errors": sum(result["prbs_errors"] for result in results),
               "prbs_bits": sum(result["prbs_bits"] for result in results),
-              "simulated_ui": sum(result["simulated_ui"] for result in results)}
+              "simulated_ui": sum(result["simulated_ui"] for result in results),
+              "time_points": sum(result["time_points"] for result in results)}
 
     bits = ENERGY_BITS * len(results)
     table = {branch: sum(result["energy_table"][branch] for result in results) for branch in results[0]["energy_table"]}

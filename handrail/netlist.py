@@ -4,7 +4,7 @@ import re
 import numpy as np
 
 _INLINE_COMMENT = re.compile(r"\s[$;].*$")
-_NODE_COUNT = {"r": 2, "c": 2, "l": 2, "v": 2, "i": 2, "n": 4}
+_NODE_COUNT = {"r": 2, "c": 2, "l": 2, "v": 2, "i": 2, "b": 2, "n": 4}
 _GROUND = {"0", "gnd"}
 _MISMATCH_MODELS = {"nmos_lvt", "pmos_lvt"}
 

@@ -1,9 +1,9 @@
 import os
-import subprocess
 from pathlib import Path
 
 import pytest
 
+from handrail.deck import launch
 from handrail.spiceio import check_log, read_raw
 
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
@@ -19,9 +19,7 @@ def spice(tmp_path):
     def run(name, body_lines, models=True):
         deck = [f"{name} deck"] + ([f".include {MODELS}"] if models else []) + list(body_lines) + [".end"]
         (tmp_path / f"{name}.sp").write_text("\n".join(deck) + "\n")
-        with open(tmp_path / f"{name}.log", "w") as log:
-            subprocess.run(["ngspice", "-b", "-r", f"{name}.raw", f"{name}.sp"], cwd=tmp_path,
-                           stdout=log, stderr=subprocess.STDOUT, timeout=1800, check=False)
+        launch(tmp_path, f"{name}.sp", tmp_path / f"{name}.log", raw=f"{name}.raw", timeout=1800)
         check_log(tmp_path / f"{name}.log")
         return read_raw(tmp_path / f"{name}.raw")
 

@@ -1,11 +1,12 @@
 import os
 import shutil
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
+
+from handrail.deck import launch
 
 ROOT = Path(__file__).resolve().parents[1]
 CHANNEL = ROOT / "channel"
@@ -28,11 +29,11 @@ def run_ngspice(folder, deck, outputs):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(f"osdi {PDK_ROOT}/asap7/models/osdi/bsimcmg.osdi\n")
     (folder / "deck.cir").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "deck.cir"], cwd=folder, capture_output=True, text=True, timeout=1800)
-    log = result.stdout + result.stderr
+    status = launch(folder, "deck.cir", folder / "deck.log", timeout=1800)
+    log = (folder / "deck.log").read_text(errors="replace")
 
     # ngspice can stop with exit code 0, so every output file must be there and full
-    if result.returncode != 0 or "error" in log.lower():
+    if status != 0 or "error" in log.lower():
         raise RuntimeError(f"ngspice failed:\n{log[-2000:]}")
     tables = []
     for name in outputs:

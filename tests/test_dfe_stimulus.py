@@ -1,11 +1,11 @@
 import re
 import shutil
-import subprocess
 
 import numpy as np
 import pytest
 
 from handrail import dfe_stimulus as stimulus
+from handrail.deck import launch
 from handrail.dfe_stimulus import BAND, FORCE_N, FORCE_P, HIGH, LOW, NORMAL
 
 
@@ -119,8 +119,8 @@ def run_window(folder, rises, highs, firsts, stuck_bit=None, missing_word=None):
                                                        "word_fall_latest_ps")]
     lines += [".endc", ".end"]
     (folder / "window.sp").write_text("\n".join(lines) + "\n")
-    done = subprocess.run(["ngspice", "-b", "window.sp"], cwd=folder, capture_output=True, text=True, timeout=1800)
-    return done.returncode, done.stdout + done.stderr
+    status = launch(folder, "window.sp", folder / "window.log", timeout=1800)
+    return status, (folder / "window.log").read_text(errors="replace")
 
 
 RISES = [300e-12 + m * 1e-9 for m in range(4)]

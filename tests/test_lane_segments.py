@@ -70,6 +70,16 @@ def test_segment_finds_its_latency_and_compares_eight_words_after_settling():
     assert result["simulated_ui"] == pytest.approx(lane.SEGMENT_STOP / UI, abs=0.1)
 
 
+def test_segment_counts_its_time_points():
+    words, data = segment_data(0)
+    keep = np.ones(data["time"].size, bool)
+    keep[1:-1:3] = False
+    data = {name: values[keep] for name, values in data.items()}
+    result = lane.measure_lane(Corner(), words, data, LAUNCH)
+    assert result["time_points"] == int(keep.sum())
+    assert result["time_points"] / result["simulated_ui"] == pytest.approx(2 / 3 * UI / 1e-12, rel=0.01)
+
+
 def test_errors_count_only_after_settling():
     first = int(np.ceil((lane.T0 + lane.SETTLE - FIRST_FALL) / WORD))
     inside = [16 * first + 3, 16 * (first + 5) + 11]
@@ -154,6 +164,7 @@ def test_join_adds_bits_errors_and_energy():
     assert result["prbs_errors"] == 1
     assert result["energy_bits"] == 2 * lane.ENERGY_BITS
     assert result["energy_pj_bit"] == pytest.approx(VDD * 15e-3 * UI * 1e12, rel=1e-9)
+    assert result["time_points"] == 2 * int(np.arange(0, lane.SEGMENT_STOP, 1e-12).size)
 
 
 @pytest.mark.parametrize("second", [0.08, 0.12])

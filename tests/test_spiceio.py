@@ -1,9 +1,9 @@
-import subprocess
 from pathlib import Path
 
 import numpy as np
 import pytest
 
+from handrail.deck import launch
 from handrail.spiceio import check_log, read_raw
 
 CASES = Path(__file__).parent / "cases"
@@ -117,9 +117,7 @@ def test_read_ac_as_complex(tmp_path):
     deck = ["lowpass deck", "vin in 0 dc 0 ac 1", "r1 in out 1k", "c1 out 0 159.155p", ".ac lin 3 0.5meg 1.5meg",
             ".end"]
     (tmp_path / "lowpass.sp").write_text("\n".join(deck) + "\n")
-    with open(tmp_path / "lowpass.log", "w") as log:
-        subprocess.run(["ngspice", "-b", "-r", "lowpass.raw", "lowpass.sp"], cwd=tmp_path, stdout=log,
-                       stderr=subprocess.STDOUT, timeout=1800, check=False)
+    launch(tmp_path, "lowpass.sp", tmp_path / "lowpass.log", raw="lowpass.raw", timeout=1800)
     check_log(tmp_path / "lowpass.log")
     vectors = read_raw(tmp_path / "lowpass.raw", complex_data=True)
     assert np.allclose(vectors["frequency"].real, [0.5e6, 1e6, 1.5e6])

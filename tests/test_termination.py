@@ -1,9 +1,10 @@
 import os
 import re
-import subprocess
 from pathlib import Path
 
 import pytest
+
+from handrail.deck import launch
 
 ROOT = Path(__file__).resolve().parent.parent
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
@@ -21,11 +22,11 @@ def run_typical(tmp_path, bench, cells):
     includes = [f".include {ROOT}/circuits/{cell}.sp" for cell in cells]
     (tmp_path / "deck.sp").write_text("\n".join([title, *TYPICAL, *includes, *body]) + "\n")
     (tmp_path / ".spiceinit").write_text(f"osdi {PDK_ROOT}/asap7/models/osdi/bsimcmg.osdi\nset num_threads=1\n")
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True,
-                            env={**os.environ, "ROOT": str(ROOT)}, timeout=1800)
-    figures = dict(re.findall(r"^(\w+) = (\S+)$", result.stdout, re.MULTILINE))
-    if result.returncode != 0 or "error" in result.stdout.lower():
-        raise RuntimeError(f"ngspice failed on {bench}:\n{result.stdout[-2000:]}")
+    status = launch(tmp_path, "deck.sp", tmp_path / "deck.log", timeout=1800, environ={**os.environ, "ROOT": str(ROOT)})
+    output = (tmp_path / "deck.log").read_text(errors="replace")
+    figures = dict(re.findall(r"^(\w+) = (\S+)$", output, re.MULTILINE))
+    if status != 0 or "error" in output.lower():
+        raise RuntimeError(f"ngspice failed on {bench}:\n{output[-2000:]}")
     return {name: float(value) for name, value in figures.items()}
 
 

@@ -1,11 +1,11 @@
 import re
 import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
 
 from handrail import tx_window
+from handrail.deck import launch
 
 STANDIN = Path(__file__).resolve().parent / "cases" / "tx_window_standin.sp"
 PARAMETERS = ".param vdd=0.7 vddq=0.7 res_scale=1 cap_scale=1"
@@ -23,8 +23,8 @@ def run_bench(folder, standin_text):
         pytest.fail("ngspice is not on PATH")
     title, body = tx_window.bench_deck(circuit=standin_circuit(standin_text)).split("\n", 1)
     (folder / "deck.sp").write_text("\n".join([title, PARAMETERS, body]))
-    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=1800)
-    return done.returncode, done.stdout + done.stderr
+    status = launch(folder, "deck.sp", folder / "deck.log", timeout=1800)
+    return status, (folder / "deck.log").read_text(errors="replace")
 
 
 def test_committed_bench_is_generated():
