@@ -328,7 +328,9 @@ Fast corner stops in the clock-path and lane decks
    deck over 2.5 ns at tt KLU gave the same 1765 time points and the same waveforms as the default solver in 23 %
    less CPU time, and 2 ps cost 11.6 % more than 3 ps and moved settled clock edges by 0.25 to 0.31 ps. The ff
    lane runs through with 0 errors. Starting the slicer banks from their own operating point, which might let
-   3 ps run at ff, was not tried.
+   3 ps run at ff, was not tried. With the lane's sources made behavioural, so that they set no breakpoints, a
+   2.5 ps step stopped the same way at ff, at 0.434 ns on ``xch.a35m`` in a lane segment deck cut to 6 ns
+   (2026-12-21), so the lane keeps 2 ps.
 
 ngspice's analysis time is wall time
    *Symptom:* ngspice's "Total analysis time" read 205.75 s for a run whose process used 160.85 s of CPU.

@@ -193,8 +193,9 @@ def launch(folder, deck_name, log_path, raw=None, timeout=None, environ=None):
 
     # ngspice's own analysis time follows the wall clock here, which other runs on the machine stretch,
     # so the log also gets the CPU time that the operating system counted
+    ending = log_path.read_bytes()[-1:]
     with open(log_path, "a") as log:
-        log.write(f"{CPU_LINE} = {usage.ru_utime + usage.ru_stime:.2f}\n")
+        log.write(("" if ending in (b"", b"\n") else "\n") + f"{CPU_LINE} = {usage.ru_utime + usage.ru_stime:.2f}\n")
     if expired.is_set():
         raise RuntimeError(f"ngspice did not finish within {timeout:g} s; see {log_path}")
     return process.returncode
