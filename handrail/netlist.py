@@ -82,6 +82,10 @@ def _expand(text, path, ports, subckts, stack):
     name = text.split()[0].lower()
     letter = name[0]
 
+    # an expression can name nodes, which would be left unmapped inside a subcircuit
+    if letter == "b" and path:
+        raise ValueError(f"behavioural source inside a subcircuit: {text!r}")
+
     if letter in _NODE_COUNT:
         count = _NODE_COUNT[letter]
         words = text.split(maxsplit=count + 1)

@@ -60,6 +60,14 @@ def test_flatten_lines():
     ]
 
 
+def test_behavioural_sources_only_at_the_top():
+    top = ["title", "bck ck_src 0 v=(0.7*min(max((time-1e-10)*1e+11,0),1))", "rck ck_src ck 40"]
+    assert flatten(top)[1] == "bck ck_src 0 v=(0.7*min(max((time-1e-10)*1e+11,0),1))"
+    inside = ["title", ".subckt cell a", "b1 a 0 v=v(a)*2", ".ends", "x1 n cell"]
+    with pytest.raises(ValueError, match="inside a subcircuit"):
+        flatten(inside)
+
+
 def test_first_subcircuit_definition_wins():
     deck = ["load", ".subckt load a", "R1 a 0 100", ".ends", ".subckt load a", "R1 a 0 300", ".ends", "x1 n load"]
     assert flatten(deck) == ["load", "r.x1.r1 n 0 100"]
