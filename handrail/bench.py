@@ -1,4 +1,5 @@
 import argparse
+import os
 import sys
 import time
 from collections import Counter
@@ -6,7 +7,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from handrail import bringup, channel, chop_latency, dfe_run, eye, ladder, lane, prbs, slicers, stateye, supply, waves
+from handrail import bringup, channel, chop_latency, cost, dfe_run, eye, ladder, lane, prbs, slicers, stateye, supply, waves
 from handrail.deck import UI, Corner, cpu_seconds
 from handrail.lane import PHASES, SLICERS, T0, ladder_code, ladder_volts
 from handrail.lanemodel import DUTY_RANGE, Parameters, sign_magnitude
@@ -444,7 +445,8 @@ def lane_bench(corner, folder, model, blocks, trained, modelled, workers, starte
               f"({segment['latency_ps']:.1f} ps), "
               f"rotation {segment['rotation']}, inner eye {segment['inner_eye_mv']:.1f} mV, phase spacing "
               + " ".join(f"{value * 1e12:.2f}" for value in segment["spacing"]) +
-              f" ps, {segment['cpu_s']:.0f} CPU s, {segment['cpu_s'] / segment['simulated_ui']:.2f} CPU s a bit")
+              f" ps, {segment['cpu_s']:.0f} CPU s, {segment['cpu_s'] / segment['simulated_ui']:.2f} CPU s a bit, "
+              f"{segment['time_points'] / segment['simulated_ui']:.1f} time points a UI")
     for k, spacing in enumerate(result["spacing"]):
         print(f"phase_spacing_{PHASES[k]}_ps = {spacing * 1e12:.2f}")
     print(f"quadrature_error_ps = {max(abs(value - UI) for value in result['spacing']) * 1e12:.2f}")
@@ -482,20 +484,40 @@ def lane_bench(corner, folder, model, blocks, trained, modelled, workers, starte
     print(f"prbs_bits = {result['prbs_bits']}")
     print(f"prbs_errors = {result['prbs_errors'] + in_band['word_errors']}")
     cpu = sum(segment["cpu_s"] for segment in segments)
-    print(f"lane decks: {result['simulated_ui']:.1f} UI simulated in {len(segments)} segments, {cpu:.0f} CPU s")
+    print(f"lane decks: {result['simulated_ui']:.1f} UI simulated in {len(segments)} segments, {cpu:.0f} CPU s, "
+          f"{result['time_points']} time points ({result['time_points'] / result['simulated_ui']:.1f} a UI)")
     print(f"transistors = {len(draws)}")
     print(f"simulated_ui = {result['simulated_ui']:.1f}")
     print(f"cpu_s_per_bit = {cpu / result['simulated_ui']:.3f}")
     print(f"wall_time_min = {(time.monotonic() - started) / 60:.1f}")
 
 
-def main():
+# simulations handed to the pool at once; handrail.cores starts each when a core is free, so this is no core count
+WORKERS_VARIABLE = "BENCH_WORKERS"
+DEFAULT_WORKERS = 16
+
+
+def worker_count(text):
+    try:
+        count = int(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"workers must be a whole number, got {text!r}") from None
+    if count < 1:
+        raise argparse.ArgumentTypeError(f"workers must be at least 1, got {count}")
+    return count
+
+
+def parse_options(arguments, environ=os.environ):
     parser = argparse.ArgumentParser(description="model bench and lane bench of the slice")
     parser.add_argument("bench", choices=["model", "lane"])
-    parser.add_argument("--workers", type=int, default=8, help="simulations run side by side")
-    options = parser.parse_args()
-    if options.workers < 1:
-        parser.error("--workers must be at least 1")
+    parser.add_argument("--workers", type=worker_count, default=environ.get(WORKERS_VARIABLE, str(DEFAULT_WORKERS)),
+                        help=f"simulations queued at once (default ${WORKERS_VARIABLE} or {DEFAULT_WORKERS})")
+    return parser.parse_args(arguments)
+
+
+def main():
+    options = parse_options(sys.argv[1:])
+    cost.track()
     started = time.monotonic()
     corner = Corner()
     folder = corner.folder

@@ -1,4 +1,3 @@
-import shutil
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -8,7 +7,7 @@ import skrf
 from skrf.vectorFitting import VectorFitting
 
 from handrail import spiceio, waves
-from handrail.deck import Deck, ngspice, simulate
+from handrail.deck import Deck, launch, simulate
 
 ROOT = Path(__file__).resolve().parent.parent
 TRACE = ROOT / "channel" / "trace.sp"
@@ -36,15 +35,13 @@ PROBE_RAMP = 10e-12
 LOAD = 40.0
 
 
-def run_ngspice(folder, deck):
+def run_ngspice(folder, deck, timeout=3600):
     """Run a deck whose .control block writes deck.raw; returns the raw file after checking the log."""
-    if shutil.which("ngspice") is None:
-        raise RuntimeError("ngspice is not on PATH")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "deck.sp").write_text(deck)
     log_path = folder / "deck.log"
-    status = ngspice(folder, ["deck.sp"], log_path)
+    status = launch(folder, "deck.sp", log_path, timeout=timeout)
     if status != 0:
         raise RuntimeError(f"ngspice exited {status}; see {log_path}")
     spiceio.check_log(log_path)

@@ -4,7 +4,7 @@ import re
 import numpy as np
 
 _INLINE_COMMENT = re.compile(r"\s[$;].*$")
-_NODE_COUNT = {"r": 2, "c": 2, "l": 2, "v": 2, "i": 2, "n": 4}
+_NODE_COUNT = {"r": 2, "c": 2, "l": 2, "v": 2, "i": 2, "b": 2, "n": 4}
 _GROUND = {"0", "gnd"}
 _MISMATCH_MODELS = {"nmos_lvt", "pmos_lvt"}
 
@@ -81,6 +81,10 @@ def _expand(text, path, ports, subckts, stack):
 
     name = text.split()[0].lower()
     letter = name[0]
+
+    # an expression can name nodes, which would be left unmapped inside a subcircuit
+    if letter == "b" and path:
+        raise ValueError(f"behavioural source inside a subcircuit: {text!r}")
 
     if letter in _NODE_COUNT:
         count = _NODE_COUNT[letter]
