@@ -1,4 +1,5 @@
 import argparse
+import os
 import sys
 import time
 from collections import Counter
@@ -22,6 +23,9 @@ CHOP_DISTANCE = 10
 
 # ngspice transient is noiseless, so the slicer's own noise is an estimate
 SLICER_NOISE_RMS = 0.5e-3
+
+WORKERS_VARIABLE = "BENCH_WORKERS"
+DEFAULT_WORKERS = 8
 
 
 # block runs
@@ -492,7 +496,8 @@ def lane_bench(corner, folder, model, blocks, trained, modelled, workers, starte
 def main():
     parser = argparse.ArgumentParser(description="model bench and lane bench of the slice")
     parser.add_argument("bench", choices=["model", "lane"])
-    parser.add_argument("--workers", type=int, default=8, help="simulations run side by side")
+    parser.add_argument("--workers", type=int, default=os.environ.get(WORKERS_VARIABLE, DEFAULT_WORKERS),
+                        help=f"simulations run side by side (default ${WORKERS_VARIABLE} or {DEFAULT_WORKERS})")
     options = parser.parse_args()
     if options.workers < 1:
         parser.error("--workers must be at least 1")
