@@ -1,5 +1,6 @@
 import argparse
 import os
+import resource
 import sys
 import time
 from collections import Counter
@@ -8,7 +9,7 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 from handrail import bringup, channel, chop_latency, dfe_run, eye, ladder, lane, prbs, slicers, stateye, supply, waves
-from handrail.deck import UI, Corner, cpu_seconds
+from handrail.deck import UI, Corner, cpu_seconds, cpu_total
 from handrail.lane import PHASES, SLICERS, T0, ladder_code, ladder_volts
 from handrail.lanemodel import DUTY_RANGE, Parameters, sign_magnitude
 
@@ -30,17 +31,29 @@ DEFAULT_WORKERS = 8
 
 # block runs
 
+def block_folders(folder, with_launch):
+    """Run folder of each block the model reads, by the name its result goes under."""
+    folders = {"driver": folder / "driver", "termination": folder / "termination", "network": folder / "channel",
+               "supply": folder / "supply", "ladder": folder / "ladder"}
+    if with_launch:
+        folders["launch"] = folder / "launch"
+    folders.update({f"clock{code}": folder / f"clock{code:+d}" for code in DUTY_CODES})
+    folders.update({"chop": folder / "chop", "slicer_records": folder / "slicers"})
+    return folders
+
+
 def measure_blocks(corner, folder, pool, with_launch):
     """Every block run the model reads, at this corner, from the sources."""
+    folders = block_folders(folder, with_launch)
     jobs = {
-        "driver": pool.submit(channel.driver_block, corner, folder / "driver"),
-        "termination": pool.submit(channel.termination_block, corner, folder / "termination"),
-        "network": pool.submit(channel.channel_network, corner, folder / "channel"),
-        "supply": pool.submit(supply.supply_block, corner, folder / "supply"),
-        "ladder": pool.submit(ladder.ladder_block, corner, folder / "ladder"),
+        "driver": pool.submit(channel.driver_block, corner, folders["driver"]),
+        "termination": pool.submit(channel.termination_block, corner, folders["termination"]),
+        "network": pool.submit(channel.channel_network, corner, folders["network"]),
+        "supply": pool.submit(supply.supply_block, corner, folders["supply"]),
+        "ladder": pool.submit(ladder.ladder_block, corner, folders["ladder"]),
     }
     if with_launch:
-        jobs["launch"] = pool.submit(lane.run_launch, corner, folder / "launch")
+        jobs["launch"] = pool.submit(lane.run_launch, corner, folders["launch"])
 
     # the clock path at two duty codes, with the ladder at its start codes
     vddq = corner.vddq
@@ -48,13 +61,13 @@ def measure_blocks(corner, folder, pool, with_launch):
     clocks = {}
     for code in DUTY_CODES:
         pins = lane.bench_pins(code, start_p, start_n, [0] * 8)
-        clocks[code] = jobs[f"clock{code}"] = pool.submit(lane.run_clock, corner, folder / f"clock{code:+d}", pins,
+        clocks[code] = jobs[f"clock{code}"] = pool.submit(lane.run_clock, corner, folders[f"clock{code}"], pins,
                                                           0.75 * vddq)
 
     # the chop run waits for both clock-path runs, which lie ahead of it in the pool's queue
-    jobs["chop"] = pool.submit(chop_run, corner, folder / "chop", clocks)
+    jobs["chop"] = pool.submit(chop_run, corner, folders["chop"], clocks)
 
-    records, extracted = slicers.extract(corner, folder / "slicers", slicers.extraction_lines(vddq), pool)
+    records, extracted = slicers.extract(corner, folders["slicer_records"], slicers.extraction_lines(vddq), pool)
     blocks = {"slicer_records": records, "slicers": extracted}
     blocks.update({name: job.result() for name, job in jobs.items()})
     return blocks
@@ -384,6 +397,23 @@ def print_pulse(model, eye_cpu_s):
     print(f"statistical eye at the trained codes: {eye_cpu_s:.1f} CPU s")
 
 
+def print_cost(folder, with_launch, python_cpu):
+    """ngspice CPU time of each block run and of all, and the Python and bring-up time beside it."""
+    names = {"network": "channel, four port runs", "slicer_records": "slicer extraction"}
+    spent = {name: cpu_total(path) for name, path in block_folders(folder, with_launch).items()}
+    print("ngspice CPU time of the block runs: " +
+          ", ".join(f"{names.get(name, name)} {seconds:.1f} s" for name, seconds in spent.items()))
+    print(f"Python CPU time of this command: {python_cpu['command']:.1f} s, of it the model's channel fit and "
+          f"pulses {python_cpu['model']:.1f} s and the statistical eye {python_cpu['eye']:.1f} s; the bring-up "
+          f"(Icarus and cocotb, a process of its own) {python_cpu['bringup']:.1f} s")
+    print(f"ngspice_cpu_s = {sum(spent.values()):.0f}")
+
+
+def children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
 def save_plots_data(folder, model, found):
     np.savez(folder / "eye.npz", phases=found.phases, offsets=found.offsets, log_ber=found.log_ber,
              bathtub_time=found.bathtub_time, bathtub_volts=found.bathtub_volts, best_phase=found.best_phase,
@@ -506,16 +536,23 @@ def main():
     folder = corner.folder
     print(f"mismatch draws of this bench: seed {corner.seed}")
 
+    with_launch = options.bench == "lane"
     with ThreadPoolExecutor(max_workers=options.workers) as pool:
-        blocks = measure_blocks(corner, folder, pool, with_launch=options.bench == "lane")
+        blocks = measure_blocks(corner, folder, pool, with_launch)
+    python_cpu = {"model": time.process_time()}
     model = CornerModel(corner, blocks)
+    python_cpu["model"] = time.process_time() - python_cpu["model"]
+    python_cpu["bringup"] = children_cpu()
     trained = bringup.run(model.parameters(), folder / "bringup", width=16)
+    python_cpu["bringup"] = children_cpu() - python_cpu["bringup"]
     eye_started = time.process_time()
     found, residuals = model.trained_eye(trained["pins"])
-    eye_cpu_s = time.process_time() - eye_started
+    eye_cpu_s = python_cpu["eye"] = time.process_time() - eye_started
     save_plots_data(folder, model, found)
     print_model(model, trained, found, residuals)
     print_pulse(model, eye_cpu_s)
+    python_cpu["command"] = time.process_time()
+    print_cost(folder, with_launch, python_cpu)
 
     if options.bench == "lane":
         if not trained["trained"]:

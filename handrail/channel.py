@@ -1,5 +1,4 @@
 import shutil
-import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -9,7 +8,7 @@ import skrf
 from skrf.vectorFitting import VectorFitting
 
 from handrail import spiceio, waves
-from handrail.deck import Deck, simulate
+from handrail.deck import Deck, ngspice, simulate
 
 ROOT = Path(__file__).resolve().parent.parent
 TRACE = ROOT / "channel" / "trace.sp"
@@ -37,20 +36,16 @@ PROBE_RAMP = 10e-12
 LOAD = 40.0
 
 
-def run_ngspice(folder, deck, timeout=3600):
+def run_ngspice(folder, deck):
     """Run a deck whose .control block writes deck.raw; returns the raw file after checking the log."""
     if shutil.which("ngspice") is None:
         raise RuntimeError("ngspice is not on PATH")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "deck.sp").write_text(deck)
-    log_path = folder / "deck.log"
-    with open(log_path, "w") as log:
-        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
-                                timeout=timeout)
-    if result.returncode != 0:
-        raise RuntimeError(f"ngspice exited {result.returncode}; see {log_path}")
-    spiceio.check_log(log_path)
+    with ngspice(["-b", "deck.sp"], folder):
+        pass
+    spiceio.check_log(folder / "deck.log")
     return folder / "deck.raw"
 
 

@@ -1,6 +1,7 @@
 import os
 import re
 import subprocess
+from contextlib import contextmanager
 from pathlib import Path
 
 from handrail import netlist, spiceio
@@ -85,6 +86,101 @@ def library():
     return "\n".join((root / name).read_text() for name in files)
 
 
+@contextmanager
+def ngspice(arguments, folder, interactive=False):
+    """Every ngspice process of the project, batch or interactive, from its start to its end.
+
+    Yields the process. A batch run writes its output to deck.log in folder; an interactive one takes commands
+    on its standard input, and whoever reads its replies copies them to process.log. The log ends with the
+    process's CPU time.
+    """
+    log_path = Path(folder) / "deck.log"
+    log = open(log_path, "w")
+    try:
+        if interactive:
+            process = subprocess.Popen(["ngspice", *arguments], cwd=folder, stdin=subprocess.PIPE,
+                                       stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
+        else:
+            process = subprocess.Popen(["ngspice", *arguments], cwd=folder, stdin=subprocess.DEVNULL, stdout=log,
+                                       stderr=subprocess.STDOUT)
+    except BaseException:
+        log.close()
+        raise
+    process.log = log
+    try:
+        yield process
+    except BaseException:
+        process.kill()
+        raise
+    finally:
+        if interactive:
+            try:
+                process.stdin.close()
+            except BrokenPipeError:
+                pass
+            log.write(process.stdout.read())
+            process.stdout.close()
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+        log.close()
+
+        # ngspice's own analysis time follows the wall clock here, which other runs on the machine stretch,
+        # so the log also gets the CPU time that the operating system counted, on a line of its own after
+        # an interactive run's last prompt
+        with open(log_path, "rb+") as tail:
+            end = tail.seek(0, os.SEEK_END)
+            if end:
+                tail.seek(end - 1)
+                if tail.read(1) != b"\n":
+                    tail.write(b"\n")
+            tail.write(f"{CPU_LINE} = {usage.ru_utime + usage.ru_stime:.2f}\n".encode())
+    if process.returncode != 0:
+        raise RuntimeError(f"ngspice exited {process.returncode}; see {log_path}")
+
+
+class Session:
+    """Commands to an interactive ngspice process, each batch answered before the next is sent."""
+
+    def __init__(self, process):
+        self.process = process
+        self.count = 0
+
+    def command(self, *lines):
+        """Send lines and return what ngspice printed in reply."""
+        self.count += 1
+        mark = f"@@reply{self.count}"
+        try:
+            self.process.stdin.write("".join(f"{line}\n" for line in [*lines, f"echo {mark}"]))
+            self.process.stdin.flush()
+        except BrokenPipeError:
+            raise RuntimeError("ngspice ended before it took its commands") from None
+        return spiceio.read_reply(self.process.stdout, mark, self.process.log)
+
+
+@contextmanager
+def session(folder, lines):
+    """An interactive ngspice process on the deck of lines, written to deck.sp in folder and loaded."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "deck.sp").write_text("\n".join([*lines, ".end"]) + "\n")
+    with ngspice(["-p", "deck.sp"], folder, interactive=True) as process:
+        talk = Session(process)
+        talk.command()
+        yield talk
+
+
+def flat_body(corner, deck, seed_name="lane", options=()):
+    """Flat lines of a deck with the corner's models and cells and the seeded mismatch, without .end."""
+    text = "\n".join([deck.title, corner.header, corner.cells, library(), *deck.lines])
+    flat = netlist.flatten(text.splitlines())
+    flat, draws = netlist.add_mismatch(flat, seed=f"{seed_name}-{corner.seed}", sigma=0.015)
+
+    # switched-off trim units float on subthreshold leakage, which is too small for an operating point when cold
+    body = [line for line in flat if line.strip().lower() != ".end"] + [".option rshunt=1e9"]
+    body += [f".option {option}" for option in options]
+    return body, draws
+
+
 def simulate(corner, deck, folder, stop, step=3e-12, save=(), seed_name="lane", initial=None, options=()):
     """Flatten, add the seeded mismatch, run ngspice and return the saved vectors.
 
@@ -93,13 +189,7 @@ def simulate(corner, deck, folder, stop, step=3e-12, save=(), seed_name="lane", 
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
 
-    text = "\n".join([deck.title, corner.header, corner.cells, library(), *deck.lines])
-    flat = netlist.flatten(text.splitlines())
-    flat, draws = netlist.add_mismatch(flat, seed=f"{seed_name}-{corner.seed}", sigma=0.015)
-
-    # switched-off trim units float on subthreshold leakage, which is too small for an operating point when cold
-    body = [line for line in flat if line.strip().lower() != ".end"] + [".option rshunt=1e9"]
-    body += [f".option {option}" for option in options]
+    body, draws = flat_body(corner, deck, seed_name, options)
     if save and stop is not None:
         body.append(".save " + " ".join(save))
     if stop is None:
@@ -110,23 +200,11 @@ def simulate(corner, deck, folder, stop, step=3e-12, save=(), seed_name="lane", 
         body += [f".tran {step:.3g} {stop:.6g} 0 {step:.3g} uic", ".end"]
     else:
         body += [f".tran {step:.3g} {stop:.6g} 0 {step:.3g}", ".end"]
-    deck_path = folder / "deck.sp"
-    deck_path.write_text("\n".join(body) + "\n")
+    (folder / "deck.sp").write_text("\n".join(body) + "\n")
 
-    log_path = folder / "deck.log"
-    with open(log_path, "w") as log:
-        process = subprocess.Popen(["ngspice", "-b", "-r", "deck.raw", "deck.sp"], cwd=folder,
-                                   stdout=log, stderr=subprocess.STDOUT)
-        _, status, usage = os.wait4(process.pid, 0)
-        process.returncode = os.waitstatus_to_exitcode(status)
-
-    # ngspice's own analysis time follows the wall clock here, which other runs on the machine stretch,
-    # so the log also gets the CPU time that the operating system counted
-    with open(log_path, "a") as log:
-        log.write(f"{CPU_LINE} = {usage.ru_utime + usage.ru_stime:.2f}\n")
-    if process.returncode != 0:
-        raise RuntimeError(f"ngspice exited {process.returncode}; see {log_path}")
-    spiceio.check_log(log_path)
+    with ngspice(["-b", "-r", "deck.raw", "deck.sp"], folder):
+        pass
+    spiceio.check_log(folder / "deck.log")
     return spiceio.read_raw(folder / "deck.raw"), draws
 
 
@@ -145,3 +223,11 @@ def cpu_seconds(folder):
     if len(found) != 1:
         raise RuntimeError(f"{log_path} gives {len(found)} CPU times of ngspice, not one")
     return float(found[0])
+
+
+def cpu_total(folder):
+    """CPU seconds of every ngspice process whose log lies in folder or below it."""
+    logs = sorted(Path(folder).rglob("deck.log"))
+    if not logs:
+        raise FileNotFoundError(f"no ngspice log under {folder}")
+    return sum(cpu_seconds(log.parent) for log in logs)

@@ -140,6 +140,27 @@ def flatten(lines):
     return flat
 
 
+def nodes(flat_lines):
+    """Nodes of a flat deck's elements other than ground, in order of first use; the first line is the title."""
+    found, in_control = {}, False
+    for line in list(flat_lines)[1:]:
+        words = line.split()
+        keyword = words[0].lower() if words else ""
+        if keyword in (".control", ".endc"):
+            in_control = keyword == ".control"
+            continue
+        if in_control or not keyword or keyword[0] not in _NODE_COUNT:
+            continue
+        count = _NODE_COUNT[keyword[0]]
+        if len(words) < count + 2:
+            raise ValueError(f"element needs {count} nodes and a value or model: {line!r}")
+        for node in words[1:count + 1]:
+            node = node.lower()
+            if node not in _GROUND:
+                found.setdefault(node, None)
+    return list(found)
+
+
 def _threshold_shift(seed, path, sigma):
     digest = hashlib.sha256(f"{seed}:{path}".encode()).digest()
     return sigma * np.random.default_rng(int.from_bytes(digest, "big")).standard_normal()

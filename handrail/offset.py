@@ -6,7 +6,7 @@ from concurrent.futures import ProcessPoolExecutor
 import numpy as np
 
 from handrail import slicers
-from handrail.deck import Corner
+from handrail.deck import Corner, cpu_total
 from handrail.lane import SLICERS, TRIM_RANGE, code_pins, ladder_volts
 from handrail.lanemodel import LINE_HIGH, LINE_LOW
 
@@ -102,8 +102,8 @@ def trim_line(corner, folder, seed, line_code, line):
     raw = None
     try:
         raw = slicers.bisect_offsets(bank, "raw", [0] * len(SLICERS), np.zeros(len(SLICERS)), RAW_SPAN, RAW_STEPS)
-        codes, rounds = calibrate(lambda number, codes: bank.cal(f"cal/step{number}",
-                                                                 [code_pins(code, 6) for code in codes]))
+        with bank.search("cal") as search:
+            codes, rounds = calibrate(lambda number, codes: search.cal([code_pins(code, 6) for code in codes]))
         residual = slicers.bisect_offsets(bank, "residual", [code_pins(code, 6) for code in codes],
                                           np.zeros(len(SLICERS)), RESIDUAL_SPAN, RESIDUAL_STEPS)
     except RuntimeError as failure:
@@ -200,6 +200,11 @@ def main():
     if failures:
         raise RuntimeError(f"{len(failures)} of {len(jobs)} runs of a seed at a line failed:\n" + "\n".join(failures))
     print_summary(records)
+    rounds = {(record["seed"], record["line_code"]): record["rounds"] for record in records}
+    decisions = sum(RAW_STEPS + count + RESIDUAL_STEPS for count in rounds.values())
+    print(f"{decisions} decisions in {3 * len(rounds)} searches, one ngspice process each, "
+          f"{sum(rounds.values())} of them calibration steps")
+    print(f"ngspice_cpu_s = {cpu_total(corner.folder):.0f}")
 
 
 if __name__ == "__main__":

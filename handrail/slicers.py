@@ -1,18 +1,21 @@
 import operator
 from concurrent.futures import FIRST_COMPLETED, wait
+from contextlib import contextmanager
 from pathlib import Path
 
 import numpy as np
 
-from handrail import eye
-from handrail.deck import QUARTER, Deck, node_voltages, simulate
+from handrail import eye, netlist, spiceio
+from handrail.deck import QUARTER, Deck, flat_body, node_voltages, session
 from handrail.lane import SLICERS, TRIM_RANGE, code_pins, ladder_volts
 from handrail.lanemodel import LINE_HIGH, LINE_LOW, Slicer, sign_magnitude
 
 EXTRACTION_LINES = 5
 SAMPLE_EDGE = 100e-12
+EARLY_READ = SAMPLE_EDGE + 45e-12
 READ_AT = SAMPLE_EDGE + 80e-12
 STEP = 1e-12
+CAL_PARAMETER = "calon"
 
 GAIN_GUESS = 3.3e-3
 RAW_SPAN = 0.128
@@ -127,8 +130,30 @@ def toggle_search(decide, count=len(SLICERS), limit=TRIM_RANGE):
 
 # the bank on transistors
 
+def level_parameter(name):
+    return f"level{name}"
+
+
+def pin_parameter(name, bit):
+    return f"pin{name}{bit}"
+
+
+def source_values(corner, refs, offsets, pins, cal):
+    """Deck parameters of the inputs, trim pins and cal of the bank."""
+    values = {CAL_PARAMETER: corner.vdd if cal else 0.0}
+    for (k, side), ref, offset, value in zip(SLICERS, refs, offsets, pins):
+        name = f"{k}{side}"
+        values[level_parameter(name)] = ref + offset
+        for b, level in enumerate(pin_levels(value)):
+            values[pin_parameter(name, b)] = corner.vdd * level
+    return values
+
+
 def slicer_deck(corner, refs, offsets, pins, cal):
-    """Eight slicers at the lane's instance paths, each with its own input and reference."""
+    """Eight slicers at the lane's instance paths, each with its own input and reference.
+
+    Inputs, trim pins and cal are deck parameters, so one process can step them with alterparam.
+    """
     vdd = corner.vdd
     ports = []
     body = []
@@ -141,17 +166,20 @@ def slicer_deck(corner, refs, offsets, pins, cal):
     deck = Deck("* slicer extraction")
     deck.add(f".subckt slicer_bank {' '.join(ports + trim_ports)} cal vdd vss", *body, ".ends slicer_bank")
 
+    values = source_values(corner, refs, offsets, pins, cal)
+    deck.add(*(f".param {parameter}={value:.9g}" for parameter, value in values.items()))
     deck.supply("rxcore", "vdd_rx", vdd)
-    deck.code("cal", "cal", vdd, cal)
-    for (k, side), ref, offset, value in zip(SLICERS, refs, offsets, pins):
+    deck.add(f"vccal cal_src 0 {{{CAL_PARAMETER}}}", "rccal cal_src cal 1k")
+    for (k, side), ref in zip(SLICERS, refs):
         name = f"{k}{side}"
         deck.add(f"vref{name} refs{name} 0 {ref:.6g}", f"rref{name} refs{name} ref{name} 1k",
                  f"cref{name} ref{name} 0 {1e-12 * corner.cap_scale:.6g}",
-                 f"vdq{name} dqs{name} 0 {ref + offset:.9g}", f"rdq{name} dqs{name} dq{name} 20",
+                 f"vdq{name} dqs{name} 0 {{{level_parameter(name)}}}", f"rdq{name} dqs{name} dq{name} 20",
                  f"cdq{name} dq{name} 0 {180e-15 * corner.cap_scale:.6g}")
         deck.clock(f"ck{name}", f"ck{name}", vdd, QUARTER, SAMPLE_EDGE)
-        for b, level in enumerate(pin_levels(value)):
-            deck.code(f"t{name}{b}", f"t{name}{b}", vdd, level)
+        for b in range(6):
+            deck.add(f"vct{name}{b} t{name}{b}_src 0 {{{pin_parameter(name, b)}}}",
+                     f"rct{name}{b} t{name}{b}_src t{name}{b} 1k")
     ports_top = " ".join(ports + trim_ports)
     deck.add(f"xrx {ports_top} cal vdd_rx 0 slicer_bank")
     return deck
@@ -184,49 +212,119 @@ def start_guess(base, corner, refs, pins, cal):
     return guess
 
 
-def operating_point(corner, folder, refs, pins, cal, guess=None, seed_name="lane"):
-    """Node voltages of the bank at rest: clock low, every input at its line."""
-    deck = slicer_deck(corner, refs, np.zeros(len(SLICERS)), pins, cal)
-    if guess:
-        deck.add(".nodeset " + " ".join(f"v({node})={volts:.9g}" for node, volts in guess.items()))
-    vectors, _ = simulate(corner, deck, folder, None, seed_name=seed_name)
-    return node_voltages(vectors)
+def decision_vectors():
+    return [f"v({node})" for k, side in SLICERS for node in
+            (f"q{k}{side}", f"qb{k}{side}", f"xrx.xsl{k}{side}.outp", f"xrx.xsl{k}{side}.outn")]
 
 
-def decisions(corner, folder, refs, offsets, pins, cal, rest, seed_name="lane"):
-    """One decision of each slicer, from the operating point rest at these pins and cal with its input stepped.
+def read_decisions(data, instant, vdd):
+    """Each slicer's decision at instant, 1 where q is high, and the slicers still undecided there.
 
-    ngspice takes no initial condition on the devices' internal nodes, so the drains and tails start near 0 V,
-    as after an evaluation, and recover during the precharge before the edge. The edge time is therefore part
-    of the measurement (an edge at 60 ps moves offsets by up to 1.4 mV); the read instant is not, once every
-    slicer has resolved.
+    A slicer has decided once q and qb, and the StrongARM's outputs, lie more than half the supply apart and
+    agree.
     """
-    state = dict(rest)
-    for (k, side), ref, offset in zip(SLICERS, refs, offsets):
-        name = f"{k}{side}"
-        state.update({f"ref{name}": ref, f"dq{name}": ref + offset, f"dqs{name}": ref + offset,
-                      f"xrx.xsl{name}.inn": ref, f"xrx.xsl{name}.inp": ref if cal else ref + offset})
-    deck = slicer_deck(corner, refs, offsets, pins, cal)
-    save = [f"v({node}{k}{side})" for k, side in SLICERS for node in ("q", "qb")]
-    save += [f"v(xrx.xsl{k}{side}.{node})" for k, side in SLICERS for node in ("outp", "outn")]
-    data, _ = simulate(corner, deck, folder, READ_AT + STEP, step=STEP, save=save, initial=state,
-                       seed_name=seed_name)
-
     t = data["time"]
-    out = []
+    decided, undecided = [], []
     for k, side in SLICERS:
         name = f"{k}{side}"
-        q, qb, outp, outn = (eye.sample(t, data[vector], [READ_AT])[0] for vector in
+        q, qb, outp, outn = (eye.sample(t, data[vector], [instant])[0] for vector in
                              (f"v(q{name})", f"v(qb{name})", f"v(xrx.xsl{name}.outp)", f"v(xrx.xsl{name}.outn)"))
-        if abs(q - qb) < 0.5 * corner.vdd or abs(outp - outn) < 0.5 * corner.vdd or (q > qb) != (outp > outn):
-            raise RuntimeError(f"slicer {name} undecided at the read instant in {folder} (q {q:.3f} V, qb "
-                               f"{qb:.3f} V, outp {outp:.3f} V, outn {outn:.3f} V)")
-        out.append(1 if q > qb else 0)
-    return np.array(out)
+        if abs(q - qb) < 0.5 * vdd or abs(outp - outn) < 0.5 * vdd or (q > qb) != (outp > outn):
+            undecided.append(f"slicer {name} (q {q:.3f} V, qb {qb:.3f} V, outp {outp:.3f} V, outn {outn:.3f} V)")
+        decided.append(1 if q > qb else 0)
+    return np.array(decided), undecided
+
+
+class Search:
+    """One search on the bank, every decision in one ngspice process.
+
+    A decision starts from the operating point at its pins and cal, clock low and every input at its line, with
+    its inputs stepped and its SR latches holding each slicer's previous decision of the search (the first from
+    the operating point). ngspice takes no initial condition on the devices' internal nodes, so the drains and
+    tails start near 0 V, as after an evaluation, and recover during the precharge before the edge. The edge
+    time is therefore part of the measurement (an edge at 60 ps moves offsets by up to 1.4 mV); the read
+    instant is not, once every slicer has resolved, so the decisions are read at the early instant when all
+    have.
+    """
+
+    def __init__(self, bank, talk, folder, nodes, values):
+        self.bank, self.talk, self.folder = bank, talk, Path(folder)
+        self.nodes = nodes
+        self.parameters = {node: f"ic{index}" for index, node in enumerate(nodes)}
+        self.values = {name: f"{value:.9g}" for name, value in values.items()}
+        self.rests = {}
+        self.latches = [None] * len(SLICERS)
+        self.count = 0
+
+    def changes(self, values):
+        """alterparam lines for the parameters whose values differ from those the process holds."""
+        lines = []
+        for name, value in values.items():
+            text = f"{value:.9g}"
+            if self.values.get(name) != text:
+                lines.append(f"alterparam {name}={text}")
+                self.values[name] = text
+        return lines
+
+    def initial(self, volts):
+        return self.changes({self.parameters[node]: value for node, value in volts.items()})
+
+    def rest(self, pins, cal):
+        """Operating point at these pins and cal, from near the bank's first one (the first from zero)."""
+        key = (tuple(int(value) for value in pins), int(cal))
+        if key not in self.rests:
+            bank = self.bank
+            guess = {} if bank.first is None else start_guess(bank.first, bank.corner, bank.refs, key[0], cal)
+            lines = self.changes(source_values(bank.corner, bank.refs, np.zeros(len(SLICERS)), key[0], cal))
+            lines += self.initial({node: guess.get(node, 0.0) for node in self.nodes})
+            raw = f"rest{len(self.rests)}.raw"
+            self.talk.command("destroy all", *lines, "reset", "delete all", "op", f"write {raw}")
+            found = node_voltages(spiceio.read_raw(self.folder / raw))
+            if set(found) != set(self.nodes):
+                raise RuntimeError(f"the operating point in {self.folder / raw} does not hold the deck's nodes")
+            self.rests[key] = found
+            if bank.first is None:
+                bank.first = found
+        return self.rests[key]
+
+    def decide(self, offsets, pins, cal):
+        bank = self.bank
+        vdd = bank.corner.vdd
+        state = dict(self.rest(pins, cal))
+        for s, ((k, side), ref, offset) in enumerate(zip(SLICERS, bank.refs, offsets)):
+            name = f"{k}{side}"
+            state.update({f"ref{name}": ref, f"dq{name}": ref + offset, f"dqs{name}": ref + offset,
+                          f"xrx.xsl{name}.inn": ref, f"xrx.xsl{name}.inp": ref if cal else ref + offset})
+            if self.latches[s] is not None:
+                state[f"q{name}"], state[f"qb{name}"] = (vdd, 0.0) if self.latches[s] else (0.0, vdd)
+        lines = self.changes(source_values(bank.corner, bank.refs, offsets, pins, cal)) + self.initial(state)
+
+        raw = f"step{self.count}.raw"
+        self.count += 1
+        vectors = " ".join(decision_vectors())
+        self.talk.command("destroy all", *lines, "reset", "delete all", f"save {vectors}",
+                          f"stop when time > {EARLY_READ:.6g}",
+                          f"tran {STEP:.3g} {READ_AT + STEP:.6g} 0 {STEP:.3g} uic", f"write {raw}")
+        found, undecided = read_decisions(spiceio.read_raw(self.folder / raw), EARLY_READ, vdd)
+        if undecided:
+            self.talk.command("delete all", f"save {vectors}", "resume", f"write {raw}")
+            found, undecided = read_decisions(spiceio.read_raw(self.folder / raw), READ_AT, vdd)
+            if undecided:
+                raise RuntimeError(f"{', '.join(undecided)} undecided at the read instant in {self.folder / raw}")
+        self.latches = list(found)
+        return found
+
+    def data(self, offsets, pins):
+        """Decisions with each input at its line plus its offset (1: input above the threshold)."""
+        return self.decide(np.asarray(offsets, dtype=float), pins, 0)
+
+    def cal(self, pins):
+        """Decisions with each input tied to its line (1: threshold below the line)."""
+        return self.decide(np.zeros(len(SLICERS)), pins, 1)
 
 
 class Bank:
-    """The eight slicers on transistors, each at its own line, one run folder for each decision."""
+    """The eight slicers on transistors, each at its own line, one ngspice process a search."""
 
     def __init__(self, corner, folder, refs, seed_name="lane"):
         if len(refs) != len(SLICERS):
@@ -236,47 +334,38 @@ class Bank:
         self.refs = [float(ref) for ref in refs]
         self.seed_name = seed_name
         self.first = None
-        self.rests = {}
 
-    def rest(self, pins, cal):
-        """Operating point at these pins and cal, the first from a cold start and the rest from near it."""
-        key = (tuple(int(value) for value in pins), int(cal))
-        if key not in self.rests:
-            folder = self.folder / "rest" / (("cal" if cal else "data") + "".join(f"{value:02x}" for value in key[0]))
-            guess = None if self.first is None else start_guess(self.first, self.corner, self.refs, key[0], cal)
-            self.rests[key] = operating_point(self.corner, folder, self.refs, key[0], cal, guess, self.seed_name)
-            if self.first is None:
-                self.first = self.rests[key]
-        return self.rests[key]
-
-    def data(self, name, offsets, pins):
-        """Decisions with each input at its line plus its offset (1: input above the threshold)."""
-        return decisions(self.corner, self.folder / name, self.refs, offsets, pins, 0, self.rest(pins, 0),
-                         self.seed_name)
-
-    def cal(self, name, pins):
-        """Decisions with each input tied to its line (1: threshold below the line)."""
-        return decisions(self.corner, self.folder / name, self.refs, np.zeros(len(SLICERS)), pins, 1,
-                         self.rest(pins, 1), self.seed_name)
+    @contextmanager
+    def search(self, name):
+        """A search in its own folder and process, every node's initial condition a deck parameter."""
+        zeros = np.zeros(len(SLICERS))
+        deck = slicer_deck(self.corner, self.refs, zeros, [0] * len(SLICERS), 0)
+        body, _ = flat_body(self.corner, deck, self.seed_name)
+        nodes = netlist.nodes(body)
+        parameters = [f"ic{index}=0" for index in range(len(nodes))]
+        body += [".param " + " ".join(parameters[at:at + 20]) for at in range(0, len(parameters), 20)]
+        body += [".nodeset " + " ".join(f"v({node})={{ic{index}}}" for index, node in enumerate(nodes)),
+                 ".ic " + " ".join(f"v({node})={{ic{index}}}" for index, node in enumerate(nodes))]
+        values = source_values(self.corner, self.refs, zeros, [0] * len(SLICERS), 0)
+        values.update({f"ic{index}": 0.0 for index in range(len(nodes))})
+        with session(self.folder / name, body) as talk:
+            yield Search(self, talk, self.folder / name, nodes, values)
 
 
 def bisect_offsets(bank, name, pins, centres, span, steps):
     """Data-mode offset of each slicer at the given trim pins, bisected within its centre +- span."""
     centres = np.asarray(centres, dtype=float)
-    return bisect(lambda step, levels: bank.data(f"{name}/step{step}", levels, pins),
-                  centres - span, centres + span, steps)
+    with bank.search(name) as search:
+        return bisect(lambda step, levels: search.data(levels, pins), centres - span, centres + span, steps)
 
 
 # extraction at one line
 
 def first_pass(bank):
     """Raw offset at trim 0 in data mode, then the toggle codes in cal mode."""
-    zero = [0] * len(SLICERS)
-    bank.rest(zero, 0)
-    raw = bisect_offsets(bank, "raw", zero, np.zeros(len(SLICERS)), RAW_SPAN, RAW_STEPS)
-
-    toggles, start = toggle_search(lambda number, codes: bank.cal(f"toggle/round{number}",
-                                                                  [code_pins(code, 6) for code in codes]))
+    raw = bisect_offsets(bank, "raw", [0] * len(SLICERS), np.zeros(len(SLICERS)), RAW_SPAN, RAW_STEPS)
+    with bank.search("toggle") as search:
+        toggles, start = toggle_search(lambda number, codes: search.cal([code_pins(code, 6) for code in codes]))
     return {"raw": raw, "start": start, "toggle": toggles}
 
 

@@ -121,3 +121,23 @@ def check_log(path):
     rows = [int(m.group(1)) for m in map(_ROWS.match, lines) if m]
     if not rows or min(rows) == 0:
         raise RuntimeError(f"{path}: no analysis ran to its end")
+
+
+def read_reply(stream, mark, log=None):
+    """Lines an interactive ngspice printed in reply to commands, up to the line that holds mark alone.
+
+    Every line read is copied to log. A reply that reports an error or an aborted analysis fails, and so does
+    output that ends before the mark.
+    """
+    lines = []
+    for line in iter(stream.readline, ""):
+        if log is not None:
+            log.write(line)
+        text = line.rstrip("\r\n")
+        if text.strip() == mark:
+            failed = [text for text in lines if _FAILURE.search(text)]
+            if failed:
+                raise RuntimeError(f"ngspice failed: {failed[0].strip()}")
+            return lines
+        lines.append(text)
+    raise RuntimeError(f"ngspice's output ended before it replied {mark}")

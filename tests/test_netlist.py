@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from handrail.netlist import add_mismatch, flatten
+from handrail.netlist import add_mismatch, flatten, nodes
 
 CASES = Path(__file__).parent / "cases"
 
@@ -145,3 +145,15 @@ def test_drawn_shift_acts_as_threshold(spice):
     ])
     assert current["i(vdn)"] == pytest.approx(current["i(vdn0)"], rel=0.02)
     assert current["i(vdp)"] == pytest.approx(current["i(vdp0)"], rel=0.02)
+
+
+def test_nodes_of_a_flat_deck():
+    lines = ["rx title is no resistor", "vdd vdd 0 0.7", "r.x1.r1 vdd x1.mid 1k", "c.x1.c1 x1.mid gnd 1f",
+             "n.x1.n1 x1.out x1.mid 0 0 nmos_lvt l=21n nfin=2", ".ic v(x1.out)=0", ".control", "let r = 1",
+             ".endc", "k.x1.k1 l.x1.l1 l.x1.l2 0.5", "l.x1.l1 X1.Out vdd 1n"]
+    assert nodes(lines) == ["vdd", "x1.mid", "x1.out"]
+
+
+def test_nodes_of_a_garbled_element_fail():
+    with pytest.raises(ValueError, match="4 nodes"):
+        nodes(["title", "n1 d g s nmos_lvt"])

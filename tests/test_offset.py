@@ -1,12 +1,13 @@
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
+from contextlib import contextmanager
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from handrail import offset
+from handrail import deck, offset
 from handrail.lanemodel import LINE_HIGH, LINE_LOW
 
 MV = 1e-3
@@ -145,23 +146,33 @@ class KnownBank:
 
     def __init__(self, offsets):
         self.offsets = np.asarray(offsets)
+        self.searches = []
 
     def thresholds(self, pins):
         return self.offsets + GAIN * np.array([-(value & 31) if value & 32 else value & 31 for value in pins])
 
-    def data(self, name, levels, pins):
+    def data(self, levels, pins):
         return (np.asarray(levels) > self.thresholds(pins)).astype(int)
 
-    def cal(self, name, pins):
+    def cal(self, pins):
         return (self.thresholds(pins) < 0).astype(int)
+
+    @contextmanager
+    def search(self, name):
+        self.searches.append(name)
+        yield self
 
 
 def known_banks(monkeypatch, offsets):
     """The bench's banks replaced by known slicers, whose offsets follow the seed and line voltage."""
+    banks = []
+
     def bank(corner, folder, refs, seed_name):
         assert seed_name == offset.SEED_NAME
-        return KnownBank(offsets(corner.seed, refs[0]))
+        banks.append(KnownBank(offsets(corner.seed, refs[0])))
+        return banks[-1]
     monkeypatch.setattr(offset.slicers, "Bank", bank)
+    return banks
 
 
 class FakeCorner:
@@ -174,8 +185,9 @@ SPREAD_CODES = [3, -2, 0, 0, -6, 14, 0, 0]
 
 
 def test_a_line_gives_each_slicers_code_and_residual(monkeypatch, tmp_path):
-    known_banks(monkeypatch, lambda seed, line: SPREAD)
+    banks = known_banks(monkeypatch, lambda seed, line: SPREAD)
     found = offset.trim_line(FakeCorner(), tmp_path, "2", 74, 0.5247)
+    assert banks[0].searches == ["raw", "cal", "residual"]
     assert [item["code"] for item in found] == SPREAD_CODES
     assert [item["raw"] for item in found] == pytest.approx(SPREAD, abs=0.13 * MV)
     assert [item["residual"] for item in found] == pytest.approx(SPREAD + GAIN * np.array(SPREAD_CODES), abs=0.13 * MV)
@@ -201,6 +213,11 @@ def bench_environment(monkeypatch, tmp_path):
         monkeypatch.setenv(name, value)
     monkeypatch.setenv(offset.WORKERS_VARIABLE, "2")
 
+    # one ngspice log of each of the 36 searches
+    for number in range(36):
+        (tmp_path / f"search{number}").mkdir()
+        (tmp_path / f"search{number}" / "deck.log").write_text(f"{deck.CPU_LINE} = 12.25\n")
+
 
 def growing_offsets(seed, line):
     """Offsets that double from the bottom line to the top one and rise 0.4 mV a seed."""
@@ -219,6 +236,13 @@ def test_the_bench_prints_every_line_and_the_worst(monkeypatch, tmp_path, capsys
     assert figures["raw_offset_max_mv_line16"] == pytest.approx(44 - 0.4, abs=0.2)
     assert figures["offset_after_trim_mv"] == max(figures[f"offset_after_trim_mv_line{code}"] for code in (16, 74, 112))
     assert figures["offset_after_trim_mv"] > 0
+    assert figures["ngspice_cpu_s"] == 441
+
+    # each run of a seed at a line: 10 raw steps, its calibration steps and 9 residual steps
+    steps = [offset.calibrate(known_decide(growing_offsets(seed, volts)))[1]
+             for _, volts in offset.reference_lines(0.7) for seed in offset.SEEDS]
+    assert f"{12 * 19 + sum(steps)} decisions in 36 searches, one ngspice process each, {sum(steps)} of them " \
+           "calibration steps" in out
 
 
 def test_the_bench_fails_without_a_figure_when_a_line_fails(monkeypatch, tmp_path, capsys):

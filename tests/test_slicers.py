@@ -1,4 +1,5 @@
 from concurrent.futures import ThreadPoolExecutor
+from contextlib import contextmanager
 from types import SimpleNamespace
 
 import numpy as np
@@ -42,24 +43,32 @@ def cal_decide(known, probes):
     return decide
 
 
+class KnownSearch:
+    """Stands in for one search on the transistor bank: each slicer's threshold is its line's known one."""
+
+    def __init__(self, known):
+        self.known = known
+
+    def data(self, offsets, pins):
+        return np.array([1 if level > slicer.threshold(sign_magnitude(value, 6)) else 0
+                         for slicer, level, value in zip(self.known, offsets, pins)])
+
+    def cal(self, pins):
+        return np.array([slicer.cal_decision(sign_magnitude(value, 6)) for slicer, value in zip(self.known, pins)])
+
+
 class KnownBank:
-    """Stands in for the transistor bank: each slicer's threshold is its line's known offset and gains."""
+    """Stands in for the transistor bank, and keeps the names of the searches run on it."""
 
     def __init__(self, line, known):
         self.refs = [line] * len(known)
         self.known = known
-        self.rested = False
+        self.searches = []
 
-    def rest(self, pins, cal):
-        self.rested = True
-
-    def data(self, name, offsets, pins):
-        assert self.rested
-        return np.array([1 if level > slicer.threshold(sign_magnitude(value, 6)) else 0
-                         for slicer, level, value in zip(self.known, offsets, pins)])
-
-    def cal(self, name, pins):
-        return np.array([slicer.cal_decision(sign_magnitude(value, 6)) for slicer, value in zip(self.known, pins)])
+    @contextmanager
+    def search(self, name):
+        self.searches.append(name)
+        yield KnownSearch(self.known)
 
 
 def known_set(line):
@@ -90,14 +99,33 @@ def test_sign_magnitude_pins():
         slicers.pin_levels("100001")
 
 
+def deck_parameters(deck):
+    values = {}
+    for line in deck.lines:
+        if line.startswith(".param "):
+            for item in line.split()[1:]:
+                name, value = item.split("=")
+                values[name] = float(value)
+    return values
+
+
 def test_raw_pins_drive_their_own_bits():
     pins = [0b100001, 0, 0b011110, 0, 0, 0, 0, 0b100000]
     deck = slicers.slicer_deck(TT, [0.5] * 8, [0.0] * 8, pins, 0)
-    sources = {line.split()[0]: float(line.split()[3]) for line in deck.lines if line.startswith("vct")}
-    assert [sources[f"vct0p{b}"] for b in range(6)] == [0.7, 0, 0, 0, 0, 0.7]
-    assert [sources[f"vct1p{b}"] for b in range(6)] == [0, 0.7, 0.7, 0.7, 0.7, 0]
-    assert [sources[f"vct3n{b}"] for b in range(6)] == [0, 0, 0, 0, 0, 0.7]
-    assert sum(volts > 0 for volts in sources.values()) == 7
+    values = deck_parameters(deck)
+    assert [values[f"pin0p{b}"] for b in range(6)] == [0.7, 0, 0, 0, 0, 0.7]
+    assert [values[f"pin1p{b}"] for b in range(6)] == [0, 0.7, 0.7, 0.7, 0.7, 0]
+    assert [values[f"pin3n{b}"] for b in range(6)] == [0, 0, 0, 0, 0, 0.7]
+    assert sum(volts > 0 for name, volts in values.items() if name.startswith("pin")) == 7
+    assert "vct3n5 t3n5_src 0 {pin3n5}" in deck.lines
+
+
+def test_inputs_and_cal_are_parameters():
+    deck = slicers.slicer_deck(TT, [0.5, 0.6] * 4, [0.01, -0.02] + [0.0] * 6, [0] * 8, 1)
+    values = deck_parameters(deck)
+    assert values["level0p"] == pytest.approx(0.51) and values["level0n"] == pytest.approx(0.58)
+    assert values["level3n"] == pytest.approx(0.6) and values["calon"] == 0.7
+    assert "vdq0n dqs0n 0 {level0n}" in deck.lines and "vccal cal_src 0 {calon}" in deck.lines
 
 
 def test_residuals_refuse_garbled_pins(tmp_path):
@@ -169,9 +197,13 @@ def test_toggle_search_fails_off_the_trim_range(offset):
 
 def test_extraction_builds_the_known_slicers():
     lines = [0.45, 0.6, 0.5]
+    banks = [KnownBank(line, known_set(line)) for line in lines]
     with ThreadPoolExecutor(max_workers=3) as pool:
-        records = slicers.measure_lines([KnownBank(line, known_set(line)) for line in lines], pool)
+        records = slicers.measure_lines(banks, pool)
     assert len(records) == 24
+    for bank in banks:
+        assert bank.searches[:2] == ["raw", "toggle"]
+        assert sorted(bank.searches[2:]) == ["at_other", "at_toggle"]
     model = slicers.build_slicers(records)
     assert [slicer.line_volts for slicer in model] == [(0.45, 0.5, 0.6)] * 8
 
@@ -224,3 +256,145 @@ def test_extraction_fails_on_a_slicer_beyond_the_trim():
     with ThreadPoolExecutor(max_workers=2) as pool:
         with pytest.raises(RuntimeError, match="slicer 3n.*trim range"):
             slicers.measure_lines([KnownBank(0.5, known)], pool)
+
+
+# one search in one process, on a stand-in for ngspice
+
+def write_raw(path, vectors, points):
+    """An ascii raw file of real vectors, first one the scale, as ngspice writes it."""
+    names = list(vectors)
+    header = ["Title: stand-in", "Date: today", "Plotname: Transient Analysis", "Flags: real",
+              f"No. Variables: {len(names)}", f"No. Points: {points}", "Variables:"]
+    header += [f"\t{k}\t{name}\t{'time' if name == 'time' else 'voltage'}" for k, name in enumerate(names)]
+    values = []
+    for point in range(points):
+        values.append(f" {point}\t{vectors[names[0]][point]:.12e}")
+        values += [f"\t{vectors[name][point]:.12e}" for name in names[1:]]
+    path.write_text("\n".join(header + ["Values:"] + values) + "\n")
+
+
+NAMES = [slicers.slicer_name(s) for s in range(8)]
+NODES = ["vdd_rx", "cal"] + [f"{node}{name}" for name in NAMES for node in ("dq", "dqs", "ref", "q", "qb")] + \
+        [f"xrx.xsl{name}.{node}" for name in NAMES for node in ("inp", "inn")]
+
+
+class StandIn:
+    """Answers a search's commands as ngspice would, for slicers with known thresholds.
+
+    A slicer decides 1 where its level lies above its threshold. Slicers in slow resolve only at the late read
+    instant, and slicers in stuck never do.
+    """
+
+    def __init__(self, folder, thresholds, slow=(), stuck=()):
+        self.folder, self.thresholds, self.slow, self.stuck = folder, thresholds, set(slow), set(stuck)
+        self.parameters = {}
+        self.sent = []
+        self.paused = None
+
+    def command(self, *lines):
+        self.sent.append(lines)
+        for line in lines:
+            if line.startswith("alterparam "):
+                name, value = line.split()[1].split("=")
+                self.parameters[name] = float(value)
+        written = [line.split()[1] for line in lines if line.startswith("write ")]
+        if "op" in lines:
+            write_raw(self.folder / written[0], {f"v({node})": [0.3] for node in NODES}, 1)
+        elif any(line.startswith("tran ") for line in lines):
+            self.paused = slicers.EARLY_READ + 0.5e-12
+            self.transient(written[0])
+        elif "resume" in lines:
+            self.paused = slicers.READ_AT + slicers.STEP
+            self.transient(written[0])
+        return []
+
+    def transient(self, raw):
+        time = np.array([0.0, slicers.SAMPLE_EDGE, slicers.EARLY_READ, self.paused])
+        if self.paused < slicers.READ_AT:
+            time = time[:3].copy()
+            time[-1] = self.paused
+        vectors = {"time": time}
+        late = self.paused > slicers.READ_AT
+        for s, name in enumerate(NAMES):
+            above = self.parameters.get(f"level{name}", 0.5) > self.thresholds[s]
+            resolved = name not in self.stuck and (late or name not in self.slow)
+            swing = 0.7 if resolved else 0.1
+            high, low = (0.35 + swing / 2, 0.35 - swing / 2) if above else (0.35 - swing / 2, 0.35 + swing / 2)
+            for node, value in ((f"q{name}", high), (f"qb{name}", low), (f"xrx.xsl{name}.outp", high),
+                                (f"xrx.xsl{name}.outn", low)):
+                vectors[f"v({node})"] = np.array([0.35, 0.35] + [value] * (time.size - 2))
+        write_raw(self.folder / raw, vectors, time.size)
+
+
+def stand_in_search(tmp_path, thresholds, nodes=NODES, **options):
+    bank = SimpleNamespace(corner=TT, refs=[0.5] * 8, first=None)
+    talk = StandIn(tmp_path, thresholds, **options)
+    values = slicers.source_values(TT, bank.refs, np.zeros(8), [0] * 8, 0)
+    values.update({f"ic{index}": 0.0 for index in range(len(nodes))})
+    talk.parameters.update(values)
+    return slicers.Search(bank, talk, tmp_path, nodes, values), talk
+
+
+def test_a_search_bisects_in_one_process(tmp_path):
+    thresholds = 0.5 + np.array([31.3, -45.2, 4.1, -2.2, 88.7, -61.9, 17.6, -9.4]) * MV
+    search, talk = stand_in_search(tmp_path, thresholds)
+    found = slicers.bisect(lambda step, levels: search.data(levels, [0] * 8), -0.128 * np.ones(8),
+                           0.128 * np.ones(8), 10)
+    assert np.abs(found - (thresholds - 0.5)).max() <= 0.125 * MV
+    assert sum("op" in lines for lines in talk.sent) == 1
+    assert sum(any(line.startswith("tran ") for line in lines) for lines in talk.sent) == 10
+    assert not any("resume" in lines for lines in talk.sent)
+
+
+def test_each_decision_starts_from_the_last_one(tmp_path):
+    # slicer 0p above its threshold, 0n below: the latches of the second decision hold 1 and 0
+    search, talk = stand_in_search(tmp_path, [0.49, 0.51] + [0.5] * 6)
+    index = {node: f"ic{k}" for k, node in enumerate(NODES)}
+    assert list(search.data(np.zeros(8), [0] * 8))[:2] == [1, 0]
+    assert talk.parameters[index["q0p"]] == 0.3 and talk.parameters[index["qb0p"]] == 0.3
+    search.data(np.zeros(8), [0] * 8)
+    assert (talk.parameters[index["q0p"]], talk.parameters[index["qb0p"]]) == (0.7, 0.0)
+    assert (talk.parameters[index["q0n"]], talk.parameters[index["qb0n"]]) == (0.0, 0.7)
+    assert talk.parameters[index["dq0p"]] == 0.5 and talk.parameters[index["xrx.xsl0p.inp"]] == 0.5
+
+    # the second decision changes only the latches, so only they are sent again
+    changed = [line for line in talk.sent[-1] if line.startswith("alterparam")]
+    assert len(changed) == 16
+
+
+def test_cal_mode_ties_the_input_to_its_line(tmp_path):
+    search, talk = stand_in_search(tmp_path, [0.49] * 8)
+    search.cal([0b100011] * 8)
+    index = {node: f"ic{k}" for k, node in enumerate(NODES)}
+    assert talk.parameters["calon"] == 0.7 and talk.parameters[index["xrx.xsl2n.inp"]] == 0.5
+    assert talk.parameters["pin2n0"] == 0.7 and talk.parameters["pin2n2"] == 0.0 and talk.parameters["pin2n5"] == 0.7
+    search.cal([0b100011] * 8)
+    search.cal([0] * 8)
+    assert sum("op" in lines for lines in talk.sent) == 2
+
+
+def test_a_slow_slicer_is_read_at_the_late_instant(tmp_path):
+    search, talk = stand_in_search(tmp_path, [0.49] * 4 + [0.51] * 4, slow=["2n"])
+    assert list(search.data(np.zeros(8), [0] * 8)) == [1, 1, 1, 1, 0, 0, 0, 0]
+    assert "resume" in talk.sent[-1]
+
+
+def test_an_undecided_slicer_fails(tmp_path):
+    search, _ = stand_in_search(tmp_path, [0.49] * 8, stuck=["3p"])
+    with pytest.raises(RuntimeError, match="slicer 3p .*undecided at the read instant"):
+        search.data(np.zeros(8), [0] * 8)
+
+
+def test_an_operating_point_without_the_decks_nodes_fails(tmp_path):
+    search, talk = stand_in_search(tmp_path, [0.49] * 8, nodes=NODES + ["xrx.xsl0p.xsense.tail"])
+    with pytest.raises(RuntimeError, match="does not hold the deck's nodes"):
+        search.data(np.zeros(8), [0] * 8)
+
+
+def test_a_truncated_transient_fails(tmp_path):
+    search, talk = stand_in_search(tmp_path, [0.49] * 8)
+    talk.transient = lambda raw: write_raw(tmp_path / raw, {"time": np.array([0.0, 50e-12]),
+                                                            **{vector: np.zeros(2) for vector in
+                                                               slicers.decision_vectors()}}, 2)
+    with pytest.raises(ValueError, match="leave the waveform span"):
+        search.data(np.zeros(8), [0] * 8)

@@ -1,10 +1,11 @@
+import io
 import subprocess
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from handrail.spiceio import check_log, read_raw
+from handrail.spiceio import check_log, read_raw, read_reply
 
 CASES = Path(__file__).parent / "cases"
 
@@ -131,3 +132,40 @@ def test_read_ac_as_complex(tmp_path):
 def test_real_plot_read_as_complex_fails(divider_raw):
     with pytest.raises(ValueError, match="not a complex plot"):
         read_raw(divider_raw, complex_data=True)
+
+
+# replies of an interactive ngspice
+
+def reply_stream(*lines):
+    return io.StringIO("".join(f"{line}\n" for line in lines))
+
+
+def test_reply_ends_at_its_mark():
+    stream = reply_stream("ngspice 4 -> tran 10p 1n", "No. of Data Rows : 108", "ngspice 5 -> echo @@reply2",
+                          "@@reply2", "left for the next reply")
+    log = io.StringIO()
+    assert read_reply(stream, "@@reply2", log) == ["ngspice 4 -> tran 10p 1n", "No. of Data Rows : 108",
+                                                   "ngspice 5 -> echo @@reply2"]
+    assert log.getvalue().splitlines()[-1] == "@@reply2"
+    assert stream.readline() == "left for the next reply\n"
+
+
+def test_reply_of_another_mark_does_not_end_it():
+    with pytest.raises(RuntimeError, match="ended before it replied @@reply3"):
+        read_reply(reply_stream("@@reply2", "@@reply31", "x @@reply3"), "@@reply3")
+
+
+@pytest.mark.parametrize("line", [
+    "doAnalyses: TRAN:  Timestep too small; time = 1.125e-10, timestep = 6.25e-24: trouble with node \"cal\"",
+    "tran simulation(s) aborted",
+    "Error: no such vector v(q9p)",
+])
+def test_reply_with_a_failure_fails(line):
+    with pytest.raises(RuntimeError, match="ngspice failed"):
+        read_reply(reply_stream("ngspice 7 -> tran 1p 181p 0 2p uic", line, "@@reply1"), "@@reply1")
+
+
+def test_paused_transient_is_no_failure():
+    lines = ["1 : condition met: stop  when time > 1.45e-10", "doAnalyses: pause requested", "",
+             "tran simulation interrupted"]
+    assert read_reply(reply_stream(*lines, "@@reply9"), "@@reply9") == lines
