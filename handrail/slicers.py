@@ -12,8 +12,11 @@ from handrail.lanemodel import LINE_HIGH, LINE_LOW, Slicer, sign_magnitude
 
 EXTRACTION_LINES = 5
 SAMPLE_EDGE = 100e-12
-EARLY_READ = SAMPLE_EDGE + 45e-12
 READ_AT = SAMPLE_EDGE + 80e-12
+
+# a decision is read at the first of these instants by which every slicer has resolved, and the transient
+# stops there, because once resolved a slicer holds its decision until the clock falls
+READ_INSTANTS = (SAMPLE_EDGE + 35e-12, SAMPLE_EDGE + 45e-12, READ_AT)
 STEP = 1e-12
 CAL_PARAMETER = "calon"
 
@@ -239,12 +242,11 @@ class Search:
     """One search on the bank, every decision in one ngspice process.
 
     A decision starts from the operating point at its pins and cal, clock low and every input at its line, with
-    its inputs stepped and its SR latches holding each slicer's previous decision of the search (the first from
-    the operating point). ngspice takes no initial condition on the devices' internal nodes, so the drains and
-    tails start near 0 V, as after an evaluation, and recover during the precharge before the edge. The edge
-    time is therefore part of the measurement (an edge at 60 ps moves offsets by up to 1.4 mV); the read
-    instant is not, once every slicer has resolved, so the decisions are read at the early instant when all
-    have.
+    its inputs stepped and each SR latch holding the slicer's previous decision in the search (the first from the
+    operating point). ngspice takes no initial condition on the devices' internal nodes, so the drains and tails
+    start near 0 V, as after an evaluation, and recover during the precharge before the edge. The edge time is
+    therefore part of the measurement (an edge at 60 ps moves offsets by up to 1.4 mV); the read instant is not,
+    once every slicer has resolved.
     """
 
     def __init__(self, bank, talk, folder, nodes, values):
@@ -253,6 +255,7 @@ class Search:
         self.parameters = {node: f"ic{index}" for index, node in enumerate(nodes)}
         self.values = {name: f"{value:.9g}" for name, value in values.items()}
         self.rests = {}
+        self.latest = None
         self.latches = [None] * len(SLICERS)
         self.count = 0
 
@@ -270,11 +273,16 @@ class Search:
         return self.changes({self.parameters[node]: value for node, value in volts.items()})
 
     def rest(self, pins, cal):
-        """Operating point at these pins and cal, from near the bank's first one (the first from zero)."""
+        """Operating point at these pins and cal, from near the search's latest one, or the bank's first one.
+
+        Starting near the latest, most of the deck's initial values stay as the process holds them. The bank's
+        first operating point starts from zero.
+        """
         key = (tuple(int(value) for value in pins), int(cal))
         if key not in self.rests:
             bank = self.bank
-            guess = {} if bank.first is None else start_guess(bank.first, bank.corner, bank.refs, key[0], cal)
+            base = self.latest if self.rests else bank.first
+            guess = {} if base is None else start_guess(base, bank.corner, bank.refs, key[0], cal)
             lines = self.changes(source_values(bank.corner, bank.refs, np.zeros(len(SLICERS)), key[0], cal))
             lines += self.initial({node: guess.get(node, 0.0) for node in self.nodes})
             raw = f"rest{len(self.rests)}.raw"
@@ -282,7 +290,7 @@ class Search:
             found = node_voltages(spiceio.read_raw(self.folder / raw))
             if set(found) != set(self.nodes):
                 raise RuntimeError(f"the operating point in {self.folder / raw} does not hold the deck's nodes")
-            self.rests[key] = found
+            self.rests[key] = self.latest = found
             if bank.first is None:
                 bank.first = found
         return self.rests[key]
@@ -302,15 +310,17 @@ class Search:
         raw = f"step{self.count}.raw"
         self.count += 1
         vectors = " ".join(decision_vectors())
-        self.talk.command("destroy all", *lines, "reset", "delete all", f"save {vectors}",
-                          f"stop when time > {EARLY_READ:.6g}",
-                          f"tran {STEP:.3g} {READ_AT + STEP:.6g} 0 {STEP:.3g} uic", f"write {raw}")
-        found, undecided = read_decisions(spiceio.read_raw(self.folder / raw), EARLY_READ, vdd)
-        if undecided:
-            self.talk.command("delete all", f"save {vectors}", "resume", f"write {raw}")
-            found, undecided = read_decisions(spiceio.read_raw(self.folder / raw), READ_AT, vdd)
-            if undecided:
-                raise RuntimeError(f"{', '.join(undecided)} undecided at the read instant in {self.folder / raw}")
+        lines = ["destroy all", *lines, "reset"]
+        run = f"tran {STEP:.3g} {READ_AT + STEP:.6g} 0 {STEP:.3g} uic"
+        for instant in READ_INSTANTS:
+            stop = [f"stop when time > {instant:.6g}"] if instant < READ_AT else []
+            self.talk.command(*lines, "delete all", f"save {vectors}", *stop, run, f"write {raw}")
+            found, undecided = read_decisions(spiceio.read_raw(self.folder / raw), instant, vdd)
+            if not undecided:
+                break
+            lines, run = [], "resume"
+        else:
+            raise RuntimeError(f"{', '.join(undecided)} undecided at the read instant in {self.folder / raw}")
         self.latches = list(found)
         return found
 

@@ -281,15 +281,15 @@ NODES = ["vdd_rx", "cal"] + [f"{node}{name}" for name in NAMES for node in ("dq"
 class StandIn:
     """Answers a search's commands as ngspice would, for slicers with known thresholds.
 
-    A slicer decides 1 where its level lies above its threshold. Slicers in slow resolve only at the late read
-    instant, and slicers in stuck never do.
+    A slicer decides 1 where its level lies above its threshold, and resolves 30 ps after the edge; slicers in
+    resolve_at resolve at their own time after the edge, and slicers in stuck never do.
     """
 
-    def __init__(self, folder, thresholds, slow=(), stuck=()):
-        self.folder, self.thresholds, self.slow, self.stuck = folder, thresholds, set(slow), set(stuck)
+    def __init__(self, folder, thresholds, resolve_at=None, stuck=()):
+        self.folder, self.thresholds, self.stuck = folder, thresholds, set(stuck)
+        self.resolve_at = resolve_at or {}
         self.parameters = {}
         self.sent = []
-        self.paused = None
 
     def command(self, *lines):
         self.sent.append(lines)
@@ -298,31 +298,25 @@ class StandIn:
                 name, value = line.split()[1].split("=")
                 self.parameters[name] = float(value)
         written = [line.split()[1] for line in lines if line.startswith("write ")]
+        stops = [float(line.split()[-1]) for line in lines if line.startswith("stop when time > ")]
         if "op" in lines:
             write_raw(self.folder / written[0], {f"v({node})": [0.3] for node in NODES}, 1)
-        elif any(line.startswith("tran ") for line in lines):
-            self.paused = slicers.EARLY_READ + 0.5e-12
-            self.transient(written[0])
-        elif "resume" in lines:
-            self.paused = slicers.READ_AT + slicers.STEP
-            self.transient(written[0])
+        elif any(line.startswith("tran ") for line in lines) or "resume" in lines:
+            self.transient(written[0], stops[0] + 0.5e-12 if stops else slicers.READ_AT + slicers.STEP)
         return []
 
-    def transient(self, raw):
-        time = np.array([0.0, slicers.SAMPLE_EDGE, slicers.EARLY_READ, self.paused])
-        if self.paused < slicers.READ_AT:
-            time = time[:3].copy()
-            time[-1] = self.paused
+    def transient(self, raw, end):
+        time = np.array(sorted({0.0, slicers.SAMPLE_EDGE, end} |
+                               {instant for instant in slicers.READ_INSTANTS if instant < end}))
         vectors = {"time": time}
-        late = self.paused > slicers.READ_AT
         for s, name in enumerate(NAMES):
             above = self.parameters.get(f"level{name}", 0.5) > self.thresholds[s]
-            resolved = name not in self.stuck and (late or name not in self.slow)
-            swing = 0.7 if resolved else 0.1
+            resolved = slicers.SAMPLE_EDGE + self.resolve_at.get(name, 30e-12)
+            swing = np.where((time >= resolved) & (name not in self.stuck), 0.7, 0.1)
             high, low = (0.35 + swing / 2, 0.35 - swing / 2) if above else (0.35 - swing / 2, 0.35 + swing / 2)
             for node, value in ((f"q{name}", high), (f"qb{name}", low), (f"xrx.xsl{name}.outp", high),
                                 (f"xrx.xsl{name}.outn", low)):
-                vectors[f"v({node})"] = np.array([0.35, 0.35] + [value] * (time.size - 2))
+                vectors[f"v({node})"] = value
         write_raw(self.folder / raw, vectors, time.size)
 
 
@@ -373,10 +367,22 @@ def test_cal_mode_ties_the_input_to_its_line(tmp_path):
     assert sum("op" in lines for lines in talk.sent) == 2
 
 
-def test_a_slow_slicer_is_read_at_the_late_instant(tmp_path):
-    search, talk = stand_in_search(tmp_path, [0.49] * 4 + [0.51] * 4, slow=["2n"])
+def test_a_slow_slicer_is_read_at_a_later_instant(tmp_path):
+    search, talk = stand_in_search(tmp_path, [0.49] * 4 + [0.51] * 4, resolve_at={"2n": 40e-12})
     assert list(search.data(np.zeros(8), [0] * 8)) == [1, 1, 1, 1, 0, 0, 0, 0]
-    assert "resume" in talk.sent[-1]
+    assert "resume" in talk.sent[-1] and "stop when time > 1.45e-10" in talk.sent[-1]
+
+    search, talk = stand_in_search(tmp_path, [0.49] * 4 + [0.51] * 4, resolve_at={"1p": 79e-12})
+    assert list(search.data(np.zeros(8), [0] * 8)) == [1, 1, 1, 1, 0, 0, 0, 0]
+    assert talk.sent[-1] == ("delete all", f"save {' '.join(slicers.decision_vectors())}", "resume",
+                             "write step0.raw")
+
+
+def test_decisions_read_at_the_first_instant_all_have_resolved(tmp_path):
+    search, talk = stand_in_search(tmp_path, [0.49] * 8)
+    search.data(np.zeros(8), [0] * 8)
+    assert not any("resume" in lines for lines in talk.sent)
+    assert "stop when time > 1.35e-10" in talk.sent[-1]
 
 
 def test_an_undecided_slicer_fails(tmp_path):
@@ -393,8 +399,8 @@ def test_an_operating_point_without_the_decks_nodes_fails(tmp_path):
 
 def test_a_truncated_transient_fails(tmp_path):
     search, talk = stand_in_search(tmp_path, [0.49] * 8)
-    talk.transient = lambda raw: write_raw(tmp_path / raw, {"time": np.array([0.0, 50e-12]),
-                                                            **{vector: np.zeros(2) for vector in
-                                                               slicers.decision_vectors()}}, 2)
+    talk.transient = lambda raw, end: write_raw(tmp_path / raw, {"time": np.array([0.0, 50e-12]),
+                                                                 **{vector: np.zeros(2) for vector in
+                                                                    slicers.decision_vectors()}}, 2)
     with pytest.raises(ValueError, match="leave the waveform span"):
         search.data(np.zeros(8), [0] * 8)
