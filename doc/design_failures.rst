@@ -226,18 +226,19 @@ Offset after trim set by the input switches
    *Fix:* none yet; the row is met. Larger or better-driven input switches in ``rx_slicer`` are the next step.
 
 Offsets at the top line follow the time step
-   *Symptom:* the slicer-offset bench's searches for seed offset-3 at code 112 (0.650 V, tt), repeated with the
-   step set finer, moved the raw offsets by up to 6.5 mV: slicer 3p read +71.38 mV at 1 ps, +66.12 mV at 0.5 ps
-   and +64.88 mV at 0.25 ps, slicer 1p +82.12, +78.13 and +77.38 mV. Its codes did not change at 0.5 ps and its
-   residuals moved by up to 2.0 mV. At code 74 (seed offset-1) one code moved (slicer 0n, +4 to +3, its residual
-   +1.63 to -2.62 mV) and the worst residual, 7.38 mV on slicer 1p, stayed. At code 16 a 2 ps step moved no raw
-   offset by more than 0.05 mV. These runs were made with ``handrail.offset.trim_line`` and ``slicers.STEP`` set
-   to each step, at tt on 2026-12-21.
+   *Symptom:* the slicer-offset bench's searches for seed offset-3 at code 112 (0.650 V), repeated with a finer
+   step, moved the raw offsets by up to 6.5 mV. Slicer 3p read +71.38 mV at 1 ps, +66.12 mV at 0.5 ps and
+   +64.88 mV at 0.25 ps, and slicer 1p +82.12, +78.13 and +77.38 mV. At 0.5 ps that seed and line kept every
+   code, and its residuals moved by up to 2.0 mV. At code 74 (seed offset-1) one code moved (slicer 0n, +4 to
+   +3, its residual from +1.63 to -2.62 mV), and the worst residual, 7.38 mV on slicer 1p, stayed. At code 16 a
+   2 ps step moved no raw offset by more than 0.05 mV. The runs were ``handrail.offset.trim_line`` and the raw
+   bisection alone with ``slicers.STEP`` set to each step, at tt on 2026-12-21, and the bench's earlier code,
+   with its own process a decision, gave the same offsets at 0.5 ps.
    *Cause:* not isolated. A start from a full operating point, without the zeroed internal nodes, follows the step
-   as strongly, and ngspice never takes a step below the maximum there (``trtol=1`` or ``reltol=1e-4`` leave every
-   time point in place), so its step control does not see the error.
-   *Fix:* open. The bench keeps the 1 ps step, so its figures stay comparable with earlier runs; at 0.5 ps a search
-   costs about twice as much.
+   as strongly. At a 2 ps step ``trtol=1`` left every raw offset in place and ``reltol=1e-4`` moved one by
+   0.25 mV, so ngspice's step control does not catch the error.
+   *Fix:* open. The bench keeps its 1 ps step, so its figures stay comparable with earlier runs. The raw search
+   at 0.5 ps took about 1.7 times the CPU time of the one at 1 ps, and at 0.25 ps about 2.7 times.
 
 Receiver back end
 -----------------

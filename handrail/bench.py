@@ -400,6 +400,7 @@ def print_pulse(model, eye_cpu_s):
 def print_cost(folder, with_launch, python_cpu):
     """ngspice CPU time of each block run and of all, and the Python and bring-up time beside it."""
     names = {"network": "channel, four port runs", "slicer_records": "slicer extraction"}
+    names.update({f"clock{code}": f"clock path at duty {code:+d}" for code in DUTY_CODES})
     spent = {name: cpu_total(path) for name, path in block_folders(folder, with_launch).items()}
     print("ngspice CPU time of the block runs: " +
           ", ".join(f"{names.get(name, name)} {seconds:.1f} s" for name, seconds in spent.items()))
