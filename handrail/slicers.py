@@ -226,6 +226,9 @@ def read_decisions(data, instant, vdd):
     A slicer has decided once q and qb, and the StrongARM's outputs, lie more than half the supply apart and
     agree.
     """
+    missing = [vector for vector in ["time", *decision_vectors()] if vector not in data]
+    if missing:
+        raise RuntimeError(f"the decision run lacks {', '.join(missing)}")
     t = data["time"]
     decided, undecided = [], []
     for k, side in SLICERS:

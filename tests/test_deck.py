@@ -1,6 +1,5 @@
 import shutil
 
-import numpy as np
 import pytest
 
 from handrail import deck, spiceio

@@ -404,3 +404,12 @@ def test_a_truncated_transient_fails(tmp_path):
                                                                     slicers.decision_vectors()}}, 2)
     with pytest.raises(ValueError, match="leave the waveform span"):
         search.data(np.zeros(8), [0] * 8)
+
+
+def test_a_decision_run_without_a_slicers_vector_fails(tmp_path):
+    search, talk = stand_in_search(tmp_path, [0.49] * 8)
+    talk.transient = lambda raw, end: write_raw(tmp_path / raw, {"time": np.array([0.0, 200e-12]),
+                                                                 **{vector: np.zeros(2) for vector in
+                                                                    slicers.decision_vectors()[:-1]}}, 2)
+    with pytest.raises(RuntimeError, match=r"lacks v\(xrx.xsl3n.outn\)"):
+        search.data(np.zeros(8), [0] * 8)
