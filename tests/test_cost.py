@@ -1,4 +1,5 @@
 import os
+from pathlib import Path
 
 import pytest
 
@@ -74,3 +75,8 @@ def test_the_bench_cpu_line_reads_back(capsys):
     cost.print_bench_cpu()
     printed = cost.logged_cpu(capsys.readouterr().out, cost.BENCH_CPU_LINE)
     assert len(printed) == 1 and printed[0] > 0
+
+
+def test_the_flow_script_prints_the_same_cpu_line():
+    script = (Path(__file__).resolve().parents[1] / "logic" / "flow" / "run.sh").read_text()
+    assert f'"{cost.BENCH_CPU_LINE} = %.1f' in script

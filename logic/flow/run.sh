@@ -1,17 +1,26 @@
 #!/bin/sh
 # dq_logic through the kit's stock OpenROAD flow: logic/flow/run.sh [WORK_HOME [TARGET]]
-# WORK_HOME defaults to build/flow and TARGET to finish, FLOW_CORES to every core; the flow's output goes
-# to WORK_HOME/flow.log.
+# WORK_HOME defaults to build/flow and TARGET to finish, FLOW_CORES to three quarters of the cores; the flow's
+# output goes to WORK_HOME/flow.log.
 set -e
 here=$(cd "$(dirname "$0")" && pwd)
 mkdir -p "${1:-build/flow}"
 work=$(cd "${1:-build/flow}" && pwd)
 : "${FLOW_HOME:?FLOW_HOME is not set}"
 
-# every core: nproc follows OMP_NUM_THREADS, which can hold a bench to one thread
+# three quarters of the run's cores, which handrail.cores counts as busy while an openroad step runs, so the
+# benches beside the flow keep the rest
+threads=${FLOW_CORES:-$(cd "$here/../.." && python3 -m handrail.cores share 0.75)}
 if ! TMPDIR=/tmp make -C "$FLOW_HOME" DESIGN_CONFIG="$here/config.mk" FLOW_DIR="$here" WORK_HOME="$work" \
-        NUM_CORES="${FLOW_CORES:-$(getconf _NPROCESSORS_ONLN)}" "${2:-finish}" > "$work/flow.log" 2>&1; then
+        NUM_CORES="$threads" "${2:-finish}" > "$work/flow.log" 2>&1; then
     tail -n 40 "$work/flow.log" >&2
     echo "run.sh: the flow stopped, see $work/flow.log" >&2
     exit 1
 fi
+
+# CPU time of every step the flow ran, as the cost report reads it from the bench's log
+times | awk 'NR == 2 {
+    split($1, user, /[ms]/); split($2, kernel, /[ms]/)
+    printf "CPU time of this bench (seconds, user and system, with every process it waited for) = %.1f\n",
+        60 * (user[1] + kernel[1]) + user[2] + kernel[2]
+}'
