@@ -135,7 +135,7 @@ def read_reply(stream, mark, log=None):
             log.write(line)
         text = line.rstrip("\r\n")
         if text.strip() == mark:
-            failed = [text for text in lines if _FAILURE.search(text)]
+            failed = [reply for reply in lines if _FAILURE.search(reply)]
             if failed:
                 raise RuntimeError(f"ngspice failed: {failed[0].strip()}")
             return lines
