@@ -35,7 +35,7 @@ PROBE_RAMP = 10e-12
 LOAD = 40.0
 
 
-def run_ngspice(folder, deck):
+def run_ngspice(folder, deck, timeout=3600):
     """Run a deck whose .control block writes deck.raw; returns the raw file after checking the log."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)

@@ -8,7 +8,7 @@ import numpy as np
 from handrail import eye, netlist, spiceio
 from handrail.deck import QUARTER, Deck, flat_body, node_voltages, session
 from handrail.lane import SLICERS, TRIM_RANGE, code_pins, ladder_volts
-from handrail.lanemodel import LINE_HIGH, LINE_LOW, Slicer, sign_magnitude
+from handrail.lanemodel import LINE_HIGH, LINE_LOW, Slicer
 
 EXTRACTION_LINES = 5
 SAMPLE_EDGE = 100e-12
