@@ -11,10 +11,10 @@ CORES_VARIABLE = "HANDRAIL_CORES"
 LOCK_NAME = "handrail-cores.lock"
 POLL = 0.25
 
-# processes that keep a core busy while they live; the flow's openroad counts as the threads it was given
-SIMULATORS = ("ngspice", "vvp", "iverilog", "yosys", "yosys-abc", "openroad", "openroad.bin", "verilator_bin",
-              "klayout")
-THREADS = re.compile(r"(?:^|\0)-threads\0([0-9]+)(?:\0|$)")
+# processes that keep a core busy while they live; a multithreaded flow step counts its threads that are running
+SIMULATORS = ("ngspice", "vvp", "ivl", "iverilog", "yosys", "yosys.bin", "yosys-abc", "verilator_bin",
+              "openroad", "openroad.bin", "klayout")
+THREADED = ("openroad", "openroad.bin")
 
 
 def cores(environ=os.environ):
@@ -27,16 +27,33 @@ def cores(environ=os.environ):
     return int(text)
 
 
-def weight(stat, cmdline):
-    """Cores one process keeps busy, from its /proc stat and cmdline text; 0 for other processes."""
+def state(stat):
+    """Name and state letter of a /proc stat line."""
     found = re.match(r"^[0-9]+ \((.*)\) (\S)", stat)
     if not found:
         raise ValueError(f"garbled /proc stat line {stat[:80]!r}")
-    name, state = found.groups()
-    if name not in SIMULATORS or state in "ZTtXx":
+    return found.groups()
+
+
+def weight(stat, threads=()):
+    """Cores one process keeps busy, from its /proc stat line and its threads' stat lines; 0 for other processes.
+
+    A flow step's threads wait on each other between parallel loops, so it counts the threads running now, and
+    at least one while it lives.
+    """
+    name, letter = state(stat)
+    if name not in SIMULATORS or letter in "ZTtXx":
         return 0
-    threads = THREADS.search(cmdline)
-    return int(threads.group(1)) if threads and name.startswith("openroad") else 1
+    if name not in THREADED:
+        return 1
+    return max(1, sum(state(line)[1] == "R" for line in threads))
+
+
+def read_or_none(path):
+    try:
+        return path.read_text()
+    except (FileNotFoundError, ProcessLookupError, PermissionError):
+        return None
 
 
 def busy(proc=Path("/proc")):
@@ -45,12 +62,15 @@ def busy(proc=Path("/proc")):
     for entry in Path(proc).iterdir():
         if not entry.name.isdigit():
             continue
-        try:
-            stat = (entry / "stat").read_text()
-            cmdline = (entry / "cmdline").read_text()
-        except (FileNotFoundError, ProcessLookupError, PermissionError):
+        stat = read_or_none(entry / "stat")
+        if stat is None:
             continue
-        total += weight(stat, cmdline)
+        threads = []
+        if state(stat)[0] in THREADED:
+            tasks = entry / "task"
+            names = sorted(tasks.iterdir()) if tasks.is_dir() else []
+            threads = [line for line in (read_or_none(task / "stat") for task in names) if line is not None]
+        total += weight(stat, threads)
     return total
 
 

@@ -8,15 +8,19 @@ NGSPICE = "4242 (ngspice) R 4000 4242 4000 0 -1 4194304 1520 0 0 0 75 3 0 0 20 0
 ZOMBIE = "4243 (ngspice) Z 4000 4243 4000 0 -1 4194308 0 0 0 0 0 0 0 0 20 0 1 0 900 0 0"
 ROUTER = "5100 (openroad.bin) S 5000 5100 5000 0 -1 4194304 9 0 0 0 1 0 0 0 20 0 7 0 950 1 1"
 SHELL = "5000 (make) S 1 5000 5000 0 -1 4194304 9 0 0 0 1 0 0 0 20 0 1 0 940 1 1"
-ROUTER_ARGS = "\0".join(["/usr/local/bin/openroad.bin", "-exit", "-no_init", "-threads", "6", "route.tcl"]) + "\0"
+ROUTER_THREADS = [f"{5100 + k} (openroad.bin) {letter} 5000 5100 5000 0 -1 4194304 9 0 0 0 1 0 0 0 20 0 7 0 950 1 1"
+                  for k, letter in enumerate("RSRRSS")]
 
 
 def fake_proc(root, processes):
-    for pid, (stat, cmdline) in processes.items():
+    for pid, (stat, threads) in processes.items():
         folder = root / str(pid)
         folder.mkdir()
         (folder / "stat").write_text(stat)
-        (folder / "cmdline").write_text(cmdline)
+        for k, line in enumerate(threads):
+            task = folder / "task" / str(pid + k)
+            task.mkdir(parents=True)
+            (task / "stat").write_text(line)
     (root / "self").mkdir()
     return root
 
@@ -33,22 +37,25 @@ def test_a_garbled_core_count_fails(text):
 
 
 def test_weights_of_simulators_and_others():
-    assert cores.weight(NGSPICE, "ngspice\0-b\0deck.sp\0") == 1
-    assert cores.weight(ZOMBIE, "") == 0
-    assert cores.weight(ROUTER, ROUTER_ARGS) == 6
-    assert cores.weight(ROUTER, "openroad.bin\0-exit\0") == 1
-    assert cores.weight(SHELL, "make\0-threads\0" + "9\0") == 0
+    assert cores.weight(NGSPICE) == 1
+    assert cores.weight(ZOMBIE) == 0
+    assert cores.weight(ROUTER, ROUTER_THREADS) == 3
+    assert cores.weight(ROUTER, ROUTER_THREADS[1:2]) == 1
+    assert cores.weight(ROUTER) == 1
+    assert cores.weight(SHELL, ROUTER_THREADS) == 0
 
 
 def test_a_garbled_stat_line_fails():
     with pytest.raises(ValueError):
-        cores.weight("not a stat line", "")
+        cores.weight("not a stat line")
+    with pytest.raises(ValueError):
+        cores.weight(ROUTER, ["garbled"])
 
 
 def test_busy_adds_the_weights(tmp_path):
-    proc = fake_proc(tmp_path, {4242: (NGSPICE, "ngspice\0"), 4243: (ZOMBIE, ""), 5100: (ROUTER, ROUTER_ARGS),
-                                5000: (SHELL, "make\0")})
-    assert cores.busy(proc) == 7
+    proc = fake_proc(tmp_path, {4242: (NGSPICE, []), 4243: (ZOMBIE, []), 5100: (ROUTER, ROUTER_THREADS),
+                                5000: (SHELL, [])})
+    assert cores.busy(proc) == 4
 
 
 def test_start_waits_for_a_free_core(tmp_path, monkeypatch):

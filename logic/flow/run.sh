@@ -8,8 +8,8 @@ mkdir -p "${1:-build/flow}"
 work=$(cd "${1:-build/flow}" && pwd)
 : "${FLOW_HOME:?FLOW_HOME is not set}"
 
-# three quarters of the run's cores, which handrail.cores counts as busy while an openroad step runs, so the
-# benches beside the flow keep the rest
+# three quarters of the run's cores; handrail.cores counts the threads an openroad step is running, so the
+# benches beside the flow take the cores its serial steps leave
 threads=${FLOW_CORES:-$(cd "$here/../.." && python3 -m handrail.cores share 0.75)}
 if ! TMPDIR=/tmp make -C "$FLOW_HOME" DESIGN_CONFIG="$here/config.mk" FLOW_DIR="$here" WORK_HOME="$work" \
         NUM_CORES="$threads" "${2:-finish}" > "$work/flow.log" 2>&1; then

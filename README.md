@@ -95,7 +95,7 @@ Figures that no row judges, from the same run unless named:
 | Driver pad edges into the trace, 20-80 %, mean of 20 | 9.4 ps rise and 16.6 ps fall at tt, 17.6 and 30.8 ps at ss, 6.0 and 10.8 ps at ff | transistors | `driver_tb.sp`, run by hand (`signoff sim`) on 2026-12-21 |
 | LVT drain current at 0.33 V of gate drive, ss, -40 C against 125 C | NMOS 2.78 against 4.55 uA, PMOS 1.92 against 4.15 uA | kit models | `device_sweep_tb.sp`, ss, run by hand (`signoff sim`) on 2026-12-21 |
 | Channel loss at 8 GHz, Z0, delay | 6.00 dB, 40.2 ohm, 99.9 ps | SPICE channel | `tests/test_channel.py` |
-| Logic bench cases at WIDTH 16 and 8 | 30 of 30 pass | RTL on the lane model | `make logic`, 2026-12-21 |
+| Logic bench cases at WIDTH 16 and 8 | 34 of 34 pass | RTL on the lane model | `python3 logic/tb/run.py`, one width at a time, on the commit of 2026-12-21 that made the checker relock (5c9fbe4) |
 | Training from reset, typical lane model | 19,264 UI at 16 bits, 16,168 UI at 8 bits | RTL on the lane model | `make logic`, 2026-12-21 |
 
 The eye estimates assume 1 ps rms of random jitter, 0.5 mV rms of slicer input noise and the supply noise that the
@@ -332,11 +332,11 @@ it was just before the edge. `reg_rdata` reads 0 during reset.
 
 | Address | Name | Access | Reset | Fields |
 |---|---|---|---|---|
-| 0x00 | CTRL | rw | 0x0000 | bit 0 start (writing 1 restarts bring-up, reads 0), bit 1 PRBS31 instead of PRBS7, bit 2 user data after training, bit 3 override (the code pins carry the override values) |
+| 0x00 | CTRL | rw | 0x0000 | bit 0 start (writing 1 restarts bring-up, reads 0), bit 1 PRBS31 instead of PRBS7 (a change after lock makes the checker lock again before it counts), bit 2 user data after training, bit 3 override (the code pins carry the override values) |
 | 0x01 | STATUS | ro | | bit 0 busy, 1 trained, 2 failed, 3 locked, 4 aligned, bits 11:8 step, bits 15:12 cause |
 | 0x02 | ERRORS | ro | 0 | PRBS errors in the check and after it, saturating |
 | 0x03 | BITS | ro | 0 | bits compared in the check and after it, saturating |
-| 0x04 | CHECK_BITS | rw | 4096 | bits in the final PRBS check |
+| 0x04 | CHECK_BITS | rw | 4096 | bits in the final PRBS check, 0 to 65,535, read when the check step begins; the check's time-out follows it |
 | 0x05 | SETTLE | rw | 128 / WIDTH | `clk` cycles a ladder line settles after its code changes |
 | 0x06 | TRAIN_CYCLES | ro | 0 | `clk` cycles from the start of bring-up to its end, saturating |
 | 0x07 | ROTATION | ro | 0 | bits 3:0 word rotation found |
@@ -365,8 +365,8 @@ keeps the step and the cause.
 | 5 | lms | sign-sign LMS with `dfe_force` and the checker's free-running prediction as the bit reference: VREFP finds L01, VREFN finds L00 and then L10, the two lines interleaved; L01 is searched from 32 codes above the start of VREFP less twice the start h1, L00 from 32 codes below the start of VREFN, both in 8-code steps, and L10 from twice the start h1 above L00 in 4-code steps, each halving the step at each turn; every line stays within codes 16 to 112; updates paced by SETTLE | 2048 | 4096 |
 | 6 | offset2 | offset calibration again at the trained lines, from the present codes | 1024 | 2048 |
 | 7 | lms2 | 1-code LMS from the first-pass levels, each level the mean of its last updates (four for L01 and L10, two for L00); then code_p = L10 + (L01 - L00) / 2 and code_n = (L01 + L00) / 2 | 1024 | 2048 |
-| 8 | check | PRBS check over CHECK_BITS bits with normal DFE decisions; any error fails | 1024 | 2048 |
-| 9 | done | `trained`; TX sends PRBS or `tx_data`, errors keep counting | | |
+| 8 | check | PRBS check over CHECK_BITS bits with normal DFE decisions; any error fails | 1024, or the power of two at or above CHECK_BITS / 4 if larger | 2048, or the power of two at or above CHECK_BITS / 2 if larger |
+| 9 | done | `trained`; TX sends PRBS or `tx_data`, errors keep counting; a change of CTRL's PRBS31 bit drops the lock, and the checker locks again on the new pattern before it counts | | |
 
 | Cause | Meaning |
 |---|---|
@@ -422,6 +422,8 @@ corner).
 | `prbs31_user_data` | trained on PRBS31, sent words follow the PRBS31 recurrence, 4096 checked bits error-free; then `tx_data` on `tx_word` and delivered on `rx_data` | pass | pass |
 | `override` | every code pin carries its written override value, including lines outside 16 to 112, and reads back | pass | pass |
 | `detector_latency` | `up` three `clk` cycles behind `chop` at `duty_cal`, as on transistors at every corner, and four: trained, duty code within one of the model's optimum | pass (code 4 at both) | pass (4) |
+| `prbs_mode_switch` | trained on PRBS7, then PRBS31 and PRBS7 again written into CTRL without a restart: each time the lock drops and returns, at least 4,096 bits are counted after the relock with no error, and the delivered words equal the sent words | pass (lock back 30 cycles after the write) | pass (48) |
+| `longest_check` | CHECK_BITS 65,535 reads back, and bring-up trains with its check error-free, running 4,122 cycles against a time-out of 16,384 (8,234 against 32,768 at WIDTH 8) | pass | pass |
 
 `line_dependent_offsets` missed with a ladder clamp while VREFP measured L11, and trains since L11 is derived
 (`doc/design_failures.rst`, Logic). Its derived L11 is 14 codes below the case's true level, because its n
@@ -435,7 +437,7 @@ WIDTH 16.
 
 The reset test (`logic/tb/reset_test.py`) releases reset with both clocks running at unequal phases and every
 input driven, and reads every output bit for 64 cycles in each domain: 230 bits over both widths, none unknown.
-Yosys (`logic/synth.ys`, `read_slang`, `synth -top dq_logic`, WIDTH 16) maps the logic to 12,063 cells, 1,840
+Yosys (`logic/synth.ys`, `read_slang`, `synth -top dq_logic`, WIDTH 16) maps the logic to 12,147 cells, 1,844
 of them flip-flops (120 on the falling edge), and the script fails on any inferred latch; none is inferred. Verilator `--lint-only -Wall` passes
 at both widths, with one waiver beside its line (an unused acknowledge of the snapshot handshake). The layout flow
 below times every path of both clocks.
