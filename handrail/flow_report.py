@@ -4,11 +4,14 @@
 
 Reads the detailed router's log, the final report and the per-clock slack that logic/flow/clock_slack.tcl
 writes beside it, and prints route_violations, setup_slack_ns and hold_slack_ns (worst of the slow and fast
-corners), each clock's worst slack at each corner, the cell area and the utilisation.
+corners), each clock's worst slack at each corner, the cell area, the utilisation and the CPU time of the flow's
+steps.
 """
 import re
 import sys
 from pathlib import Path
+
+from handrail.cost import BENCH_CPU_LINE
 
 CORNERS = ("slow", "fast")
 CLOCKS = ("clk", "word_clk", "rx_word_clk")
@@ -152,14 +155,26 @@ def print_figures(found):
     print(f"hold_slack_ns = {found['hold_ps'] / 1000:.4f}")
 
 
+def flow_cpu_seconds(logs):
+    """CPU seconds of every step of the flow, from the time line the flow writes at the end of each step's log."""
+    steps = sorted(Path(logs).glob("*.log"))
+    times = [(float(user), float(system)) for path in steps
+             for user, system in re.findall(rf"CPU time: user {NUMBER} sys {NUMBER}", read(path))]
+    if not times:
+        raise FlowReportError(f"no step log in {logs} gives its CPU time")
+    return sum(user + system for user, system in times)
+
+
 def main(argv):
     if len(argv) != 1:
         sys.exit("usage: python3 -m handrail.flow_report WORK_HOME")
     try:
         found = figures(argv[0])
+        seconds = flow_cpu_seconds(flow_folders(argv[0])[1])
     except FlowReportError as error:
         sys.exit(f"flow_report: {error}")
     print_figures(found)
+    print(f"{BENCH_CPU_LINE} = {seconds:.1f}")
 
 
 if __name__ == "__main__":

@@ -1,5 +1,4 @@
 import os
-from pathlib import Path
 
 import pytest
 
@@ -77,6 +76,16 @@ def test_the_bench_cpu_line_reads_back(capsys):
     assert len(printed) == 1 and printed[0] > 0
 
 
-def test_the_flow_script_prints_the_same_cpu_line():
-    script = (Path(__file__).resolve().parents[1] / "logic" / "flow" / "run.sh").read_text()
-    assert f'"{cost.BENCH_CPU_LINE} = %.1f' in script
+def test_the_flow_report_sums_the_steps_cpu_time(tmp_path):
+    from handrail.flow_report import FlowReportError, flow_cpu_seconds
+    (tmp_path / "3_3_place_gp.log").write_text("Elapsed time: 1:10.32[h:]min:sec. CPU time: user 73.40 sys 12.33 "
+                                               "(121%). Peak memory: 379956KB.\n")
+    (tmp_path / "5_2_route.log").write_text("[INFO DRT-0198] Complete detail routing.\nElapsed time: 20:42.24[h:]min:"
+                                            "sec. CPU time: user 4509.87 sys 86.66 (370%). Peak memory: 5301044KB.\n")
+    assert flow_cpu_seconds(tmp_path) == pytest.approx(4682.26)
+    (tmp_path / "3_3_place_gp.log").write_text("Elapsed time: garbled\n")
+    assert flow_cpu_seconds(tmp_path) == pytest.approx(4596.53)
+    for path in tmp_path.glob("*.log"):
+        path.unlink()
+    with pytest.raises(FlowReportError):
+        flow_cpu_seconds(tmp_path)

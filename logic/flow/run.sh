@@ -17,10 +17,3 @@ if ! TMPDIR=/tmp make -C "$FLOW_HOME" DESIGN_CONFIG="$here/config.mk" FLOW_DIR="
     echo "run.sh: the flow stopped, see $work/flow.log" >&2
     exit 1
 fi
-
-# CPU time of every step the flow ran, as the cost report reads it from the bench's log
-times | awk 'NR == 2 {
-    split($1, user, /[ms]/); split($2, kernel, /[ms]/)
-    printf "CPU time of this bench (seconds, user and system, with every process it waited for) = %.1f\n",
-        60 * (user[1] + kernel[1]) + user[2] + kernel[2]
-}'
