@@ -5,7 +5,7 @@ The plan was reviewed before design by readers who had only the specification, t
 finding below was worked as a concrete failing case, and the plan was changed where it held. A second reading of the
 plan added the cases S1 to S4, a reading of the plan as revised after the first lane added R16 to R20, and a
 reading of the netlists, RTL and model side by side after the corners added R21 to R26. Logic bench cases
-that the project had not run added R28 and R29. The last column names the test or run that covers each
+that the project had not run added R28 and R29, and the clean-clone CI run's cost added R30. The last column names the test or run that covers each
 finding, or the row of ``signoff/pending`` under which it waits while its part is not built.
 
 .. list-table::
@@ -327,3 +327,21 @@ finding, or the row of ``signoff/pending`` under which it waits while its part i
        runs 4,122 ``clk`` cycles at WIDTH 16 against a time-out of 16,384 (8,234 against 32,768 at WIDTH 8),
        with ERRORS 0 and BITS saturated at 65,535. It passes at WIDTH 16 and 8. Before the fix it failed in the
        check with a time-out at exactly 1,024 and 2,048 cycles. Runs as for R28.
+   * - R30
+     - A whole sign-off run needed about 30,000 CPU s, 103 minutes alone on 8 cores and 119 beside another run,
+       against CI's limit of 120. About 50 ngspice processes shared the 8 cores, each decision of a slicer search
+       was a process of its own, and the layout flow's router started from thousands of violations and ran again
+       for its fault.
+     - high
+     - Every simulator that a bench starts waits at ``handrail.cores`` until fewer simulator processes run on the
+       machine than it has cores; the sign-off tool starts twice as many benches at once as there are cores.
+       Each slicer search runs in one ngspice process, and the lane's segment decks drive their bench sources
+       without breakpoints. Every command bench prints its CPU time, and a cost table is read from the run's
+       folder.
+     - ``.ci/run`` prints the cost of every bench (``python3 -m handrail.cost``) and the run's CPU time.
+       ``tests/test_cores.py`` and ``tests/test_cost.py`` hold the gate and the table to known answers. The
+       lane at tt moved by 0.3 mV of inner eye and at most 0.06 ps of phase spacing with the new sources, and the
+       slicer searches gave every record of the earlier bench to the digit (README, Simulation cost). The
+       targets that are not met yet (the lane at 2.77 against 2.5 CPU s a bit, the slicer-offset bench at 2,930
+       against 1,500 CPU s, the model bench at 719 against 400, the flow at 5,300 to 6,240 against 2,000 CPU s,
+       and the CI run's wall time) stand in ``signoff/pending``.

@@ -140,24 +140,117 @@ reads -0.088 mW at ff, where current returns into VDDQ through the pull-up; that
 
 ### Simulation cost
 
-The lane deck holds 2,051 transistors: eight slicers of 71 (each StrongARM 53, its trim as one switch of `2^i`
-fins a weight and side behind a three-device enable), the VREF ladder 450, the deserializer 306, the 16:4 stage
-236, the DFE 140, `duty_det` 82, the mux 62 and the WCK receiver 32. The lane bench at tt, with three cores of its
-own beside other runs (`signoff sim signoff/dq_slice.toml lane --corner tt`, 2026-12-21), took 20.8 minutes, its
-two segments of 232 UI 1,465 CPU s of ngspice (3.16 CPU s a bit). The model bench at tt took 5.5 minutes on a
-loaded machine, 490 CPU s of ngspice, 277 of them in the slicer extraction at five lines and 29 in the chop run.
-The layout flow (`logic/flow/run.sh` with six threads at a load average of 16 to 29, 2026-12-21) took 25.4
-minutes and 3,069 CPU s, 2,356 of them in the detailed router, whose first iteration leaves 3,332 violations that
-later iterations repair (349, 214 and 1 left after the next three). The block benches with rows of the project's own took 937 CPU s together at their corners.
-Earlier measurements, at 4.5 to 5.4 CPU s a bit and 7,500 CPU s for the flow, came from sign-off runs that kept
-every core busy and are not repeated here.
+Every simulator of the sign-off run and of `make test` shares the machine's cores through `handrail.cores`. An
+ngspice process is started only when fewer processes of ngspice, Icarus, Yosys or OpenROAD run on the machine than
+there are cores (`HANDRAIL_CORES`, which `.ci/run` sets from `getconf`), with a lock held from the count to the
+start. An OpenROAD step counts as the threads it was given, and the flow takes three quarters of the cores. The
+sign-off tool starts the benches in the order of the rows that name them, twice as many at once as there are
+cores, because a command bench waits at the gate and the layout flow, whose fault run ends the sign-off, is the
+eighteenth in that order. Deck benches that the tool runs itself are counted but not held back. Every command
+bench prints its own CPU time with every process it waited for, and `python3 -m handrail.cost RUN` reads a run's
+folder and gives each bench's runs, CPU time, wall time and the minutes of the run it spanned, taking the start
+and end of each run from the times of the command and log files that the sign-off tool writes (a deck bench's CPU
+time is its wall time). `.ci/run` prints that table and the run's CPU time.
 
-The whole CI run (`.ci/run` on a clean clone with `CI=true` and an empty HOME, 8 cores) of the commit above took
-7,115 s of wall time (119 minutes), ending `SIGNOFF OPEN` with 35 of the 36 spec items met,
-`divider_quadrature` open as listed, and the four planted faults caught (1,018 s). It ran beside the wire-load run (`-D wire=2x --only spec`, at lower priority for most of its length), so
-every time in it is high: the spec check took 6,071 s, the lane benches 87.3 to 95.8 minutes at 3.28 to 4.08 CPU s a bit, and
-`make test` 1,901 s. A whole sign-off run needs about 30,000 CPU s, over 60 minutes on 8 cores however it is
-packed, which is listed under `ci_wall_time` with what was tried.
+The runs of a whole sign-off run, counted from the benches and priced from the runs named below:
+
+| Bench | Runs | Corners | CPU s planned a corner | Measured in |
+|---|---|---|---|---|
+| `lane` | 224 ngspice decks: 8 block runs, 4 channel ports (ac), the slicer extraction (155 decisions in 20 processes), the residuals (8 decisions), the in-band DFE run and 2 segments of 232 UI; one bring-up in Icarus | tt, ss, ff | 2,300, 2,300, 2,500 | lane bench at tt, ss and ff scaled from cut segment decks |
+| `model` | the lane's block runs less the launch run, with the slicer extraction and the bring-up | tt, ss, ff | 720 | model bench at tt |
+| `slicer_offset` | 4 seeds x 3 lines x 3 searches, 36 processes and about 377 decisions | tt, ss, ff | 1,003, 1,016, 911 | slicer-offset bench at each corner |
+| `divider` | 16 seeds x 3 clock-path runs | ss | 2,150 | CI run of 2026-12-21 |
+| `flow` | one flow of 19 steps | none | 5,300 at 3 threads, 6,240 at 6 | `FLOW_CORES=3 sh logic/flow/run.sh` on b039377 (2026-12-21), and the CI run below |
+| `logic` | 17 cases at WIDTH 16 and 8, one Icarus process a width | none | 660 | `python3 logic/tb/run.py --widths 16` and `8` |
+| `pair_map` | 4 runs of `dq_rx` | tt | | CI run below |
+| deck benches | 18 runs of 11 decks | their rows' corners | 20 to 450 each | CI run below |
+| faults | the flow, `model` at three corners, the logic bench and `strongarm` at ss again | | 6,240 + 2,160 + 660 + 60 | as above |
+| `make test` | 701 cases beside the run | | about 900 | `python3 -m pytest -q tests` on 2a5183b (2026-12-21): 657 cases, 850 CPU s with its ngspice runs |
+
+CI_PARAGRAPH
+
+The lane deck holds 2,051 transistors: eight slicers of 71 (each StrongARM 53, its trim as one switch of `2^i` fins
+a weight and side behind a three-device enable), the VREF ladder 450, the deserializer 306, the 16:4 stage 236, the
+DFE 140, `duty_det` 82, the mux 62 and the WCK receiver 32. Device evaluation, once for every Newton iteration,
+takes about 87 % of its CPU time, so the cost follows the time points. The 2 ps maximum step gives 31.25 of them a
+UI. A pulse or pwl source sets a breakpoint at each corner, where ngspice cuts its step to a tenth and takes
+several points to grow it back, and the lane's bench sources (four TX phases, the word clock, the WCK pair, 16 word
+bits and seven neighbour streams) added 26 points a UI that way. The lane segment decks therefore drive these
+sources as behavioural sources of the same trapezoids, with 10 ps edges through 40 ohm, which set no breakpoints.
+The block runs that the model reads keep their pulse and pwl sources. The step stays at 2 ps, because 2.5 ps stops
+at ff (Design failures, Lane bench).
+
+The lane bench at tt with each kind of source, on the same model, codes, stimulus and mismatch draw (seed 1), two
+workers beside other runs on the machine (`BENCH_WORKERS=2 signoff sim signoff/dq_slice.toml lane --corner tt`,
+with pulse sources on the commit of 2026-12-21 that read the bench's worker count, 7864261, and with behavioural
+sources on the commit of 2026-12-22 that brought them in, 5f0f404):
+
+| Lane bench at tt | Pulse and pwl sources | Behavioural sources |
+|---|---|---|
+| Time points a UI in the segments | 57.4 | 31.3 |
+| CPU s of ngspice in the two segments of 232 UI | 1,869 | 1,287 |
+| CPU s a bit (`cpu_s_per_bit`) | 4.03 | 2.77 |
+| Inner eye (`inner_eye_mv`) | 171.2 mV | 171.5 mV |
+| Inner eye width (`inner_eye_width_ui`) | 0.7319 UI | 0.7331 UI |
+| Phase spacings from ck0, ck90, ck180 and ck270 | 65.02, 60.51, 65.30, 59.18 ps | 65.00, 60.56, 65.24, 59.20 ps |
+| Slicer residuals, worst of eight | 1.38 mV | 1.38 mV, each the same |
+| L11 derivation (`l11_derivation_codes`) | -1.19 codes | -1.18 codes |
+| PRBS7 errors | 0 of 256 | 0 of 256 |
+| Wall time of the bench | 25.1 min | 21.4 min |
+
+Segment 1's deck of that run, cut to 6 ns (96 UI), gave the figures below, each run beside one other. The ss and ff
+decks carry tt's codes. Against the pulse sources, the behavioural sources moved the settled slicer-clock edges by
+0.2 ps or less on average at every corner (0.26 ps at worst) and `dq_far` by 0.23 mV rms at tt. CPU time fell by
+less than the time points, because a 2 ps step takes more Newton iterations than the short steps after a
+breakpoint (4.24 a point against 3.65 at tt).
+
+| Segment deck cut to 96 UI | Time points a UI | CPU s |
+|---|---|---|
+| tt, pulse and pwl sources | 57.1 | 329 |
+| tt, behavioural clocks, pwl bit streams | 37.4 | 244 |
+| tt, pulse clocks, behavioural bit streams | 50.6 | 326 |
+| tt, behavioural sources | 31.4 | 233 |
+| tt, behavioural sources with Gear integration (edges 0.8 ps late) | 32.9 | 256 |
+| tt, behavioural sources at `reltol=2e-3` | 31.4 | 229 |
+| tt, behavioural sources at a 2.5 ps step | 25.3 | 204 |
+| ss, pulse and pwl sources | 57.0 | 345 |
+| ss, behavioural sources | 31.4 | 219 |
+| ff, pulse and pwl sources | 57.4 | 356 |
+| ff, behavioural sources | 31.7 | 248 |
+| ff, behavioural sources at a 2.5 ps step | stops at 0.434 ns | |
+
+A sine into a bench clock buffer was not used, because the buffer's output edge moves with its threshold against
+the sine by about 2 ps per 20 mV at 4 GHz, more than the 0.3 ps that the phase spacings may move.
+
+Every slicer search (a bisection of the eight slicers' offsets, the toggle search or the trim calibration) runs in
+one ngspice process. The inputs, trim pins, cal and every node's initial condition are deck parameters. Each
+decision sets them with `alterparam`, reloads the circuit with `reset` and runs its 1 ps transient from the
+operating point at its pins, with the edge at 100 ps and each SR latch holding the slicer's previous decision, and
+stops at the first of 35, 45 and 80 ps after the edge by which every slicer has resolved. Offsets, codes and
+residuals are those of the bench that ran a process for each decision, to the last digit. Nearly all of a
+decision's cost is its own transient of 568 devices (about 2.6 CPU s at tt beside other runs), so the searches save
+about a fifth, and a 2 ps step or a start from the whole operating point would move offsets by up to 4.5 and
+0.75 mV:
+
+| Run at tt, one worker, before (3bb6b54, 2026-12-21) and after (1c37cf4, 2026-12-22) side by side | Before | After |
+|---|---|---|
+| `signoff sim signoff/dq_slice.toml slicer_offset --corner tt`, 377 decisions | 1,241 CPU s, 550 ngspice processes | 1,003 CPU s, 36 processes |
+| slicer extraction of the model bench, five lines, 155 decisions | 504 CPU s, 200 processes | 388 CPU s, 20 processes |
+
+The slicer-offset bench took 1,016 CPU s at ss (375 decisions) and 911 CPU s at ff (382), 2,930 CPU s for its three
+corners. The model bench at tt (`BENCH_WORKERS=1 signoff sim signoff/dq_slice.toml model --corner tt`, same commits)
+took 719 CPU s against 859 before, 671 of them in ngspice: the slicer extraction 365, the clock-path runs at duty
+-4 and +4 100 each, the chop run 50, the supply run 38, the four channel runs 11 and the ladder run 9. Its own
+Python took 32 CPU s and the bring-up in Icarus 12. At a 1 ps step the slicer offsets at the top line are not
+converged (Design failures, Slicer), so these figures compare runs with each other, not with a finer step.
+
+The layout flow is not yet cheaper. In the CI run below it took 6,240 CPU s of its steps at six threads over 37
+minutes, 4,597 of them in the detailed router at 370 % of a core, against 5,300 CPU s at three threads alone. The
+gate of that run held six cores for the flow over its whole length, serial steps included, so the benches beside it
+ran on two cores until it ended. The gate now counts the threads that an OpenROAD step is running. Trial flows with
+datapath registers that need no reset value left without one, and with pin-dense cells kept out of the mapping,
+still spent 1,700 CPU s or more in the router, and none of them is in the design yet. The flow's cost is listed as
+`flow_cost` in `signoff/pending`.
 
 ## Codes
 
