@@ -9,6 +9,7 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 from handrail import bringup, channel, chop_latency, cost, dfe_run, eye, ladder, lane, prbs, slicers, stateye, supply, waves
+from handrail.cores import worker_count
 from handrail.deck import UI, Corner, cpu_seconds, cpu_total
 from handrail.lane import PHASES, SLICERS, T0, ladder_code, ladder_volts
 from handrail.lanemodel import DUTY_RANGE, Parameters, sign_magnitude
@@ -529,16 +530,6 @@ def lane_bench(corner, folder, model, blocks, trained, modelled, workers, starte
 # simulations handed to the pool at once; handrail.cores starts each when a core is free, so this is no core count
 WORKERS_VARIABLE = "BENCH_WORKERS"
 DEFAULT_WORKERS = 16
-
-
-def worker_count(text):
-    try:
-        count = int(text)
-    except ValueError:
-        raise argparse.ArgumentTypeError(f"workers must be a whole number, got {text!r}") from None
-    if count < 1:
-        raise argparse.ArgumentTypeError(f"workers must be at least 1, got {count}")
-    return count
 
 
 def parse_options(arguments, environ=os.environ):

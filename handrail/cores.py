@@ -98,6 +98,17 @@ def start(args, environ=os.environ, **popen):
             fcntl.flock(lock, fcntl.LOCK_UN)
 
 
+def worker_count(text):
+    """A pool width from the command line: a whole number of at least 1."""
+    try:
+        count = int(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"workers must be a whole number, got {text!r}") from None
+    if count < 1:
+        raise argparse.ArgumentTypeError(f"workers must be at least 1, got {count}")
+    return count
+
+
 def share(fraction, environ=os.environ):
     """Whole cores for a multithreaded tool: the fraction of the run's cores, at least one."""
     if not 0 < fraction <= 1:

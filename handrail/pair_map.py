@@ -10,6 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from handrail import cost, lane
+from handrail.cores import worker_count
 from handrail.deck import WORD, Corner, Deck, cpu_seconds, simulate
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -431,16 +432,6 @@ def run_side(corner, folder, side, bit):
         return repeated_word(word_bits(levels, corner.vdd)), cpu_seconds(folder)
     except ValueError as failure:
         raise RuntimeError(f"{folder}: {failure}") from None
-
-
-def worker_count(text):
-    try:
-        count = int(text)
-    except ValueError:
-        raise argparse.ArgumentTypeError(f"workers must be a whole number, got {text!r}") from None
-    if count < 1:
-        raise argparse.ArgumentTypeError(f"workers must be at least 1, got {count}")
-    return count
 
 
 def main():
