@@ -682,6 +682,13 @@ Run the tests:
 
     make test
 
+Print each bench's runs, CPU time and wall time from a sign-off run's folder, as `.ci/run` does:
+
+    python3 -m handrail.cost build/signoff/dq_slice
+
+Every simulation that a bench or test starts waits until fewer simulators run on the machine than it has cores.
+`HANDRAIL_CORES=4` holds them to four.
+
 ## Tools
 
 The slice needs ngspice 45 with the BSIM-CMG OSDI model of the ASAP7 kit (`$PDK_ROOT/asap7`), Python 3.11 with
