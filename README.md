@@ -161,13 +161,23 @@ The runs of a whole sign-off run, counted from the benches and priced from the r
 | `slicer_offset` | 4 seeds x 3 lines x 3 searches, 36 processes and about 377 decisions | tt, ss, ff | 1,003, 1,016, 911 | slicer-offset bench at each corner |
 | `divider` | 16 seeds x 3 clock-path runs | ss | 2,150 | CI run of 2026-12-21 |
 | `flow` | one flow of 19 steps | none | 5,300 at 3 threads, 6,240 at 6 | `FLOW_CORES=3 sh logic/flow/run.sh` on b039377 (2026-12-21), and the CI run below |
-| `logic` | 17 cases at WIDTH 16 and 8, one Icarus process a width | none | 660 | `python3 logic/tb/run.py --widths 16` and `8` |
-| `pair_map` | 4 runs of `dq_rx` | tt | | CI run below |
-| deck benches | 18 runs of 11 decks | their rows' corners | 20 to 450 each | CI run below |
+| `logic` | 17 cases at WIDTH 16 and 8, one Icarus process a width | none | 660 alone, 771 in the CI run | `python3 logic/tb/run.py --widths 16` and `8`, and the CI run below |
+| `pair_map` | 4 runs of `dq_rx` | tt | 801 | CI run below |
+| deck benches | 18 runs of 11 decks | their rows' corners | 20 to 450 each, 3,985 in all | CI run below, wall time taken as CPU time |
 | faults | the flow, `model` at three corners, the logic bench and `strongarm` at ss again | | 6,240 + 2,160 + 660 + 60 | as above |
 | `make test` | 701 cases beside the run | | about 900 | `python3 -m pytest -q tests` on 2a5183b (2026-12-21): 657 cases, 850 CPU s with its ngspice runs |
 
-CI_PARAGRAPH
+A clean-clone CI run of 0b80b3f (`.ci/run` with `CI=true` and an empty HOME on 8 cores, started on
+2026-12-22) ran with `make test` beside the sign-off run and with a gate that counted the flow as its six threads
+over its whole length. After 52 minutes the layout flow (37 minutes, 6,240 CPU s of its steps), the logic bench
+(771 CPU s), the pair map (801 CPU s), the reset test and the 18 deck runs (3,985 s of wall time together) had
+ended, the lane, model, slicer-offset and divider benches had used 6,300 CPU s of ngspice and were still running,
+and `make test` had waited at the gate at its 108th case since the start. That run had not ended when this was
+written, so its verdict, the faults and its whole wall time are not recorded here. Two changes followed from it:
+the gate counts the threads that an OpenROAD step is running, and the tests run after the sign-off run. Counted
+from the table above, a whole run needs about 35,000 CPU s, 26,000 of them in the rows and 9,000 in the faults,
+of which 6,240 are the layout fault's second flow, so it cannot end within 60 minutes on 8 cores until the flow
+and the deck benches cost less. This stands in `signoff/pending` as `ci_wall_time`.
 
 The lane deck holds 2,051 transistors: eight slicers of 71 (each StrongARM 53, its trim as one switch of `2^i` fins
 a weight and side behind a three-device enable), the VREF ladder 450, the deserializer 306, the 16:4 stage 236, the
