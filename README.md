@@ -143,14 +143,15 @@ reads -0.088 mW at ff, where current returns into VDDQ through the pull-up; that
 Every simulator of the sign-off run and of `make test` shares the machine's cores through `handrail.cores`. An
 ngspice process is started only when fewer processes of ngspice, Icarus, Yosys or OpenROAD run on the machine than
 there are cores (`HANDRAIL_CORES`, which `.ci/run` sets from `getconf`), with a lock held from the count to the
-start. An OpenROAD step counts as the threads it was given, and the flow takes three quarters of the cores. The
+start. An OpenROAD step counts as the threads it is running, and the flow is given three quarters of the cores. The
 sign-off tool starts the benches in the order of the rows that name them, twice as many at once as there are
 cores, because a command bench waits at the gate and the layout flow, whose fault run ends the sign-off, is the
 eighteenth in that order. Deck benches that the tool runs itself are counted but not held back. Every command
 bench prints its own CPU time with every process it waited for, and `python3 -m handrail.cost RUN` reads a run's
 folder and gives each bench's runs, CPU time, wall time and the minutes of the run it spanned, taking the start
 and end of each run from the times of the command and log files that the sign-off tool writes (a deck bench's CPU
-time is its wall time). `.ci/run` prints that table and the run's CPU time.
+time is its wall time). `.ci/run` prints that table and the run's CPU time, and runs `make test` after the sign-off
+run.
 
 The runs of a whole sign-off run, counted from the benches and priced from the runs named below:
 
@@ -165,7 +166,7 @@ The runs of a whole sign-off run, counted from the benches and priced from the r
 | `pair_map` | 4 runs of `dq_rx` | tt | 801 | CI run below |
 | deck benches | 18 runs of 11 decks | their rows' corners | 20 to 450 each, 3,985 in all | CI run below, wall time taken as CPU time |
 | faults | the flow, `model` at three corners, the logic bench and `strongarm` at ss again | | 6,240 + 2,160 + 660 + 60 | as above |
-| `make test` | 701 cases beside the run | | about 900 | `python3 -m pytest -q tests` on 2a5183b (2026-12-21): 657 cases, 850 CPU s with its ngspice runs |
+| `make test` | 701 cases after the run | | about 900 | `python3 -m pytest -q tests` on 2a5183b (2026-12-21): 657 cases, 850 CPU s with its ngspice runs |
 
 A clean-clone CI run of 0b80b3f (`.ci/run` with `CI=true` and an empty HOME on 8 cores, started on
 2026-12-22) ran with `make test` beside the sign-off run and with a gate that counted the flow as its six threads
