@@ -173,8 +173,10 @@ A clean-clone CI run of 0b80b3f (`.ci/run` with `CI=true` and an empty HOME on 8
 over its whole length. After 52 minutes the layout flow (37 minutes, 6,240 CPU s of its steps), the logic bench
 (771 CPU s), the pair map (801 CPU s), the reset test and the 18 deck runs (3,985 s of wall time together) had
 ended, the lane, model, slicer-offset and divider benches had used 6,300 CPU s of ngspice and were still running,
-and `make test` had waited at the gate at its 108th case since the start. That run had not ended when this was
-written, so its verdict, the faults and its whole wall time are not recorded here. Two changes followed from it:
+and `make test` had waited at the gate at its 108th case since the start. Every row whose bench had ended held
+the figure of the earlier run (the flow's 0 violations, 40.8 ps of setup and 15.7 ps of hold slack, 34 logic cases
+without a failure, 0 of 230 reset bits unknown, 0 of 32 pair-map bits off, and the deck benches' rows). That run
+had not ended when this was written, so its verdict, the faults and its whole wall time are not recorded here. Two changes followed from it:
 the gate counts the threads that an OpenROAD step is running, and the tests run after the sign-off run. Counted
 from the table above, a whole run needs about 35,000 CPU s, 26,000 of them in the rows and 9,000 in the faults,
 of which 6,240 are the layout fault's second flow, so it cannot end within 60 minutes on 8 cores until the flow
