@@ -574,21 +574,22 @@ judge. The flow's own `make lvs` is not used, and no GDS is kept.
 
 | Figure | Value |
 |---|---|
-| Cell area, utilisation | 1,769 um2 of cells, 55 % of the core |
+| Cell area, utilisation | 1,781 um2 of cells, 56 % of the core |
 | Violations left by the detailed router | 0 |
 
-The figures come from the `flow` bench of the sign-off run above, on the SDC with the receive word's guard band.
+The figures come from the `flow` bench of the clean-clone CI run of 0b80b3f (2026-12-22, Simulation cost), which
+ran the flow to its end, on the RTL with the checker's relock and the check time-out.
 
 | Clock | Setup slack, slow | Setup slack, fast | Hold slack, slow | Hold slack, fast |
 |---|---|---|---|---|
-| `clk` | 76.8 ps | 461.6 ps | 58.5 ps | 14.6 ps |
-| `word_clk` | 40.6 ps | 213.9 ps | 591.9 ps | 456.9 ps |
-| `rx_word_clk` | 87.4 ps | 299.5 ps | 63.8 ps | 17.8 ps |
+| `clk` | 59.7 ps | 483.2 ps | 62.5 ps | 15.7 ps |
+| `word_clk` | 40.8 ps | 212.6 ps | 591.9 ps | 455.3 ps |
+| `rx_word_clk` | 82.0 ps | 296.5 ps | 63.6 ps | 16.7 ps |
 
 The tightest setup path is the launch of `tx_word`. At the slow corner the `clk` tree takes about 180 ps to the
 registers and the register and its output buffer about 150 ps more, against the serializer's latest change 141 ps
 after the `word_clk` rise, 250 ps after `clk`. The tightest hold paths are register-to-register paths at the fast
-corner (14.6 ps on `clk`, 17.8 ps on `rx_word_clk`). The layout fault
+corner (15.7 ps on `clk`, 16.7 ps on `rx_word_clk`). The layout fault
 `tests/faults/tx_word_setup_sign.patch` enters the serializer's latest change with the wrong sign, as a settling
 time before the rise, so the word would have to reach its port about 90 ps after the launch instead of the 334 ps
 it takes. The sign-off run applies it to a copy, reruns the flow and expects row `flow_setup_slack` to fail
