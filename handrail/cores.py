@@ -81,18 +81,17 @@ def lock_path(environ=os.environ):
 def start(args, environ=os.environ, **popen):
     """Popen of a simulator once a core is free, so side-by-side benches never run more than the cores.
 
-    The lock is held from the count to the start, so two benches never take the same free core. Processes that
-    others start (a deck that the sign-off tool runs, the flow) are counted but not held back.
+    The lock is held from the first count to the start, so two benches never take the same free core and one
+    waiter at a time reads /proc. Processes that others start (a deck that the sign-off tool runs, the flow) are
+    counted but not held back.
     """
     limit = cores(environ)
     with open(lock_path(environ), "a") as lock:
-        while True:
-            fcntl.flock(lock, fcntl.LOCK_EX)
-            if busy() < limit:
-                break
-            fcntl.flock(lock, fcntl.LOCK_UN)
-            time.sleep(POLL)
+        fcntl.flock(lock, fcntl.LOCK_EX)
         try:
+            # only the holder of the lock counts, so the other waiters sleep in flock and cost no CPU
+            while busy() >= limit:
+                time.sleep(POLL)
             return subprocess.Popen(args, **popen)
         finally:
             fcntl.flock(lock, fcntl.LOCK_UN)

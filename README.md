@@ -176,8 +176,11 @@ ended, the lane, model, slicer-offset and divider benches had used 6,300 CPU s o
 and `make test` had waited at the gate at its 108th case since the start. Every row whose bench had ended held
 the figure of the earlier run (the flow's 0 violations, 40.8 ps of setup and 15.7 ps of hold slack, 34 logic cases
 without a failure, 0 of 230 reset bits unknown, 0 of 32 pair-map bits off, and the deck benches' rows). That run
-had not ended when this was written, so its verdict, the faults and its whole wall time are not recorded here. Two changes followed from it:
-the gate counts the threads that an OpenROAD step is running, and the tests run after the sign-off run. Counted
+had not ended when this was written, so its verdict, the faults and its whole wall time are not recorded here. Its model benches took 1,187 to
+1,244 CPU s a corner with the same eye, width and training as before, of which 315 to 384 s in their own Python
+against 32 s alone, because every waiting thread counted /proc four times a second. Three changes followed from
+that run: only the holder of the gate's lock counts, while the other waiters sleep in the lock, the gate counts
+the threads that an OpenROAD step is running, and the tests run after the sign-off run. Counted
 from the table above, a whole run needs about 35,000 CPU s, 26,000 of them in the rows and 9,000 in the faults,
 of which 6,240 are the layout fault's second flow, so it cannot end within 60 minutes on 8 cores until the flow
 and the deck benches cost less. This stands in `signoff/pending` as `ci_wall_time`.
