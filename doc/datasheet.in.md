@@ -37,8 +37,9 @@ assumes. The channel is the project's own model, and compliance with a standard 
 
 ## Operating conditions
 
-The slice is judged at three corners of process, supply and temperature. VDDQ follows VDD, and the ideal
-resistors and capacitors of the channel, pads and terminations spread with the process.
+The slice is judged at three corners of process, supply and temperature. VDDQ follows VDD. The ideal resistors
+and capacitors of the pads, terminations and circuits spread with the process, and the channel trace and the
+package supply model are the same at every corner.
 
 {{corners}}
 
@@ -78,6 +79,11 @@ fixed-seed threshold shift drawn with a sigma of 15 mV.
 | `vdd_clk` | supply | WCK receiver, divider, clock buffers and duty detector |
 | `vddq_term`, `vddq_wck`, `vddq_ref` | supply | DQ termination, WCK terminations and the top of the VREF ladder |
 | `vss` | supply | ground |
+
+The slice does not train its sampling phase. The controller places WCK against DQ, by its own WCK-to-DQ training
+for example, so that the slicer clocks rise at the centre of the eye at the receiver pad. The lane bench does so
+at each corner: it places the WCK source so that the mean rise of the four slicer clocks, at the trained duty
+code, falls at the centre of the eye that the far pad's crossings give in the launch run.
 
 ### Logic, `dq_logic`
 
