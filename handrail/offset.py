@@ -5,7 +5,7 @@ from concurrent.futures import ProcessPoolExecutor
 
 import numpy as np
 
-from handrail import slicers
+from handrail import cost, slicers
 from handrail.deck import Corner, cpu_total
 from handrail.lane import SLICERS, TRIM_RANGE, code_pins, ladder_volts
 from handrail.lanemodel import LINE_HIGH, LINE_LOW
@@ -177,6 +177,7 @@ def print_summary(records):
 
 
 def main():
+    cost.track()
     corner = Corner()
     jobs = [(seed, code, line) for code, line in reference_lines(corner.vddq) for seed in SEEDS]
     records, failures = [], []

@@ -1,9 +1,13 @@
 import os
+import tomllib
+from pathlib import Path
 
 import pytest
 
 from handrail import cost
 from handrail.deck import CPU_LINE
+
+REPO = Path(__file__).resolve().parents[1]
 
 
 def job(run, relative, start, end, log_text, name="command.log", simulators=()):
@@ -89,3 +93,24 @@ def test_the_flow_report_sums_the_steps_cpu_time(tmp_path):
         path.unlink()
     with pytest.raises(FlowReportError):
         flow_cpu_seconds(tmp_path)
+
+
+def python_sources(command):
+    """The Python files that a bench's command runs, as modules (-m handrail.x) or as scripts (x.py)."""
+    words = command.replace('"', " ").split()
+    modules = [words[k + 1] for k, word in enumerate(words[:-1]) if word == "-m"]
+    return ([REPO / (module.replace(".", "/") + ".py") for module in modules] +
+            [REPO / word for word in words if word.endswith(".py")])
+
+
+def test_every_command_bench_prints_its_cpu_line():
+    """The cost table reads one bench CPU line from each command bench's log, so each command must print it."""
+    config = tomllib.loads((REPO / "signoff" / "dq_slice.toml").read_text())
+    commands = {bench["name"]: bench["command"] for bench in config["bench"] if "command" in bench}
+    assert {"lane", "model", "slicer_offset", "divider", "pair_map", "logic", "reset", "flow"} <= set(commands)
+    for name, command in commands.items():
+        sources = python_sources(command)
+        assert sources, f"{name}: no Python file in its command"
+        texts = [path.read_text() for path in sources]
+        assert any("track()" in text or "BENCH_CPU_LINE}" in text for text in texts), \
+            f"{name}: none of {[path.name for path in sources]} prints the bench's CPU line"

@@ -146,12 +146,11 @@ there are cores (`HANDRAIL_CORES`, which `.ci/run` sets from `getconf`), with a 
 start. An OpenROAD step counts as the threads it is running, and the flow is given three quarters of the cores. The
 sign-off tool starts the benches in the order of the rows that name them, twice as many at once as there are cores,
 because a command bench waits at the gate and the layout flow, whose fault run ends the sign-off, is the eighteenth
-in that order. Deck benches that the tool runs itself are counted but not held back. Every command bench but
-`slicer_offset` prints its own CPU time with every process it waited for (`slicer_offset` prints only its ngspice
-CPU time, and `handrail.cost` stops with an error at its logs), and `python3 -m handrail.cost RUN` reads a run's
-folder and gives each bench's runs, CPU time, wall time and the minutes of the run it spanned, taking the start and
-end of each run from the times of the command and log files that the sign-off tool writes (a deck bench's CPU time
-is its wall time). `.ci/run` prints that table and the run's CPU time, and runs `make test` after the sign-off run.
+in that order. Deck benches that the tool runs itself are counted but not held back. Every command bench prints its
+own CPU time with every process it waited for, and `python3 -m handrail.cost RUN` reads a run's folder and gives
+each bench's runs, CPU time, wall time and the minutes of the run it spanned, taking the start and end of each run
+from the times of the command and log files that the sign-off tool writes (a deck bench's CPU time is its wall
+time). `.ci/run` prints that table and the run's CPU time, and runs `make test` after the sign-off run.
 
 The runs of a whole sign-off run, counted from the benches and priced from the runs named below:
 
