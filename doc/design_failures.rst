@@ -353,6 +353,14 @@ ngspice's analysis time is wall time
    *Fix:* each simulation's log ends with the CPU time that the operating system counted for the ngspice process,
    and the lane's CPU seconds a bit come from it.
 
+Cost table stopped at the slicer-offset bench
+   *Symptom:* the clean-clone CI run of 0aefca2 (2026-12-22) printed no cost table: ``python3 -m handrail.cost``
+   read no bench CPU line in the ``slicer_offset`` logs at any corner.
+   *Cause:* ``handrail/offset.py`` printed its ngspice CPU time but never registered ``handrail.cost.track``, which
+   every other command bench calls to print its own CPU time at exit.
+   *Fix:* the bench registers it, and a test reads every command bench of the configuration and fails when none
+   of its Python files prints that line.
+
 Model
 -----
 

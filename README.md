@@ -158,7 +158,7 @@ The runs of a whole sign-off run, counted from the benches and priced from the r
 |---|---|---|---|---|
 | `lane` | 224 ngspice decks: 8 block runs, 4 channel ports (ac), the slicer extraction (155 decisions in 20 processes), the residuals (8 decisions), the in-band DFE run and 2 segments of 232 UI; one bring-up in Icarus | tt, ss, ff | 2,300, 2,300, 2,500 | lane bench at tt, ss and ff scaled from cut segment decks |
 | `model` | the lane's block runs less the launch run, with the slicer extraction and the bring-up | tt, ss, ff | 720 | model bench at tt |
-| `slicer_offset` | 4 seeds x 3 lines x 3 searches, 36 processes and about 377 decisions | tt, ss, ff | 1,003, 1,016, 911 | slicer-offset bench at each corner |
+| `slicer_offset` | 4 seeds x 3 lines x 3 searches, 36 processes and about 377 decisions | tt, ss, ff | 1,003, 1,016, 911 | slicer-offset bench at each corner; 969, 1,007 and 940 in the CI run of 18ae34d below |
 | `divider` | 16 seeds x 3 clock-path runs | ss | 2,150 | CI run of 2026-12-21 |
 | `flow` | one flow of 19 steps | none | 5,300 at 3 threads, 6,240 at 6 | `FLOW_CORES=3 sh logic/flow/run.sh` on b039377 (2026-12-21), and the CI run below |
 | `logic` | 17 cases at WIDTH 16 and 8, one Icarus process a width | none | 660 alone, 771 in the CI run | `python3 logic/tb/run.py --widths 16` and `8`, and the CI run below |
@@ -183,6 +183,37 @@ the threads that an OpenROAD step is running, and the tests run after the sign-o
 from the table above, a whole run needs about 35,000 CPU s, 26,000 of them in the rows and 9,000 in the faults,
 of which 6,240 are the layout fault's second flow, so it cannot end within 60 minutes on 8 cores until the flow
 and the deck benches cost less. This stands in `signoff/pending` as `ci_wall_time`.
+
+The clean-clone CI run of 18ae34d (`.ci/run` with `CI=true` and an empty HOME on 8 cores, 2026-12-22), with the
+tests after the sign-off run and the gate as described above, exited 0 after 4,876 s: within CI's 120 minutes but
+not within 60. It ended `SIGNOFF OPEN` with 35 of 36 rows met (`divider_quadrature` open) in 3,149 s, the faults
+passed 4 of 4 in 1,514 s, and `make test` passed 702 cases in 181 s. The CI run of 0aefca2 the same day took
+4,942 s. The cost table that the run printed (`python3 -m handrail.cost build/signoff/dq_slice`):
+
+| Phase | Bench | Runs | CPU s | Wall s | Minutes of the run |
+|---|---|---|---|---|---|
+| rows | `ladder` | 4 | 910 | 450 | 0.0 to 7.5 |
+| rows | `logic` | 1 | 834 | 674 | 0.0 to 11.2 |
+| rows | `reset` | 1 | 1 | 3 | 0.0 to 0.0 |
+| rows | `strongarm` | 1 | 36 | 36 | 0.0 to 0.6 |
+| rows | `slicer_offset` | 3 | 2,916 | 3,146 | 0.0 to 52.4 |
+| rows | `divider` | 1 | 1,581 | 2,896 | 0.0 to 48.3 |
+| rows | `model` | 3 | 2,747 | 2,351 | 0.0 to 39.2 |
+| rows | `lane` | 3 | 6,966 | 3,100 | 0.0 to 51.7 |
+| rows | `flow` | 1 | 6,364 | 2,102 | 0.0 to 35.1 |
+| rows | `pair_map` | 1 | 809 | 1,701 | 0.6 to 29.0 |
+| rows | `clock_path` | 1 | 218 | 218 | 3.6 to 7.3 |
+| rows | `term_zeros` | 1 | 0 | 0 | 4.0 to 4.0 |
+| rows | `rx_dfe` | 3 | 804 | 470 | 4.0 to 11.9 |
+| rows | `trim_sweep` | 3 | 414 | 321 | 8.5 to 13.9 |
+| rows | `slicer_cal` | 3 | 300 | 160 | 11.8 to 14.5 |
+| rows | `ladder_settle` | 1 | 14 | 14 | 13.5 to 13.7 |
+| rows | `tx_mux4to1` | 1 | 499 | 499 | 13.5 to 21.8 |
+| faults, pair_map_bits | `logic` | 1 | 128 | 79 | 52.4 to 53.8 |
+| faults, strongarm_tail_fins | `strongarm` | 1 | 25 | 25 | 52.4 to 52.9 |
+| faults, term_share_value | `model` | 3 | 2,138 | 405 | 52.5 to 59.2 |
+| faults, tx_word_setup_sign | `flow` | 1 | 5,672 | 1,513 | 52.4 to 77.7 |
+| all | | 38 | 33,377 | 4,660 | 0 to 77.7 |
 
 The lane deck holds 2,051 transistors: eight slicers of 71 (each StrongARM 53, its trim as one switch of `2^i` fins
 a weight and side behind a three-device enable), the VREF ladder 450, the deserializer 306, the 16:4 stage 236, the
